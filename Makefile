@@ -1,0 +1,33 @@
+# Makefile: netlists, benches, tests and sign-off for hopbias
+SHELL      := /bin/bash
+CELLS      := hb_core hb_start hb_sum hb_pd hb_dist
+NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+BENCH      ?= func
+CORNER     ?= tt
+CONFIG     := signoff/hopbias.toml
+XSCHEM_CFG := $(CURDIR)/build/xschem-home
+
+.PHONY: all netlist sim test signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem batch netlisting wants $HOME/.xschem, and runs started together need undo in memory
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
+	@mkdir -p build/xschem $(XSCHEM_CFG)/.xschem
+	HOME=$(XSCHEM_CFG) xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o build/xschem -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+
+sim: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: netlist
+	python3 -m pytest -q tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

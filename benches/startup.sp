@@ -1,0 +1,32 @@
+* startup: from all nodes at zero with 1 us and 1 ms supply ramps
+* ----------------------------------------------------------------------------
+* The reference run starts at the working point and holds 1 ms. The two ramp
+* runs start with every node at zero (uic) and are read 2 ms after the ramp
+* ends, together with the injector's sense node, which must show release.
+
+.include hopbias_bench.inc
+.include trim_code.inc
+.include nodeset.inc
+
+vdd  VDD 0 pwl(0 {vdd} 1 {vdd})
+rpd  PD 0 10k
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(xtop.xstart.s) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+tran 1u 1m
+wrdata startup_ref.txt i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+let hb_vdd = v(vdd)[0]
+set hb_supply = "$&hb_vdd"
+
+alter @vdd[pwl] = [ 0 0 1e-6 $hb_supply 1 $hb_supply ]
+tran 1u 2.001m uic
+let released = v(xtop.xstart.s) lt 0.5 * v(vdd)
+wrdata startup_1u.txt released i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+
+alter @vdd[pwl] = [ 0 0 1e-3 $hb_supply 1 $hb_supply ]
+tran 2u 3m uic
+let released = v(xtop.xstart.s) lt 0.5 * v(vdd)
+wrdata startup_1m.txt released i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+.endc

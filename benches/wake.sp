@@ -1,0 +1,31 @@
+* wake: release after long and short power-down, and PD again mid-kick
+* ----------------------------------------------------------------------------
+* The run starts in power-down (its operating point is the state after an
+* endless one), releases at 20 us, then takes PD pulses of 0.2, 1 and 5 us and
+* a release that PD interrupts 4 us into the kick. A second run from the
+* working point, PD low, gives each output's final value. measure.py finds
+* each release that PD then leaves low for 50 us or more.
+
+.include hopbias_bench.inc
+.include trim_code.inc
+.include nodeset.inc
+
+vdd  VDD 0 dc {vdd}
+vpd  PDS 0 pwl(0 {vdd} 20u {vdd} 20.01u 0
++              170u 0 170.01u {vdd} 170.2u {vdd} 170.21u 0
++              320u 0 320.01u {vdd} 321u {vdd} 321.01u 0
++              470u 0 470.01u {vdd} 475u {vdd} 475.01u 0
++              620u 0 620.01u {vdd} 640u {vdd} 640.01u 0
++              644u 0 644.01u {vdd} 645u {vdd} 645.01u 0)
+rpd  PDS PD 10k
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(pd) v(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+tran 0.2u 800u
+wrdata wake.txt v(pd) v(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+alter @vpd[pwl] = [ 0 0 1 0 ]
+tran 0.5u 300u
+wrdata wake_ref.txt i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+.endc

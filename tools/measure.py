@@ -1,0 +1,332 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# measure.py  figures computed from bench waveforms
+# ---------------------------------------------------------------------------
+"""Figures that ngspice's own measures do not give: settling of eight outputs
+after a release, start-up error against a reference, trim reach and steps,
+loop phase margin from two injections, box temperature coefficient, line
+sensitivity. Each bench's post step calls `measure.py KIND FOLDER`, which reads
+the files the deck wrote with wrdata and prints `name = number` lines.
+
+Any file that is missing, short or unreadable raises MeasureError, and the
+command exits non-zero: a check that cannot run fails.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BAND = 0.02                # outputs within 2% of final
+MIN_WINDOW = 50e-6         # a release counts as a wake-up case when PD then stays low this long
+FUNCTION_WINDOW_NA = (85.0, 125.0)   # a valid reference lies where untrimmed code 8 may lie
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---- input --------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds fewer than two rows")
+    names = lines[0]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed number ({error})") from None
+    if rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: {rows.shape[1]} columns under {len(names)} names, or a non-finite value")
+    return {name.lower(): rows[:, k] for k, name in enumerate(names)}
+
+
+def read_wrdata_single(path):
+    """A file of one header line and one row, as echo writes it."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise MeasureError(f"{path} is not one header and one row")
+    try:
+        return {name.lower(): np.array([float(word)]) for name, word in zip(lines[0], lines[1])}
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed number ({error})") from None
+
+
+def column(table, name, path="data"):
+    if name not in table:
+        raise MeasureError(f"{path} has no column {name}")
+    return table[name]
+
+
+def output_columns(table, count=8):
+    return [column(table, f"i(vm{k})") for k in range(count)]
+
+
+# ---- settling -------------------------------------------------------------------
+
+def settle_time(time, value, final, start, end, band=BAND):
+    """Time from start until value stays within band of final, up to end.
+
+    Returns (seconds, settled). When the value is outside the band at end, the
+    result is the whole window and settled is False.
+    """
+    if final <= 0:
+        raise MeasureError(f"final value {final:g} is not positive")
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples between {start:g} and {end:g} s")
+    t, y = time[inside], value[inside]
+    off = np.abs(y - final) > band * final
+    if off[-1]:
+        return end - start, False
+    if not off.any():
+        return 0.0, True
+    last = np.flatnonzero(off)[-1]
+    # interpolate the band crossing between the last sample outside and the next
+    edge = final * (1 + band * np.sign(y[last] - final))
+    t0, t1, y0, y1 = t[last], t[last + 1], y[last], y[last + 1]
+    crossing = t0 if y1 == y0 else t0 + (edge - y0) * (t1 - t0) / (y1 - y0)
+    return float(min(max(crossing, t0), t1) - start), True
+
+
+def edges(time, level, threshold):
+    """(rising, falling) crossing times of level through threshold."""
+    above = level > threshold
+    change = np.flatnonzero(above[1:] != above[:-1])
+    rising = [float(time[k + 1]) for k in change if above[k + 1]]
+    falling = [float(time[k + 1]) for k in change if not above[k + 1]]
+    return rising, falling
+
+
+def reference_finals(time, outputs, start, end):
+    """Mean of each output over a settled window of the reference run."""
+    window = (time >= start) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("the reference window holds no samples")
+    finals = [float(np.mean(y[window])) for y in outputs]
+    mean_na = 1e9 * float(np.mean(finals))
+    if not FUNCTION_WINDOW_NA[0] <= mean_na <= FUNCTION_WINDOW_NA[1]:
+        raise MeasureError(f"reference mean {mean_na:.1f} nA lies outside {FUNCTION_WINDOW_NA} nA: not a working state")
+    return finals
+
+
+def wake_times(time, pd, outputs, finals, threshold, min_window=MIN_WINDOW):
+    """For each release of PD followed by at least min_window of PD low: the
+    time until every output stays within BAND of its final value, and whether
+    every output was settled at the window's end."""
+    rising, falling = edges(time, pd, threshold)
+    cases = []
+    for release in falling:
+        after = [t for t in rising if t > release]
+        end = after[0] if after else float(time[-1])
+        if end - release < min_window:
+            continue
+        results = [settle_time(time, y, final, release, end) for y, final in zip(outputs, finals)]
+        cases.append((release, max(seconds for seconds, _ in results), all(done for _, done in results)))
+    if not cases:
+        raise MeasureError("no release of PD followed by a long enough low")
+    return cases
+
+
+def startup_error(reference, readings):
+    """Largest distance of any reading from its output's reference, in percent."""
+    if len(reference) != len(readings) or not reference:
+        raise MeasureError("reference and readings differ in length")
+    return max(100.0 * abs(value - final) / final for value, final in zip(readings, reference))
+
+
+# ---- trim -----------------------------------------------------------------------
+
+def trim_figures(means):
+    """Reach below and above mid-scale (mean of codes 7 and 8) and the largest step, in percent."""
+    means = [float(value) for value in means]
+    if len(means) != 16 or min(means) <= 0:
+        raise MeasureError("trim needs 16 positive code means")
+    mid = 0.5 * (means[7] + means[8])
+    low = 100.0 * (1 - means[0] / mid)
+    high = 100.0 * (means[15] / mid - 1)
+    step = max(100.0 * abs(b - a) / mid for a, b in zip(means, means[1:]))
+    return low, high, step
+
+
+def choose_code(means, target):
+    """The code whose mean lies nearest the target; the lower code on a tie."""
+    if len(means) != 16:
+        raise MeasureError("trim needs 16 code means")
+    return int(min(range(16), key=lambda code: (abs(means[code] - target), code)))
+
+
+# ---- loops ----------------------------------------------------------------------
+
+def loop_gain(h_forward, h_back):
+    """Return ratio of a unilateral two-node loop: the product of the two
+    injected transfers, sign turned so that negative feedback is positive at DC."""
+    return -np.asarray(h_forward) * np.asarray(h_back)
+
+
+def phase_margin(freq, gain):
+    """(crossover frequency, phase margin in degrees) of a return ratio that starts above 1."""
+    freq, gain = np.asarray(freq), np.asarray(gain)
+    magnitude = np.abs(gain)
+    if np.real(gain[0]) <= 0:
+        raise MeasureError("the return ratio is not positive at the lowest frequency: positive feedback")
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {freq[0]:g} Hz: the loop does not cross 0 dB")
+    below = np.flatnonzero(magnitude <= 1)
+    if not below.size:
+        raise MeasureError("the loop gain stays above 1 over the whole sweep")
+    k = below[0]
+    # log-linear interpolation of the crossing
+    a, b = math.log(magnitude[k - 1]), math.log(magnitude[k])
+    share = a / (a - b)
+    crossover = math.exp(math.log(freq[k - 1]) + share * (math.log(freq[k]) - math.log(freq[k - 1])))
+    phase = np.unwrap(np.angle(gain[: k + 1]))
+    phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
+    at = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return crossover, 180.0 + math.degrees(at)
+
+
+# ---- temperature and supply -----------------------------------------------------------
+
+def box_tc_ppm(temps, values):
+    """Box-method temperature coefficient: (max - min) / (mean * span), in ppm/C."""
+    temps, values = np.asarray(temps, float), np.asarray(values, float)
+    if temps.size < 2 or temps.size != values.size or np.ptp(temps) <= 0 or np.min(values) <= 0:
+        raise MeasureError("box TC needs two or more temperatures and positive values")
+    return 1e6 * float(np.ptp(values)) / (float(np.mean(values)) * float(np.ptp(temps)))
+
+
+def line_pct_per_volt(vdd_low, i_low, vdd_high, i_high):
+    if vdd_high == vdd_low or min(i_low, i_high) <= 0:
+        raise MeasureError("line sensitivity needs two supplies and positive currents")
+    return 100.0 * abs(i_high - i_low) / (0.5 * (i_high + i_low)) / abs(vdd_high - vdd_low)
+
+
+# ---- bench entries --------------------------------------------------------------------
+
+def wake_bench(folder):
+    reference = read_wrdata(Path(folder) / "wake_ref.txt")
+    time = column(reference, "time")
+    finals = reference_finals(time, output_columns(reference), time[-1] - 50e-6, time[-1])
+    table = read_wrdata(Path(folder) / "wake.txt")
+    time, pd = column(table, "time"), column(table, "v(pd)")
+    threshold = 0.5 * float(np.max(column(table, "v(vdd)")))
+    lines = []
+    for release, seconds, settled in wake_times(time, pd, output_columns(table), finals, threshold):
+        note = "" if settled else ", not settled: the figure is the whole window"
+        lines.append(f"* release at {1e6 * release:.2f} us{note}")
+        lines.append(f"twake_us = {1e6 * seconds:.3f}")
+    return lines
+
+
+def startup_bench(folder):
+    reference = read_wrdata(Path(folder) / "startup_ref.txt")
+    time = column(reference, "time")
+    finals = reference_finals(time, output_columns(reference), time[-1] - 20e-6, time[-1])
+    lines, worst = [], 0.0
+    for name in ("startup_1u.txt", "startup_1m.txt"):
+        table = read_wrdata(Path(folder) / name)
+        time = column(table, "time")
+        readings = [float(y[-1]) for y in output_columns(table)]
+        error = startup_error(finals, readings)
+        released = float(column(table, "released")[-1]) > 0.5
+        lines.append(f"* {name}: error {error:.3f} %, injector {'released' if released else 'still injecting'}")
+        worst = max(worst, error if released else 100.0)
+    lines.append(f"err_pct = {worst:.4f}")
+    return lines
+
+
+def trimsweep_bench(folder):
+    table = read_wrdata(Path(folder) / "codes.txt")
+    low, high, step = trim_figures(column(table, "imean"))
+    return [f"range_lo_pct = {low:.4f}", f"range_hi_pct = {high:.4f}", f"step_max_pct = {step:.4f}"]
+
+
+def stab_bench(folder):
+    iout_na = 1e9 * float(column(read_wrdata_single(Path(folder) / "op.txt"), "iout")[0])
+    if iout_na < 0.5 * 100.0:
+        raise MeasureError(f"outputs at {iout_na:.1f} nA, under half of 100 nA: the operating point is not the working state")
+    lines, margins = [f"* outputs at the operating point {iout_na:.2f} nA"], []
+    for loop in ("ctat", "beta"):
+        table = read_wrdata(Path(folder) / f"loop_{loop}.txt")
+        freq = column(table, "frequency")
+        forward = column(table, "re_fwd") + 1j * column(table, "im_fwd")
+        back = column(table, "re_back") + 1j * column(table, "im_back")
+        gain = loop_gain(forward, back)
+        if loop == "beta":
+            # positive loop: its DC gain below 1 keeps the working point
+            lines.append(f"beta_gain = {float(np.real(-gain[0])):.4f}")
+            continue
+        crossover, margin = phase_margin(freq, gain)
+        margins.append(margin)
+        lines.append(f"* {loop} loop: crossover {crossover:.4g} Hz, margin {margin:.2f} deg")
+    lines.append(f"pm_deg = {min(margins):.3f}")
+    return lines
+
+
+def line_bench(folder):
+    table = read_wrdata(Path(folder) / "line.txt")
+    supply, mean = column(table, "vdd"), column(table, "imean")
+    if supply.size != 2:
+        raise MeasureError("line needs two supply points")
+    return [f"* imean {1e9 * mean[0]:.3f} nA at {supply[0]:g} V, {1e9 * mean[1]:.3f} nA at {supply[1]:g} V",
+            f"line_pct_v = {line_pct_per_volt(supply[0], mean[0], supply[1], mean[1]):.4f}"]
+
+
+def output_deviation(currents, first=0, last=7):
+    """Difference of two outputs as a share of the mean of all, in percent (signed)."""
+    currents = np.asarray(currents, float)
+    mean = float(np.mean(currents))
+    if mean <= 0:
+        raise MeasureError("outputs carry no current")
+    return 100.0 * (currents[last] - currents[first]) / mean
+
+
+def mismatch_bench(folder):
+    table = read_wrdata(Path(folder) / "outputs.txt")
+    currents = column(table, "current")
+    if currents.size != 8:
+        raise MeasureError("mismatch needs eight outputs")
+    mean_na = 1e9 * float(np.mean(currents))
+    if not FUNCTION_WINDOW_NA[0] <= mean_na <= FUNCTION_WINDOW_NA[1]:
+        raise MeasureError(f"mean {mean_na:.1f} nA: the operating point is not the working state")
+    return [f"* imean {mean_na:.3f} nA", f"dev_pct = {output_deviation(currents):.4f}"]
+
+
+def inj_bench(folder):
+    table = read_wrdata_single(Path(folder) / "inj.txt")
+    mean_na = 1e9 * float(column(table, "imean")[0])
+    if mean_na < 0.5 * 100.0:
+        raise MeasureError(f"outputs at {mean_na:.1f} nA: the core does not conduct, so the injector was never due to release")
+    vdd_pin, vss_pin = (1e9 * abs(float(column(table, name)[0])) for name in ("ivdd", "ivss"))
+    return [f"* start-up VDD pin {vdd_pin:.3f} nA, VSS pin {vss_pin:.3f} nA, outputs {mean_na:.2f} nA",
+            f"iinj_na = {max(vdd_pin, vss_pin):.4f}"]
+
+
+BENCHES = {"wake": wake_bench, "inj": inj_bench, "line": line_bench, "mismatch": mismatch_bench, "startup": startup_bench, "trimsweep": trimsweep_bench, "stab": stab_bench}
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in BENCHES:
+        print(f"Error: usage: measure.py {{{'|'.join(BENCHES)}}} FOLDER", file=sys.stderr)
+        return 2
+    try:
+        for line in BENCHES[argv[1]](argv[2]):
+            print(line)
+    except MeasureError as error:
+        print(f"Error: measure {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

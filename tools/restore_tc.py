@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# restore_tc.py  res_xhigh_po body TC that ngspice drops
+# ---------------------------------------------------------------------------
+"""Print the ngspice commands that put tc1 and tc2 back on every res_xhigh_po body.
+
+ngspice turns the kit's res_xhigh_po body into a B-source (b.<path>.brbody) and loses the
+body's temperature coefficient. A deck writes `listing e` to a file and runs
+
+    listing e > hb_listing.txt
+    set hb_tc = ( `python3 $ROOT/tools/restore_tc.py hb_listing.txt run.sp` )
+    foreach hb_cmd ...   (see benches/restore_tc.inc)
+
+The script reads the expanded listing for the bodies and the deck (or its header) for the
+kit's resistor corner, and prints one word list: tc1, tc2, then every body's name. When it
+finds no body, no corner, or cannot read a file, it prints a name that ngspice cannot alter,
+so the run stops with an error instead of going on at a flat resistor.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+# Kit model text (models_resistors.spice): tc1 = -1.47e-3 - 5e-7*Rs, tc2 = 2.7e-6
+TC1_OFFSET = -1.47e-3
+TC1_SLOPE = -5e-7
+TC2 = 2.7e-6
+
+BODY = re.compile(r"^\s*(?:\d+\s*:\s*)?(b\.\S+\.brbody)\s", re.M | re.I)
+RES_FILE = re.compile(r"""^\s*\.include\s+['"]?(\S*parameters_res_(?:nom|low|high)\.spice)""", re.M | re.I)
+LIB_CALL = re.compile(r"""^\s*\.lib\s+['"]?(\S+?)['"]?\s+(\w+)\s*$""", re.M | re.I)
+RS_PARAM = re.compile(r"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{\s*([-+\d.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+\d.eE]+)\s*\}")
+FAIL_NAME = "error_no_res_xhigh_po_tc_restored"
+KIT_LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+class RestoreError(Exception):
+    pass
+
+
+def bodies(listing_text):
+    names = list(dict.fromkeys(name.lower() for name in BODY.findall(listing_text)))
+    if not names:
+        raise RestoreError("no res_xhigh_po body (b.*.brbody) in the listing")
+    return names
+
+
+def _library_section(path, section):
+    text = Path(path).read_text(errors="replace")
+    match = re.search(rf"(?ims)^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", text)
+    if not match:
+        raise RestoreError(f"no section {section} in {path}")
+    found = RES_FILE.findall(match[1])
+    return [str(Path(path).parent / name) for name in found]
+
+
+def resistor_files(deck_texts):
+    found = []
+    for text in deck_texts:
+        found += [os.path.expandvars(name) for name in RES_FILE.findall(text)]
+        for path, section in LIB_CALL.findall(text):
+            if path.endswith("sky130.lib.spice"):
+                found += _library_section(os.path.expandvars(path), section)
+    found = list(dict.fromkeys(found))
+    if len(found) != 1:
+        raise RestoreError(f"expected one resistor corner file in the deck, found {len(found)}")
+    return found[0]
+
+
+def sheet_resistance(parameter_file, corner_factor=1.0):
+    match = RS_PARAM.search(Path(parameter_file).read_text(errors="replace"))
+    if not match:
+        raise RestoreError(f"no res_xhigh_po sheet resistance in {parameter_file}")
+    return float(match[1]) + corner_factor * float(match[2])
+
+
+def coefficients(rs):
+    return TC1_OFFSET + TC1_SLOPE * rs, TC2
+
+
+def deck_text(source):
+    """A deck or header file, or a bare section name of the kit's library (tt, ss_mm, ...)."""
+    source = str(source)
+    if re.fullmatch(r"(tt|ss|ff|sf|fs|ll|hh|hl|lh)(_mm)?", source):
+        return f".lib {KIT_LIBRARY} {source}"
+    return Path(source).read_text(errors="replace")
+
+
+def words(listing, decks):
+    names = bodies(Path(listing).read_text(errors="replace"))
+    rs = sheet_resistance(resistor_files([deck_text(deck) for deck in decks]))
+    tc1, tc2 = coefficients(rs)
+    return [f"{tc1:.6e}", f"{tc2:.6e}", *names]
+
+
+def main(argv):
+    if len(argv) < 3:
+        print(f"{FAIL_NAME} 0 {FAIL_NAME}")
+        print("Error: usage: restore_tc.py LISTING DECK|SECTION [...]", file=sys.stderr)
+        return 2
+    try:
+        print(" ".join(words(argv[1], argv[2:])))
+        return 0
+    except (RestoreError, OSError) as error:
+        print(f"0 0 {FAIL_NAME}")
+        print(f"Error: restore_tc: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

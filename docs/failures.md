@@ -1,0 +1,19 @@
+# Design failures
+
+Each entry is a failure met while building the macro, with its cause and the fix. Figures come
+from schematic simulation in ngspice 45 with the kit's models unless an entry says otherwise.
+
+## 1. Leaves and tools
+
+| # | block | failure | cause | fix |
+|---|---|---|---|---|
+| F1 | hb_core | IP came out at 31.6 nA, not 25 nA, with RP = 2.15 Mohm; IP·RP/UT read 2.63 against ln 8 = 2.08 (block bench hb_core_tc, tt). | MN2 works at a VDS of 0.86 V against MN1's 0.46 V; in the kit's models its current depends on drain voltage (DIBL), so the weak-inversion law IP = UT·ln K/RP does not hold exactly. | RP raised to five units (2.69 Mohm); IP = 25.1 nA. The model takes IP·RP/UT from the simulation, not ln K. |
+| F2 | hb_start, hb_pd | nfet_01v8 and pfet_01v8 at W = 0.42 um, L = 20 um stop ngspice at the ss corner ("Pclm is not positive"). | That model bin gives a negative Pclm at the slow corner. | W = 0.5 um for every L = 20 um device. |
+| F3 | hb_start | A Schmitt trigger's inner node was pumped to 4.6 V, above VDD, and gave false pin currents. | Gate coupling when SB rose, with no discharge path at gmin = 1e-15 S. | The Schmitt trigger was replaced by hysteresis from a second sense copy switched in on release. |
+| F4 | hb_start | Power-down current of 0.3 to 0.7 nA at tt from the start-up cell alone. | Gate tunnelling of about 0.2 to 0.3 nA/um² at 1.8 V in the kit's models, on long inverters with VDD across their oxide. | Logic and switch devices at W = 0.42 um, L = 1 um; 2.6 pA at tt, 14 pA at ff and 70 C. |
+| F5 | tools | Two ngspice runs in one folder overwrote each other's listing, and one run restored the TC of only 5 of 63 resistor bodies without failing. | The restore reads the listing from the run folder, shared by two runs. | One folder per run, as signoff does; the benches print the count of restored bodies (hb_bodies). |
+| F6 | hb_pd | The Schmitt trigger of the wake one-shot drew 6 to 20 uA while its timing node ramped. | Minimum-size input and L = 1 um feedback devices conducted through the slow ramp. | Input and feedback devices at W = 0.42 um, L = 4 um: about 1 uA on average over the kick. |
+| F7 | hb_pd | The kick ended before VBPC had moved. | A kick-time sink of about one IC could not pull VBPC down 0.86 V within 8 us. | A stronger sink (six times 50 nA) balanced by kick-switched extra VBPC diode units. |
+| F8 | hb_pd | VCD rose too slowly during the kick. | A precharge of twice IP could not lift VCD in time. | About six times IP. |
+| F9 | hb_pd | Kick copies at L = 1 um carried about 2.5 times the current per square of the L = 4 um diodes they mirror. | Short-channel and narrow-width effects. | Each short copy sized from a simulated ratio, within 4% over tt, ss and ff. |
+| F10 | benches | Control-language values measured in one analysis were gone after the next (pd bench). | ngspice keeps `meas` results in the plot of their analysis. | Each result is moved into a shell variable before the next analysis. |
