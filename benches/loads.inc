@@ -8,6 +8,10 @@
 
 .include restore_tc.inc
 
+* Gear integration: with the default trapezoidal rule one supply ramp (tt, 70 C,
+* 1.98 V) jumped to a false state with VX at -0.9 V and stayed there.
+.option method=gear
+
 * load supply
 eld  VLD 0 VDD 0 1
 

@@ -1,8 +1,10 @@
 * startup: from all nodes at zero with 1 us and 1 ms supply ramps
 * ----------------------------------------------------------------------------
 * The reference run starts at the working point and holds 1 ms. The two ramp
-* runs start with every node at zero (uic) and are read 2 ms after the ramp
-* ends, together with the injector's sense node, which must show release.
+* runs start from the operating point at zero supply, where every node is at
+* zero; uic is not used, since ngspice then starts nodes at their .nodeset
+* values. They are read 2 ms after the ramp ends, together with the
+* injector's sense node, which must show release.
 
 .include hopbias_bench.inc
 .include trim_code.inc
@@ -21,12 +23,12 @@ let hb_vdd = v(vdd)[0]
 set hb_supply = "$&hb_vdd"
 
 alter @vdd[pwl] = [ 0 0 1e-6 $hb_supply 1 $hb_supply ]
-tran 1u 2.001m uic
+tran 1u 2.001m
 let released = v(xtop.xstart.s) lt 0.5 * v(vdd)
 wrdata startup_1u.txt released i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 
 alter @vdd[pwl] = [ 0 0 1e-3 $hb_supply 1 $hb_supply ]
-tran 2u 3m uic
+tran 2u 3m
 let released = v(xtop.xstart.s) lt 0.5 * v(vdd)
 wrdata startup_1m.txt released i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 .endc

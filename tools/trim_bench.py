@@ -25,7 +25,7 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-TARGET_NA = 100.0          # 27 C target; one offset for every corner, centring the typical box
+TARGET_NA = 98.0           # 27 C target: 2% under 100 nA, the same at every corner, centres the typical box
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.8
 KIT_PATH = re.compile(r"/libs\.tech/|/sky130_fd_pr/")

@@ -17,3 +17,6 @@ from schematic simulation in ngspice 45 with the kit's models unless an entry sa
 | F8 | hb_pd | VCD rose too slowly during the kick. | A precharge of twice IP could not lift VCD in time. | About six times IP. |
 | F9 | hb_pd | Kick copies at L = 1 um carried about 2.5 times the current per square of the L = 4 um diodes they mirror. | Short-channel and narrow-width effects. | Each short copy sized from a simulated ratio, within 4% over tt, ss and ff. |
 | F10 | benches | Control-language values measured in one analysis were gone after the next (pd bench). | ngspice keeps `meas` results in the plot of their analysis. | Each result is moved into a shell variable before the next analysis. |
+| F11 | benches | One supply ramp (tt, 70 C, 1.98 V) jumped in a single time step to a false state with VX at -0.9 V and VBPC at -0.2 V, and stayed there: every output read 7 uA. | The trapezoidal rule accepted a non-physical Newton solution on the ramp; a 0.05 us step limit or Gear integration both give the right 104.6 nA. | `.option method=gear` in benches/loads.inc, which every bench includes. |
+| F12 | benches | trimsweep read a largest step of 3.04% at ss_cold, against 2.84% from one operating point per code. | With 40 us per code, the stacked PTAT devices of the smallest legs had not settled after their switch closed. | 100 us per code; 2.83% at ss_cold. |
+| F13 | benches | The start-up ramp at ff_hot ran over 8 minutes, and VBPP read 0.71 V at zero supply. | With `uic`, ngspice started the nodes at their .nodeset values instead of zero. | The ramp runs start from the operating point at zero supply, where every node is at zero. |
