@@ -7,7 +7,7 @@ CORNER     ?= tt
 CONFIG     := signoff/hopbias.toml
 XSCHEM_CFG := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlist sim test signoff clean
+.PHONY: all netlist sim block test signoff clean
 
 all: netlist
 
@@ -22,6 +22,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# a block bench in a run folder of its own, with $$ROOT filled in as signoff does for its decks
+block: netlist
+	@test -f benches/blocks/$(B).sp || { echo "make block B=NAME, NAME a deck in benches/blocks" >&2; exit 2; }
+	@mkdir -p build/blocks/$(B)
+	sed 's|\$$ROOT|$(CURDIR)|g' benches/blocks/$(B).sp > build/blocks/$(B)/run.sp
+	cd build/blocks/$(B) && ngspice -b run.sp
 
 test: netlist
 	python3 -m pytest -q tests

@@ -2,7 +2,8 @@
 * ----------------------------------------------------------------------------
 * The macro is wired as in spice/hopbias.spice, except that hb_start has its
 * own VDD and VSS sources, so that an injector stuck on shows on either pin.
-* The supply ramps from zero in 10 us; the pins are read after 350 us.
+* The supply ramps from zero in 10 us; the pins are read after 350 us. A
+* second run in power-down prints the cell's own share of the PD current.
 
 .include loads.inc
 .include trim_code.inc
@@ -10,7 +11,8 @@
 vdd   VDD  0 pwl(0 0 10u {vdd})
 vdds  VDDS 0 pwl(0 0 10u {vdd})
 vsss  VSSS 0 0
-rpd   PD 0 10k
+vpd   PDS 0 0
+rpd   PDS PD 10k
 
 * macro, hb_start apart
 xcore  VDD 0 VBPP VBPC VBNP VCD                               hb_core
@@ -33,7 +35,7 @@ cw_pdb   PDB  0 20f
 cw_pdd   PDD  0 20f
 
 .control
-save i(vdds) i(vsss) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+save v(vdd) i(vdds) i(vsss) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 tran 0.5u 400u
 meas tran hb_vdd_pin avg i(vdds) from=350u to=400u
 meas tran hb_vss_pin avg i(vsss) from=350u to=400u
@@ -42,4 +44,17 @@ meas tran hb_out avg isum from=350u to=400u
 let hb_mean = hb_out / 8
 echo "ivdd ivss imean" > inj.txt
 echo "$&hb_vdd_pin $&hb_vss_pin $&hb_mean" >> inj.txt
+
+* the start-up cell's own share in power-down, printed only (review R8)
+let hb_vdd = v(vdd)[length(v(vdd)) - 1]
+set hb_supply = "$&hb_vdd"
+alter vpd dc = $hb_supply
+tran 1u 300u
+meas tran hb_pd_vdd avg i(vdds) from=200u to=300u
+meas tran hb_pd_vss avg i(vsss) from=200u to=300u
+let hb_pins = vector(2)
+let hb_pins[0] = abs(hb_pd_vdd)
+let hb_pins[1] = abs(hb_pd_vss)
+let istart_pd_na = 1e9 * vecmax(hb_pins)
+print istart_pd_na
 .endc

@@ -1,7 +1,8 @@
 * stab: loop gains of the CTAT follower loop and the beta-multiplier
 * ----------------------------------------------------------------------------
-* The operating point is set with .nodeset and checked: the outputs must
-* carry at least half their design current. Each loop is opened by injecting
+* The operating point is set with .nodeset and checked: the outputs and the
+* core's PTAT and CTAT currents (its VBPP and VBPC diodes, read on the
+* schematic's devices) must carry at least half their design currents. Each loop is opened by injecting
 * an AC current at one of its two nodes and then at the other; for a
 * unilateral two-node loop the product of the two transfers is the loop
 * gain, so no node is broken.
@@ -26,9 +27,16 @@ set wr_vecnames
 op
 let hb_iout = (i(vm0) + i(vm1) + i(vm2) + i(vm3) + i(vm4) + i(vm5) + i(vm6) + i(vm7)) / 8
 let iout_na = 1e9 * hb_iout
-print iout_na v(xtop.vbpp) v(xtop.vbpc) v(xtop.vbnp) v(xtop.vcd) v(xtop.xcore.vx)
-echo "iout" > op.txt
-echo "$&hb_iout" >> op.txt
+let hb_ip = abs(@m.xtop.xcore.xmp2_1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xtop.xcore.xmp2_2.msky130_fd_pr__pfet_01v8[id])
+let hb_ip = hb_ip + abs(@m.xtop.xcore.xmp2_3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xtop.xcore.xmp2_4.msky130_fd_pr__pfet_01v8[id])
+let hb_ic = abs(@m.xtop.xcore.xmp6_1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xtop.xcore.xmp6_2.msky130_fd_pr__pfet_01v8[id])
+let hb_ic = hb_ic + abs(@m.xtop.xcore.xmp6_3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xtop.xcore.xmp6_4.msky130_fd_pr__pfet_01v8[id])
+let hb_ic = hb_ic + abs(@m.xtop.xcore.xmp6_5.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xtop.xcore.xmp6_6.msky130_fd_pr__pfet_01v8[id])
+let ip_na = 1e9 * hb_ip
+let ic_na = 1e9 * hb_ic
+print iout_na ip_na ic_na v(xtop.vbpp) v(xtop.vbpc) v(xtop.vbnp) v(xtop.vcd) v(xtop.xcore.vx)
+echo "iout ip ic" > op.txt
+echo "$&hb_iout $&hb_ip $&hb_ic" >> op.txt
 
 alter @iinj_vcd[acmag] = 1
 ac dec 20 1 1e8

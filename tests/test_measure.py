@@ -217,3 +217,21 @@ def test_inj_needs_a_conducting_core(tmp_path):
     (tmp_path / "inj.txt").write_text("ivdd ivss imean\n-2e-9 nonsense 1e-7\n")
     with pytest.raises(MeasureError):
         measure.inj_bench(tmp_path)
+
+
+def write_loops(folder, dc=100.0):
+    freq = np.logspace(0, 8, 801)
+    forward, back = two_pole(freq, dc=dc)
+    for loop in ("ctat", "beta"):
+        rows = "\n".join(f"{f} {a.real} {a.imag} {b.real} {b.imag}" for f, a, b in zip(freq, forward, back))
+        (folder / f"loop_{loop}.txt").write_text("frequency re_fwd im_fwd re_back im_back\n" + rows + "\n")
+
+
+def test_stab_refuses_a_core_off_its_working_point(tmp_path):
+    write_loops(tmp_path)
+    (tmp_path / "op.txt").write_text("iout ip ic\n1e-7 25e-9 40e-9\n")
+    assert measure.stab_bench(tmp_path)[-1].startswith("pm_deg = ")
+    for point in ("1e-7 5e-9 40e-9", "1e-7 25e-9 5e-9", "1e-9 25e-9 40e-9"):
+        (tmp_path / "op.txt").write_text(f"iout ip ic\n{point}\n")
+        with pytest.raises(MeasureError):
+            measure.stab_bench(tmp_path)

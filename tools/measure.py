@@ -21,6 +21,7 @@ import numpy as np
 BAND = 0.02                # outputs within 2% of final
 MIN_WINDOW = 50e-6         # a release counts as a wake-up case when PD then stays low this long
 FUNCTION_WINDOW_NA = (85.0, 125.0)   # a valid reference lies where untrimmed code 8 may lie
+DESIGN_NA = {"iout": 100.0, "ip": 25.0, "ic": 40.0}   # output, PTAT and CTAT design currents at tt
 
 
 class MeasureError(Exception):
@@ -252,10 +253,13 @@ def trimsweep_bench(folder):
 
 
 def stab_bench(folder):
-    iout_na = 1e9 * float(column(read_wrdata_single(Path(folder) / "op.txt"), "iout")[0])
-    if iout_na < 0.5 * 100.0:
-        raise MeasureError(f"outputs at {iout_na:.1f} nA, under half of 100 nA: the operating point is not the working state")
-    lines, margins = [f"* outputs at the operating point {iout_na:.2f} nA"], []
+    point = read_wrdata_single(Path(folder) / "op.txt")
+    for name, design in DESIGN_NA.items():
+        value = 1e9 * float(column(point, name)[0])
+        if value < 0.5 * design:
+            raise MeasureError(f"{name} at {value:.1f} nA, under half of {design:g} nA: the operating point is not the working state")
+    lines, margins = [f"* operating point: outputs {1e9 * float(point['iout'][0]):.2f} nA, "
+                      f"IP {1e9 * float(point['ip'][0]):.2f} nA, IC {1e9 * float(point['ic'][0]):.2f} nA"], []
     for loop in ("ctat", "beta"):
         table = read_wrdata(Path(folder) / f"loop_{loop}.txt")
         freq = column(table, "frequency")

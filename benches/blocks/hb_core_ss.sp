@@ -3,11 +3,11 @@
 * ----------------------------------------------------------------------------
 * Ideal 1.62 V supply. The core starts from .ic near its working point and is
 * then released (settled transient, no .op: the beta-multiplier has a zero state).
-* res_xhigh_po body TC restored before the runs. Run from a scratch folder:
-*   ngspice -b /work/main/benches/blocks/hb_core_ss.sp
+* res_xhigh_po body TC restored before the runs. Run it on its own:
+* Run: make block B=hb_core_ss
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include ../../build/xschem/hb_core.spice
+.include $ROOT/build/xschem/hb_core.spice
 .option gmin=1e-15 abstol=1e-16
 
 x1 VDD VSS VBPP VBPC VBNP VCD hb_core
@@ -26,7 +26,7 @@ vss VSS 0 0
 .control
 set num_threads=1
 listing e > hb_listing.txt
-set hb_tc = ( `python3 /work/main/tools/restore_tc.py hb_listing.txt ss` )
+set hb_tc = ( `python3 $ROOT/tools/restore_tc.py hb_listing.txt ss` )
 set hb_tc1 = $hb_tc[1]
 set hb_tc2 = $hb_tc[2]
 foreach hb_body $hb_tc[3-$#hb_tc]

@@ -4,7 +4,7 @@ hb_dist output mismatch, ss_mm 1.62 V 0 C
 * hb_dist_mm_ss.sp  seeded mismatch of IOUT7 against IOUT0
 * ----------------------------------------------------------------------------
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss_mm
-.include ../../build/xschem/hb_dist.spice
+.include $ROOT/build/xschem/hb_dist.spice
 .option gmin=1e-15 abstol=1e-16
 .temp 0
 

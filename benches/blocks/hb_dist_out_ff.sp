@@ -4,7 +4,7 @@ hb_dist outputs, ff 1.98 V 70 C
 * hb_dist_out_ff.sp  eight sinks, rails and compliance
 * ----------------------------------------------------------------------------
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
-.include ../../build/xschem/hb_dist.spice
+.include $ROOT/build/xschem/hb_dist.spice
 .option gmin=1e-15 abstol=1e-16
 .temp 70
 

@@ -1,12 +1,10 @@
 * hb_pd_kick.sp  hb_pd wake kick and currents at tt, 1.8 V, 27 C
-* Run from the scratch folder: ngspice -b /work/main/benches/blocks/hb_pd_kick.sp
+* Run: make block B=hb_pd_kick
 * Cases: long PD then release; PD pulses of 0.2, 1 and 5 us; PD again mid-kick.
-* PD drives the pin through 10 kohm with 20 ns edges. Stand-ins: hb_pd_stand.sp.
+* PD drives the pin through 10 kohm with 20 ns edges. Stand-ins: hb_pd_stand.inc.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.subckt hb_pd VDD VSS PD PDB PDD VBPP VBPC VBNP VCD VBN VCN
-.include ../../build/xschem/hb_pd.spice
-.ends hb_pd
-.include hb_pd_stand.sp
+.include $ROOT/build/xschem/hb_pd.spice
+.include $ROOT/benches/blocks/hb_pd_stand.inc
 .option gmin=1e-15 abstol=1e-16
 .temp 27
 .param vsup=1.8
@@ -25,7 +23,7 @@ xs vdds 0 pdb vbpp vbpc vbnp vcd vbn vcn hb_pd_stand
 .control
 set num_threads=1
 listing e > hb_listing.txt
-set hb_tc = ( `python3 /work/main/tools/restore_tc.py hb_listing.txt tt` )
+set hb_tc = ( `python3 $ROOT/tools/restore_tc.py hb_listing.txt tt` )
 set hb_tc1 = $hb_tc[1]
 set hb_tc2 = $hb_tc[2]
 foreach hb_body $hb_tc[3-$#hb_tc]

@@ -8,12 +8,12 @@
 * after PDB rises, and the core currents 1.1 ms after release (the run's
 * last point is not read). Pin currents are averaged over 0.1 ms: single
 * points carry C dV/dt noise.
-* res_xhigh_po body TC restored. Run from a scratch folder:
-*   ngspice -b /work/main/benches/blocks/hb_start_pd.sp
+* res_xhigh_po body TC restored. Run it on its own:
+* Run: make block B=hb_start_pd
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/xschem/hb_core.spice
-.include ../../build/xschem/hb_start.spice
+.include $ROOT/build/xschem/hb_core.spice
+.include $ROOT/build/xschem/hb_start.spice
 .option gmin=1e-15 abstol=1e-16
 .param vsup=1.8
 
@@ -38,7 +38,7 @@ x2 VDS VSSS PDB VBPP VBNP hb_start
 .control
 set num_threads=1
 listing e > hb_listing.txt
-set hb_tc = ( `python3 /work/main/tools/restore_tc.py hb_listing.txt tt` )
+set hb_tc = ( `python3 $ROOT/tools/restore_tc.py hb_listing.txt tt` )
 set hb_tc1 = $hb_tc[1]
 set hb_tc2 = $hb_tc[2]
 foreach hb_body $hb_tc[3-$#hb_tc]

@@ -8,11 +8,11 @@
 * hb_start sits on its own VDD and VSS sources so both pin currents are read.
 * PDB is tied to the ramped supply (running). res_xhigh_po body TC restored.
 * Pin currents are averaged over 0.1 ms: single points carry C dV/dt noise.
-* Run from a scratch folder: ngspice -b /work/main/benches/blocks/hb_start_ramp.sp
+* Run: make block B=hb_start_ramp
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/xschem/hb_core.spice
-.include ../../build/xschem/hb_start.spice
+.include $ROOT/build/xschem/hb_core.spice
+.include $ROOT/build/xschem/hb_start.spice
 .option gmin=1e-15 abstol=1e-16
 .param vsup=1.8
 
@@ -44,7 +44,7 @@ x2r VDDR 0 VDDR VBPPR VBNPR hb_start
 .control
 set num_threads=1
 listing e > hb_listing.txt
-set hb_tc = ( `python3 /work/main/tools/restore_tc.py hb_listing.txt tt` )
+set hb_tc = ( `python3 $ROOT/tools/restore_tc.py hb_listing.txt tt` )
 set hb_tc1 = $hb_tc[1]
 set hb_tc2 = $hb_tc[2]
 foreach hb_body $hb_tc[3-$#hb_tc]

@@ -4,7 +4,7 @@ hb_sum trim mismatch, tt_mm 1.8 V 27 C
 * hb_sum_mm.sp  seeded mismatch of the 7-to-8 step
 * ----------------------------------------------------------------------------
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
-.include ../../build/xschem/hb_sum.spice
+.include $ROOT/build/xschem/hb_sum.spice
 .option gmin=1e-15 abstol=1e-16
 .temp 27
 
@@ -12,7 +12,7 @@ hb_sum trim mismatch, tt_mm 1.8 V 27 C
 vdd   VDD 0 1.8
 vpdd  PDD 0 0
 
-* core stand-in: the contract's pfet diodes on ideal sinks
+* core stand-in: hb_core's pfet diodes on ideal sinks
 xdp0 VBPP VBPP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xdp1 VBPP VBPP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xdp2 VBPP VBPP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725

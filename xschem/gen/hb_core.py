@@ -8,7 +8,7 @@ from cells import write_cell
 P = dict(L=4, W=4)
 RU = '73'    # unit segment length
 devs = []
-# PTAT pfet mirror, fixed by contract
+# PTAT pfet mirror, sized with hb_sum's legs
 for i in range(4):
     devs.append(('p', 'MP2_%d' % (i + 1), dict(D='VBPP', G='VBPP', S='VDD', B='VDD'), P,
                  'VBPP diode, fixed' if i == 0 else ''))

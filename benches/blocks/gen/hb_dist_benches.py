@@ -23,7 +23,7 @@ def deck(title, banner, corner, vsup, temp, control, extra=""):
 * {banner}
 * ----------------------------------------------------------------------------
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {corner}
-.include ../../build/xschem/hb_dist.spice
+.include $ROOT/build/xschem/hb_dist.spice
 .option gmin=1e-15 abstol=1e-16
 .temp {temp}
 

@@ -25,7 +25,7 @@ for suffix, (corner, vsup, temp) in CORNERS.items():
 * {name}  hb_sum codes 0 to 15, ISUM and ICB
 * ----------------------------------------------------------------------------
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {corner}
-.include ../../build/xschem/hb_sum.spice
+.include $ROOT/build/xschem/hb_sum.spice
 .option gmin=1e-15 abstol=1e-16
 .temp {temp}
 
@@ -33,7 +33,7 @@ for suffix, (corner, vsup, temp) in CORNERS.items():
 vdd   VDD 0 {vsup}
 vpdd  PDD 0 0
 
-* core stand-in: the contract's pfet diodes on ideal sinks
+* core stand-in: hb_core's pfet diodes on ideal sinks
 {diodes_p}
 ip    VBPP 0 dc 25n ac 0
 {diodes_c}

@@ -20,3 +20,10 @@ from schematic simulation in ngspice 45 with the kit's models unless an entry sa
 | F11 | benches | One supply ramp (tt, 70 C, 1.98 V) jumped in a single time step to a false state with VX at -0.9 V and VBPC at -0.2 V, and stayed there: every output read 7 uA. | The trapezoidal rule accepted a non-physical Newton solution on the ramp; a 0.05 us step limit or Gear integration both give the right 104.6 nA. | `.option method=gear` in benches/loads.inc, which every bench includes. |
 | F12 | benches | trimsweep read a largest step of 3.04% at ss_cold, against 2.84% from one operating point per code. | With 40 us per code, the stacked PTAT devices of the smallest legs had not settled after their switch closed. | 100 us per code; 2.83% at ss_cold. |
 | F13 | benches | The start-up ramp at ff_hot ran over 8 minutes, and VBPP read 0.71 V at zero supply. | With `uic`, ngspice started the nodes at their .nodeset values instead of zero. | The ramp runs start from the operating point at zero supply, where every node is at zero. |
+| F14 | hb_sum | W = 0.42 um legs carried about ten times their W/L share against the W = 4 um core diodes, and the ratio fell 42% from 0 to 70 C. | Narrow-width model bin. | Legs at W = 0.6 um and L = 8 to 20 um only, where current scales as 1/L within 0.1%. |
+| F15 | hb_sum | Identical-unit PTAT legs put 1500 to 2040 um² of gate on VBPP (2.9 pF, a 6.6 us rail). | A PTAT unit of 0.29 nA needs a four-device stack in every one of 43 units. | Four-unit single devices plus two calibrated stacks for legs 0 and 1: 156 um², 0.67 pF, 1.5 us. |
+| F16 | hb_sum | Series pfet stacks did not add up as one long device (two L = 14.7 um in series carried 0.59 of one, four carried 0.335). | Drain-voltage and body effects along the stack. | Stack lengths set in simulation (L = 19.7 and 17.4 um). |
+| F17 | hb_sum | The base leg's switch dropped 0.23 to 0.27 V. | Its body at VDD raised its threshold to 1.12 V. | Each switch's body on its own source: 70 mV at tt, 150 mV at ss. |
+| F18 | hb_dist | A W = 2 um output over a W = 1 um master gave a ratio of 2.24 (ff) to 2.48 (ss), beyond the trim range at ss. | W = 1 and 2 um fall in different model bins. | Each output is two W = 1 um, L = 20 um devices: ratio 2.000 at every corner. |
+| F19 | hb_dist | VBN read 1871 V in the first netlist. | ICB did not reach the VCN stack and VBN was not tied to ISUM: an xschem cell cannot put two ports on one net without a device. | Kit metal resistors (res_generic_m1) tie VBN to ISUM and VCN to ICB. |
+| F20 | hb_pd | The wake chain is still moving when the kick ends at tt in the block bench (VBN 0.39 V against 0.63 V). | Each step waits for the one before: VBPP, then VCD, then VBPC, and only then the VBN copies deliver. | Not changed in this cut: the whole-circuit wake bench reads at most 24.7 us at every corner, within the 50 us row. |
