@@ -26,4 +26,4 @@ were run afterwards, and docs/review.md names the runs.
      - bench fault
      - Finals come from a separate reference run at the working point, checked to lie in 85 to 125
        nA, and an output outside 2% at the end of its window counts as the whole window.
-     - wake bench; tests/test_measure.py
+     - wake bench; planted fault injector_blocked; tests/test_measure.py

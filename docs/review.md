@@ -23,4 +23,4 @@ README.md, section 2. Every figure is from schematic simulation; nothing is draw
 | R14 | A stuck injector shows only on VSS. | inj bench with the start-up cell on its own VDD and VSS; the larger pin is the figure. | Met. |
 | R15 | function_corners window 85 to 125 nA. | The row itself. | Met. |
 | S1 | The CTAT branch wakes after the kick. | hb_pd precharges VCD and VBPC during the kick; wake bench at ss_cold. | Met: at most 24.7 us at ss_cold. |
-| S2 | The wake bench could pass a circuit that never woke. | The wake bench reads finals from a separate reference run and counts an output outside 2% at the end of its window as the whole window. | Handled in the bench; a planted case is not written. |
+| S2 | The wake bench could pass a circuit that never woke. | The wake bench reads finals from a separate reference run and counts an output outside 2% at the end of its window as the whole window; the planted fault `injector_blocked` (the macro does not wake after power-down) must fail wake. | Handled; the planted case fails wake (145 to 155 us at tt). |
