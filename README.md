@@ -73,7 +73,7 @@ curvature, mostly from the summing legs and the core diodes lying in different m
 rows tempco and line are missed and gate nothing.
 
 The trim code is chosen at 27 C and 1.8 V at each corner as the code nearest 98 nA, one offset of -2%
-for every corner, which centres the typical 0 to 70 C box (97.6 to 101.6 nA over supply and
+for every corner, which centres the typical 0 to 70 C box (97.6 to 101.8 nA over supply and
 temperature at code 8).
 
 Rows not yet met, cells and faults not yet built, and the reasons, stand in `signoff/pending`, which CI
