@@ -15,7 +15,7 @@
 * load supply
 eld  VLD 0 VDD 0 1
 
-* loads
+* loads, typed out by benches/gen/fixtures.py loads
 vm0  VLD   ls0  0
 xl0  IOUT0 IOUT0 ls0 VLD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 +     nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1

@@ -11,7 +11,8 @@
 vdd  VDD 0 dc {vdd}
 rpd  PD 0 10k
 
-* trim codes 0..15, windows of 100 us from 100 us
+* trim codes 0..15, windows of 100 us from 100 us,
+* typed out by benches/gen/fixtures.py trimcodes
 vt3  TS3 0 pwl(0 0 900u 0 900.01u {vdd})
 vt2  TS2 0 pwl(0 0 500u 0 500.01u {vdd} 900u {vdd} 900.01u 0 1300u 0 1300.01u {vdd})
 vt1  TS1 0 pwl(0 0 300u 0 300.01u {vdd} 500u {vdd} 500.01u 0 700u 0 700.01u {vdd} 900u {vdd} 900.01u
