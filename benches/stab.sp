@@ -2,10 +2,10 @@
 * ----------------------------------------------------------------------------
 * The operating point is set with .nodeset and checked: the outputs and the
 * core's PTAT and CTAT currents (its VBPP and VBPC diodes, read on the
-* schematic's devices) must carry at least half their design currents. Each loop is opened by injecting
-* an AC current at one of its two nodes and then at the other; for a
-* unilateral two-node loop the product of the two transfers is the loop
-* gain, so no node is broken.
+* schematic's devices) must carry at least half their design currents. Each
+* loop is opened by injecting an AC current at one of its two nodes and then
+* at the other; for a unilateral two-node loop the product of the two
+* transfers is the loop gain, so no node is broken.
 *   CTAT loop: VCD (MN5 drain, MN6 gate) and VX (MN6 source, MN5 gate, RC top)
 *   beta-multiplier: VBNP (MN1/MN2 gates) and VBPP (MP1/MP2 gates)
 

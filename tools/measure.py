@@ -28,6 +28,13 @@ class MeasureError(Exception):
     pass
 
 
+def require_working_state(name, value_na, what=None):
+    """A current under half its design value means the circuit sits off its working state."""
+    design = DESIGN_NA[name]
+    if value_na < 0.5 * design:
+        raise MeasureError(f"{what or name} at {value_na:.1f} nA, under half of {design:g} nA: the operating point is not the working state")
+
+
 # ---- input --------------------------------------------------------------------
 
 def read_wrdata(path):
@@ -254,10 +261,8 @@ def trimsweep_bench(folder):
 
 def stab_bench(folder):
     point = read_wrdata_single(Path(folder) / "op.txt")
-    for name, design in DESIGN_NA.items():
-        value = 1e9 * float(column(point, name)[0])
-        if value < 0.5 * design:
-            raise MeasureError(f"{name} at {value:.1f} nA, under half of {design:g} nA: the operating point is not the working state")
+    for name in DESIGN_NA:
+        require_working_state(name, 1e9 * float(column(point, name)[0]))
     lines, margins = [f"* operating point: outputs {1e9 * float(point['iout'][0]):.2f} nA, "
                       f"IP {1e9 * float(point['ip'][0]):.2f} nA, IC {1e9 * float(point['ic'][0]):.2f} nA"], []
     for loop in ("ctat", "beta"):
@@ -302,15 +307,14 @@ def mismatch_bench(folder):
         raise MeasureError("mismatch needs eight outputs")
     mean_na = 1e9 * float(np.mean(currents))
     # a mismatch sample may move the mean across the function window's edge, not to half of it
-    if mean_na < 0.5 * 100.0:
-        raise MeasureError(f"mean {mean_na:.1f} nA, under half of 100 nA: the operating point is not the working state")
+    require_working_state("iout", mean_na, "mean output")
     return [f"* imean {mean_na:.3f} nA", f"dev_pct = {output_deviation(currents):.4f}"]
 
 
 def inj_bench(folder):
     table = read_wrdata_single(Path(folder) / "inj.txt")
     mean_na = 1e9 * float(column(table, "imean")[0])
-    if mean_na < 0.5 * 100.0:
+    if mean_na < 0.5 * DESIGN_NA["iout"]:
         raise MeasureError(f"outputs at {mean_na:.1f} nA: the core does not conduct, so the injector was never due to release")
     vdd_pin, vss_pin = (1e9 * abs(float(column(table, name)[0])) for name in ("ivdd", "ivss"))
     return [f"* start-up VDD pin {vdd_pin:.3f} nA, VSS pin {vss_pin:.3f} nA, outputs {mean_na:.2f} nA",

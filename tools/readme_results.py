@@ -9,7 +9,6 @@ spec/table.md. The label names the run (where, when, which commit, how long).
 The text between the results markers of README.md is replaced.
 """
 
-import re
 import sys
 from pathlib import Path
 
