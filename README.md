@@ -42,7 +42,7 @@ The table below is the specification table of the sign-off run named in its firs
 simulation in ngspice (no block is drawn yet), with the res_xhigh_po body TC restored in every run.
 
 <!-- results: begin -->
-Run: bash .ci/run on a clean clone of commit 2226303 with an empty HOME, 2026-12-23: 39 tests passed, signoff run 190 s (whole CI 3 min 25 s on 8 cores), verdict SIGNOFF OPEN (model_agreement, and one planted fault's listed miss, are open). Schematic simulation; no layout extracted.
+Run: bash .ci/run on a clean clone of commit 3ac7b88 with an empty HOME, 2026-12-23: 39 tests passed, signoff run 186 s (whole CI 3 min 22 s on 8 cores), verdict SIGNOFF OPEN (model_agreement, and one planted fault's listed miss, are open). Schematic simulation; no layout extracted.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
