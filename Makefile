@@ -7,7 +7,7 @@ CORNER     ?= tt
 CONFIG     := signoff/hopbias.toml
 XSCHEM_CFG := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlist sim block test signoff clean
+.PHONY: all netlist layout crossings sim block test signoff clean
 
 all: netlist
 
@@ -19,6 +19,21 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	HOME=$(XSCHEM_CFG) xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+
+# drawn blocks: one Magic Tcl script each, GDS into build/layout
+DRAWN      := hb_start hb_pd
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
+
+# every crossing of process with the passives' corners, outside CI; table into doc/
+crossings: netlist
+	python3 tools/crossings.py
 
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
