@@ -7,24 +7,19 @@
 With no arguments it writes the committed sizes:
     python3 xschem/gen/hb_sum_dist.py
 is the same as
-    python3 xschem/gen/hb_sum_dist.py 0.6 14.7 0.6 16.7 5 --lp2 17.4 --lp1 19.7
+    python3 xschem/gen/hb_sum_dist.py 5
 """
 import argparse
 
 from cells import XSCHEM, mark
 
 ap = argparse.ArgumentParser(description="types out hb_sum.sch and hb_dist.sch")
-ap.add_argument("WP", type=float, nargs="?", default=0.6, help="PTAT device W in hb_sum")
-ap.add_argument("LP4", type=float, nargs="?", default=14.7, help="PTAT 4-unit device L in hb_sum")
-ap.add_argument("WC", type=float, nargs="?", default=0.6, help="CTAT device W in hb_sum")
-ap.add_argument("LC", type=float, nargs="?", default=16.7, help="CTAT device L in hb_sum")
 ap.add_argument("NS", type=int, nargs="?", default=5, help="series nfets in the hb_dist VCN stack")
-ap.add_argument("--lp2", type=float, default=17.4, help="L of the 2-stack PTAT devices (leg 1)")
-ap.add_argument("--lp1", type=float, default=19.7, help="L of the 4-stack PTAT devices (leg 0)")
 ap.add_argument("--no-split", action="store_true", help="one W 2 device an output instead of two W 1")
 args = ap.parse_args()
 SPLIT = not args.no_split
-P = dict(WP=args.WP, LP4=args.LP4, LP2=args.lp2, LP1=args.lp1, WC=args.WC, LC=args.LC, NS=args.NS)
+UNIT = dict(W=2, L=5)       # the core diodes' unit pfet (hb_core)
+P = dict(NS=args.NS)
 
 JUNC = ('nf=1 mult=1 ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
         'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
@@ -86,51 +81,54 @@ def symbol(path, pins, title):
 SUM_PINS = "VDD VSS PDD VBPP VBPC TRIM3 TRIM2 TRIM1 TRIM0 ISUM ICB".split()
 s = Sheet()
 s.text("hb_sum.sch  summing mirror, trim legs, cascode-bias leg", -300, -500, 0.4)
-s.text("Weight a is the L of the PTAT devices on VBPP (about 0.42 x IP at code 8), weight b the L of the CTAT devices on VBPC (about 0.99 x IC)", -300, -440, 0.25)
-s.text("CTAT part: one device a unit. PTAT part: one device for 4 units; legs 0 and 1 use stacks whose L was set in", -300, -410, 0.25)
-s.text("simulation to 1/4 and 1/2 of that device, because a stack of these devices is not L-additive. Retune all PTAT L together.", -300, -380, 0.25)
-s.text("Base leg 28 units, trim legs 1, 2, 4, 8 units: s/B = 1/28, trim +-21.1 %, steps 2.8 %", -300, -350, 0.25)
-s.text("Legs sized for rail wake, not matching. Keep W 0.6 and L 8 to 20: current scales as 1/L there, while narrower or shorter devices drift 30 % against the diodes over 0 to 70 C", -300, -320, 0.25)
+s.text("Every pfet is the core diodes' unit, W 2 L 5 (hb_core: 20 units on VBPP, 12 on VBPC), so each leg-to-diode ratio is a count", -300, -440, 0.25)
+s.text("and stays flat over temperature and corner. One device carries 4 unit legs (IP/20 on VBPP, IC/12 on VBPC);", -300, -410, 0.25)
+s.text("stacks of 2 and 4 identical devices give the 1/2 and 1/4 fractions (legs 1 and 0, and 3 of the base leg's 27).", -300, -380, 0.25)
+s.text("Base leg 27 unit legs, trim legs 1, 2, 4, 8: s/B = 1/27, reach +-21.7 %, steps 2.90 %, for the untrimmed spread over process and passives", -300, -350, 0.25)
+s.text("nfet switches into ISUM (about 0.55 V): gate drive at least 0.3 V over VT at 1.62 V, no well on a leg node", -300, -320, 0.25)
 for i, pin in enumerate(SUM_PINS):
     s.port(i, pin)
 
-legs = [("B", 28, "VSS")] + [(str(i), 2 ** i, f"TRIMB{i}") for i in range(4)]
-# PTAT part of each leg: (copies in parallel, devices in series, L)
-PTAT = {"B": (7, 1, P["LP4"]), "3": (2, 1, P["LP4"]), "2": (1, 1, P["LP4"]),
-        "1": (1, 2, P["LP2"]), "0": (1, 4, P["LP1"])}
+legs = [("B", "VDD")] + [(str(i), f"TRIMS{i}") for i in range(4)]
+# each leg, per weight: groups of (parallel copies, devices in series)
+SHAPE = {"B": [(6, 1), (1, 2), (1, 4)], "3": [(2, 1)], "2": [(1, 1)], "1": [(1, 2)], "0": [(1, 4)]}
+UNITS = {"B": 27, "3": 8, "2": 4, "1": 2, "0": 1}
 y = 0
-for leg, count, gate in legs:
+for leg, gate in legs:
     node = f"LEG{leg}"
-    copies, series, length = PTAT[leg]
-    s.text(f"leg {leg}: {count} unit(s); PTAT {copies} x ({series} in series, W {P['WP']} L {length}), CTAT {count} x (W {P['WC']} L {P['LC']})", 0, y - 60, 0.3)
-    for c in range(copies):
-        x = 100 + c * 150
-        chain = ["VDD"] + [f"NP{leg}_{c}{chr(65 + j)}" for j in range(series - 1)] + [node]
-        for j in range(series):
-            s.mos("pfet", f"MPP{leg}_{c}{chr(65 + j)}", x, y + 100 * j, P["WP"], length, chain[j + 1], "VBPP", chain[j], "VDD")
-    for u in range(count):
-        x = 1300 + (u % 14) * 150
-        yy = y + (u // 14) * 100
-        s.mos("pfet", f"MPC{leg}_{u}", x, yy, P["WC"], P["LC"], node, "VBPC", "VDD", "VDD")
-    sx = 3600
-    s.mos("pfet", f"MSW{leg}", sx, y, 1, 1, "ISUM", gate, node, node)
-    s.text("switch W 1 L 1, own nwell at its source: no body effect, low drop" if leg == "B" else "switch, on for TRIM = 1", sx + 60, y + 40)
-    y += max(4, series, (count + 13) // 14) * 100 + 200
+    shape = " + ".join(f"{copies} x {series}" for copies, series in SHAPE[leg])
+    s.text(f"leg {leg}: {UNITS[leg]} unit leg(s); PTAT and CTAT each {shape} (copies x devices in series, W {UNIT['W']} L {UNIT['L']})", 0, y - 60, 0.3)
+    for part, rail, x0 in (("P", "VBPP", 100), ("C", "VBPC", 1300)):
+        c = 0
+        for copies, series in SHAPE[leg]:
+            for _ in range(copies):
+                x = x0 + c * 150
+                chain = ["VDD"] + [f"N{part}{leg}_{c}{chr(65 + j)}" for j in range(series - 1)] + [node]
+                for j in range(series):
+                    s.mos("pfet", f"MP{part}{leg}_{c}{chr(65 + j)}", x, y + 100 * j, UNIT["W"], UNIT["L"],
+                          chain[j + 1], rail, chain[j], "VDD")
+                c += 1
+    sx = 2600
+    s.mos("nfet", f"MSW{leg}", sx, y, 1, 1, node, gate, "ISUM", "VSS")
+    s.text("base switch, always on: every leg sees the same drop" if leg == "B" else "switch, on for TRIM = 1", sx + 60, y + 40)
+    y += max(4, max(series for _, series in SHAPE[leg])) * 100 + 200
 
-# TRIM inverters behind the PD header
+# TRIM buffers behind the PD header
 y0 = y + 100
-s.text("TRIM inverters and their header, L 1 for low leakage, header off in power-down", 0, y0 - 60, 0.3)
+s.text("TRIM buffers, two inverters a bit, L 1 for low leakage, header off in power-down", 0, y0 - 60, 0.3)
 s.mos("pfet", "MHDR", 100, y0, 0.42, 1, "HDR", "PDD", "VDD", "VDD")
 for i in range(4):
-    x = 400 + i * 300
+    x = 400 + i * 500
     s.mos("pfet", f"MIP{i}", x, y0, 0.42, 1, f"TRIMB{i}", f"TRIM{i}", "HDR", "VDD")
     s.mos("nfet", f"MIN{i}", x, y0 + 150, 0.42, 1, f"TRIMB{i}", f"TRIM{i}", "VSS", "VSS")
+    s.mos("pfet", f"MJP{i}", x + 200, y0, 0.42, 1, f"TRIMS{i}", f"TRIMB{i}", "HDR", "VDD")
+    s.mos("nfet", f"MJN{i}", x + 200, y0 + 150, 0.42, 1, f"TRIMS{i}", f"TRIMB{i}", "VSS", "VSS")
 
 # cascode-bias leg
 y1 = y0 + 400
-s.text("cascode-bias leg, no switch: 4 copies of a VBPC diode device, ICB = 4/6 x IC", 0, y1 - 60, 0.3)
-for k in range(4):
-    s.mos("pfet", f"MCB{k}", 100 + k * 300, y1, 4, 4, "ICB", "VBPC", "VDD", "VDD")
+s.text("cascode-bias leg, no switch: 6 units on VBPC, ICB = IC/2", 0, y1 - 60, 0.3)
+for k in range(6):
+    s.mos("pfet", f"MCB{k}", 100 + k * 150, y1, UNIT["W"], UNIT["L"], "ICB", "VBPC", "VDD", "VDD")
 s.save(XSCHEM / "hb_sum.sch")
 symbol(XSCHEM / "hb_sum.sym", SUM_PINS, "hb_sum")
 
