@@ -21,7 +21,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 
 # drawn blocks: one Magic Tcl script each, GDS into build/layout
-DRAWN      := hb_start hb_pd
+DRAWN      := hb_core hb_start hb_sum hb_pd
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)

@@ -7,11 +7,16 @@
 # port label on one vertical M3 spine. Nets whose tracks do not overlap share
 # a track height. Units are um.
 #
-# Row:     {up|down nfet|pfet|res DEVICES}; up rows face the channel above,
-#          a down row (the top row only) the channel below.
+# Row:     {up|down nfet|pfet|res DEVICES ?ring?}; up rows face the channel
+#          above, a down row (the top row only) the channel below. An up
+#          nfet row marked ring gets a substrate ring closed by its tap strip.
 # Device:  {NAME nfet|pfet W L LEFT GATE RIGHT}  or  {NAME res L NX LEFT RIGHT}
 #          LEFT and RIGHT are the nets of the diffusion strips or resistor
 #          heads. A pfet in a down row gets its own n-well and tap.
+#          {NAME array L {{SEG BOTTOM TOP} ...}}: straight res_xhigh_po_0p35
+#          segments side by side in one substrate ring, in an up row above
+#          another up row; bottom heads go to the channel below, top heads
+#          to the channel above.
 
 namespace eval hb {
     variable grid      0.005
@@ -32,6 +37,10 @@ namespace eval hb {
     variable pins   {}          ;# {net x y row chan dir}
     variable devs   {}          ;# {name row}
     variable wells  {}          ;# {row x1 x2} own wells of pfets in down rows
+    variable rings  {}          ;# {row x1 y1 x2 y2 ties} array rings, trial heights
+    variable seg_pitch 0.83     ;# segment centres: the kit's own nx pitch
+    variable ring_w    0.17     ;# ring strip
+    variable ring_gap  0.48     ;# ring to poly: the kit's own guard gap
 }
 
 proc hb::snap {v} {
@@ -151,12 +160,104 @@ proc hb::res {dev x y row chan} {
     return [list $x2 $y2]
 }
 
+# straight segments in one ring, ring's lower left at x y; records both heads
+proc hb::resarray {dev x y row} {
+    variable pins
+    variable devs
+    variable rings
+    variable seg_pitch; variable ring_w; variable ring_gap
+    lassign $dev name - l segs
+    set in [expr {$ring_w + $ring_gap}]
+    set sx [expr {$x + $in}]
+    set top $y
+    set ties {}
+    foreach seg $segs {
+        lassign $seg sname bot tp
+        box ${sx}um [snap [expr {$y + $in}]]um ${sx}um [snap [expr {$y + $in}]]um
+        magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 $sname l $l nx 1 guard 0
+        lassign [place_at $sname $sx [expr {$y + $in}]] x1 y1 x2 y2
+        lappend devs [list $sname $row]
+        set cx [expr {($x1 + $x2) / 2.0}]
+        # head centres 1.08 in from the poly ends; VSS heads tie to the ring
+        if {$bot eq "VSS"} {
+            lappend ties [list $cx bottom]
+        } else {
+            lappend pins [list $bot $cx [expr {$y1 + 1.08}] $row [expr {$row - 1}] down v]
+        }
+        if {$tp eq "VSS"} {
+            lappend ties [list $cx top]
+        } else {
+            lappend pins [list $tp  $cx [expr {$y2 - 1.08}] $row $row up v]
+        }
+        set sx [snap [expr {$sx + $seg_pitch}]]
+        set top $y2
+    }
+    set x2 [expr {$sx - $seg_pitch + 0.35 + $in}]
+    set y2 [expr {$top + $in}]
+    lappend rings [list $row $x $y $x2 $y2 $ties]
+    return [list $x2 $y2]
+}
+
+# substrate ring on li, its bridge down to the row's tap strip at ty, and
+# li ties from VSS heads (x, top or bottom) across the gap to the ring
+proc hb::ring {x1 y1 x2 y2 ty ties} {
+    variable ring_w
+    variable ring_gap
+    set w $ring_w
+    foreach t $ties {
+        lassign $t cx side
+        if {$side eq "bottom"} {
+            rect locali [expr {$cx-0.085}] $y1 [expr {$cx+0.085}] [expr {$y1+$w+$ring_gap+1.0}]
+        } else {
+            rect locali [expr {$cx-0.085}] [expr {$y2-$w-$ring_gap-1.0}] [expr {$cx+0.085}] $y2
+        }
+    }
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1+$w}]  $x1 [expr {$y2-$w}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1+$w}] $y2  [expr {$x2-$w}] $y1 $x2 $y2] {
+        rect psubdiff $a $b $c $d
+        rect locali   $a $b $c $d
+    }
+    rect psubdiffcont [expr {$x1+0.3}] $y1 [expr {$x2-0.3}] [expr {$y1+$w}]
+    rect psubdiffcont [expr {$x1+0.3}] [expr {$y2-$w}] [expr {$x2-0.3}] $y2
+    rect psubdiffcont $x1 [expr {$y1+0.3}] [expr {$x1+$w}] [expr {$y2-0.3}]
+    rect psubdiffcont [expr {$x2-$w}] [expr {$y1+0.3}] $x2 [expr {$y2-0.3}]
+    rect psubdiff $x1 [expr {$ty+0.40}] $x2 [expr {$y1+$w}]
+    rect locali   $x1 [expr {$ty+0.40}] $x2 [expr {$y1+$w}]
+}
+
+# sides and top of a row's substrate ring, from x = 0 to x2; its tap strip
+# (0 to xmax, bottom at ty) closes it, the top strip's bottom at yt. Sides
+# and bridges keep clear of the strip's contacts.
+proc hb::fence {x2 xmax ty yt} {
+    variable ring_w
+    variable tap_gap
+    set w   $ring_w
+    set xl  [expr {-$tap_gap - $w}]
+    set xr  [expr {$x2 + $tap_gap}]
+    set top [expr {$yt + $w}]
+    foreach {a b} [list $xl [expr {$xl+$w}] $xr [expr {$xr+$w}]] {
+        rect psubdiff     $a [expr {$ty+0.40}] $b $top
+        rect locali       $a [expr {$ty+0.40}] $b $top
+        rect psubdiffcont $a [expr {$ty+0.9}]  $b [expr {$top-0.3}]
+    }
+    rect psubdiff     $xl $yt [expr {$xr+$w}] $top
+    rect locali       $xl $yt [expr {$xr+$w}] $top
+    rect psubdiffcont [expr {$xl+0.3}] $yt [expr {$xr+$w-0.3}] $top
+    rect psubdiff $xl [expr {$ty+0.28}] 0.1 [expr {$ty+0.53}]
+    rect locali   $xl [expr {$ty+0.10}] 0.1 [expr {$ty+0.43}]
+    if {$xr + $w > $xmax - 0.12} {
+        rect psubdiff [expr {$xmax-0.1}] [expr {$ty+0.28}] [expr {$xr+$w}] [expr {$ty+0.53}]
+        rect locali   [expr {$xmax-0.1}] [expr {$ty+0.10}] [expr {$xr+$w}] [expr {$ty+0.43}]
+    }
+}
+
 # ---- block -------------------------------------------------------------------
 
-proc hb::build {cell rows ports} {
+proc hb::build {cell rows ports {labels {}}} {
     variable pins
     variable devs
     variable wells
+    variable rings
     variable tap_h; variable tap_gap; variable gap_n; variable gap_p; variable gap_r
     variable strap_w; variable track_w; variable pitch; variable track0; variable track_gap
     variable spine_w; variable spine_sep; variable keep_out
@@ -167,9 +268,11 @@ proc hb::build {cell rows ports} {
     set xmax 0.0
     set rowtop {}
     set rowbot {}
+    set rowx2 {}
     for {set i 0} {$i < $nrow} {incr i} {
         lassign [lindex $rows $i] orient kind list
         set base [expr {100.0 * $i}]
+        set right 0.0
         set chan [expr {$orient eq "up" ? $i : $i - 1}]
         set x 0.0
         set top $base
@@ -178,6 +281,12 @@ proc hb::build {cell rows ports} {
             if {$model eq "res"} {
                 lassign [res $d $x $base $i $chan] x2 y2
                 set x [expr {$x2 + $gap_r}]
+            } elseif {$model eq "array"} {
+                if {$orient ne "up" || $i == 0 || [lindex $rows $i-1 0] ne "up"} {
+                    error "[lindex $d 0]: an array needs an up row above another up row"
+                }
+                lassign [resarray $d $x $base $i] x2 y2
+                set x [expr {$x2 + $gap_n}]
             } else {
                 lassign [mos $d $x $base $orient $i $chan] x2 y2
                 set x [expr {$x2 + ($model eq "nfet" ? $gap_n : $gap_p)}]
@@ -191,7 +300,9 @@ proc hb::build {cell rows ports} {
             }
             if {$y2 > $top} { set top $y2 }
             if {$x2 > $xmax} { set xmax $x2 }
+            if {$x2 > $right} { set right $x2 }
         }
+        lappend rowx2 $right
         lappend rowtop [expr {$top - $base}]
         lappend rowbot $base
     }
@@ -267,20 +378,23 @@ proc hb::build {cell rows ports} {
         set ext {}
         foreach net [lindex $chan_nets $c] {
             set xs {}
-            set fromabove 0
+            set above 0
+            set below 0
             foreach p $pins {
                 lassign $p pn px py row chan dir
                 if {$chan != $c || $pn ne $net} continue
                 lappend xs $px
-                if {$dir eq "down"} { set fromabove 1 }
+                if {$dir eq "down"} { set above 1 } else { set below 1 }
             }
             if {[dict exists $spinex $net]} { lappend xs [dict get $spinex $net] }
-            lappend ext [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $fromabove]
+            # zone: 0 reached from below, 1 from both sides, 2 from above
+            set zone [expr {$above ? ($below ? 1 : 2) : 0}]
+            lappend ext [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $zone]
         }
-        # left-edge packing in two zones
+        # left-edge packing zone by zone, so that no strap passes a pad it could touch
         set slots {}
         set k0 0
-        foreach zone {0 1} {
+        foreach zone {0 1 2} {
             set ends {}
             foreach e [lsort -real -index 1 $ext] {
                 lassign $e net x1 x2 fa
@@ -371,6 +485,18 @@ proc hb::build {cell rows ports} {
         side_tap $tx [expr {$y1 + 0.4}] [expr {$y2 - 0.4}] $sx
         rect nwell $x1 $y1 [expr {$tx + 0.71}] $y2
     }
+    foreach r $rings {
+        lassign $r row x1 y1 x2 y2 ties
+        set dy [lindex $rowy $row]
+        ring $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}] [lindex $tapy $row] $ties
+    }
+    for {set i 0} {$i < $nrow} {incr i} {
+        lassign [lindex $rows $i] orient kind list opt
+        if {$opt ne "ring"} continue
+        if {$orient ne "up" || $kind ne "nfet"} { error "row $i: only an up nfet row takes a ring" }
+        set top [expr {[lindex $rowy $i] + [lindex $rowbot $i] + [lindex $rowtop $i]}]
+        fence [lindex $rowx2 $i] $xmax [lindex $tapy $i] [expr {$top + $tap_gap}]
+    }
 
     # straps and tracks
     set c 0
@@ -417,6 +543,15 @@ proc hb::build {cell rows ports} {
         label $net c metal3
         port make $n
         incr n
+    }
+
+    # inner nets that benches probe: a label on a strap's pad
+    foreach net $labels {
+        set p [lsearch -inline -index 0 $pins $net]
+        if {$p eq ""} { error "label $net has no pin" }
+        lassign $p - px py
+        box [snap [expr {$px-0.05}]]um [snap [expr {$py-0.05}]]um [snap [expr {$px+0.05}]]um [snap [expr {$py+0.05}]]um
+        label $net c metal2
     }
     puts "block: $cell [format %.2f $xmax] x [format %.2f $ytop] um"
 }
