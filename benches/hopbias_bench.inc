@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* hopbias_bench.inc  macro under test with its output loads
+* hopbias_bench.inc  macro under test, output loads, reference segment
 * ----------------------------------------------------------------------------
 
 .include ../spice/hopbias.spice
@@ -7,3 +7,5 @@
 
 xtop VDD 0 PD TRIM3 TRIM2 TRIM1 TRIM0
 +    IOUT7 IOUT6 IOUT5 IOUT4 IOUT3 IOUT2 IOUT1 IOUT0 hopbias
+
+.include reference_segment.inc

@@ -2,8 +2,10 @@
 * ----------------------------------------------------------------------------
 * The macro is wired as in spice/hopbias.spice, except that hb_start has its
 * own VDD and VSS sources, so that an injector stuck on shows on either pin.
-* The supply ramps from zero in 10 us; the pins are read after 350 us. A
-* second run in power-down prints the cell's own share of the PD current.
+* The supply ramps from zero in 10 us; the pins are read after 350 us, and
+* with them the voltages on RP and RC and the reference segment, from which
+* measure.py reads the core's currents. A second run in power-down prints the
+* cell's own share of the PD current.
 
 .include loads.inc
 .include trim_code.inc
@@ -34,16 +36,23 @@ cw_vcn   VCN  0 40f
 cw_pdb   PDB  0 20f
 cw_pdd   PDD  0 20f
 
+.include reference_segment.inc
+
 .control
 save v(vdd) i(vdds) i(vsss) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+save v(xcore.sp) v(xcore.vx) v(hb_rref) i(vhb_rref)
 tran 0.5u 400u
 meas tran hb_vdd_pin avg i(vdds) from=350u to=400u
 meas tran hb_vss_pin avg i(vsss) from=350u to=400u
 let isum = i(vm0) + i(vm1) + i(vm2) + i(vm3) + i(vm4) + i(vm5) + i(vm6) + i(vm7)
 meas tran hb_out avg isum from=350u to=400u
 let hb_mean = hb_out / 8
-echo "ivdd ivss imean" > inj.txt
-echo "$&hb_vdd_pin $&hb_vss_pin $&hb_mean" >> inj.txt
+meas tran hb_vsp avg v(xcore.sp) from=350u to=400u
+meas tran hb_vvx avg v(xcore.vx) from=350u to=400u
+meas tran hb_vref avg v(hb_rref) from=350u to=400u
+meas tran hb_iref avg i(vhb_rref) from=350u to=400u
+echo "ivdd ivss imean vsp vvx vref iref" > inj.txt
+echo "$&hb_vdd_pin $&hb_vss_pin $&hb_mean $&hb_vsp $&hb_vvx $&hb_vref $&hb_iref" >> inj.txt
 
 * the start-up cell's own share in power-down, printed only (review R8)
 let hb_vdd = v(vdd)[length(v(vdd)) - 1]

@@ -1,6 +1,7 @@
 * startup: from all nodes at zero with 1 us and 1 ms supply ramps
 * ----------------------------------------------------------------------------
-* The reference run starts at the working point and holds 1 ms. The two ramp
+* The reference run starts at the working point, which is written whole
+* (hb_state.raw) for the working-state check, and holds 1 ms. The two ramp
 * runs start from the operating point at zero supply, where every node is at
 * zero; uic is not used, since ngspice then starts nodes at their .nodeset
 * values. They are read 2 ms after the ramp ends, together with the
@@ -16,6 +17,9 @@ rpd  PD 0 10k
 .control
 set wr_singlescale
 set wr_vecnames
+set filetype=ascii
+op
+write hb_state.raw
 save v(vdd) v(xtop.xstart.s) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 tran 1u 1m
 wrdata startup_ref.txt i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)

@@ -3,7 +3,10 @@
 * The macro settles at code 0 for 200 us, then each code holds 100 us: the
 * stacked PTAT devices of the smallest legs take tens of us to settle once
 * their switch closes. The trim pins switch with 10 ns edges through 10 kohm.
-* Each code's mean output is read over the last 20 us of its window.
+* Each code's mean output is read over the last 20 us of its window. The
+* operating point at code 0 is written whole (hb_state.raw) for the
+* working-state check, and the run prints its own temperature and supply,
+* which the trim search reads back.
 
 .include hopbias_bench.inc
 .include nodeset.inc
@@ -27,6 +30,12 @@ rt1  TS1 TRIM1 10k
 rt0  TS0 TRIM0 10k
 
 .control
+set filetype=ascii
+op
+write hb_state.raw
+let sim_temp_c = $temp
+let sim_vdd_v = v(vdd)
+print sim_temp_c sim_vdd_v
 save i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 tran 1u 1700u
 let isum = i(vm0) + i(vm1) + i(vm2) + i(vm3) + i(vm4) + i(vm5) + i(vm6) + i(vm7)

@@ -3,7 +3,8 @@
 * The run starts in power-down (its operating point is the state after an
 * endless one), releases at 20 us, then takes PD pulses of 0.2, 1 and 5 us and
 * a release that PD interrupts 4 us into the kick. A second run from the
-* working point, PD low, gives each output's final value. measure.py finds
+* working point, PD low, gives each output's final value; its operating point
+* is written whole (hb_state.raw) for the working-state check. measure.py finds
 * each release that PD then leaves low for 50 us or more.
 
 .include hopbias_bench.inc
@@ -26,6 +27,11 @@ save v(pd) v(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 tran 0.2u 800u
 wrdata wake.txt v(pd) v(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 alter @vpd[pwl] = [ 0 0 1 0 ]
+set filetype=ascii
+delete all
+op
+write hb_state.raw
+save i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 tran 0.5u 300u
 wrdata wake_ref.txt i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 .endc

@@ -13,6 +13,7 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 TAU = 10e-6
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def exponential(final, start=100e-6, end=300e-6, sign=-1, points=20001):
@@ -191,6 +192,7 @@ def test_output_deviation_sign_and_scale():
 
 
 def test_mismatch_bench_rejects_wrong_state(tmp_path):
+    write_state(tmp_path, "1e-7 25e-9 40e-9")
     (tmp_path / "outputs.txt").write_text("output current\n" + "".join(f"{k} 1e-9\n" for k in range(8)))
     with pytest.raises(MeasureError):
         measure.mismatch_bench(tmp_path)
@@ -200,38 +202,65 @@ def test_mismatch_bench_rejects_wrong_state(tmp_path):
 
 
 def test_line_bench(tmp_path):
+    write_state(tmp_path, "1e-7 25e-9 40e-9")
+    for supply in ("1.62", "1.98"):
+        (tmp_path / f"hb_state_{supply}.raw").write_text((tmp_path / "hb_state.raw").read_text())
     (tmp_path / "line.txt").write_text("vdd imean\n1.62 9.95e-08\n1.98 1.005e-07\n")
     assert measure.line_bench(tmp_path)[-1] == f"line_pct_v = {100 / 100 / 0.36:.4f}"
 
 
+INJ_CORE = "0.0375 0.04 0.02 -4e-8"    # V(SP), V(VX), reference V and I: IP 25 nA, IC 40 nA
+
+
+def write_inj_listing(folder):
+    (folder / "hb_listing.txt").write_text((CASES / "listing_core.txt").read_text().replace("xtop.xcore", "xcore"))
+
+
 def test_inj_takes_larger_pin_in_both_orders(tmp_path):
+    write_inj_listing(tmp_path)
     for vdd_pin, vss_pin in ((-2e-9, 7e-9), (-7e-9, 2e-9)):
-        (tmp_path / "inj.txt").write_text(f"ivdd ivss imean\n{vdd_pin} {vss_pin} 1e-7\n")
+        (tmp_path / "inj.txt").write_text(f"ivdd ivss imean vsp vvx vref iref\n{vdd_pin} {vss_pin} 1e-7 {INJ_CORE}\n")
         assert measure.inj_bench(tmp_path)[-1] == "iinj_na = 7.0000"
 
 
 def test_inj_needs_a_conducting_core(tmp_path):
-    (tmp_path / "inj.txt").write_text("ivdd ivss imean\n-2e-9 2e-9 1e-10\n")
+    write_inj_listing(tmp_path)
+    (tmp_path / "inj.txt").write_text(f"ivdd ivss imean vsp vvx vref iref\n-2e-9 2e-9 1e-10 {INJ_CORE}\n")
     with pytest.raises(MeasureError):
         measure.inj_bench(tmp_path)
-    (tmp_path / "inj.txt").write_text("ivdd ivss imean\n-2e-9 nonsense 1e-7\n")
+    (tmp_path / "inj.txt").write_text(f"ivdd ivss imean vsp vvx vref iref\n-2e-9 nonsense 1e-7 {INJ_CORE}\n")
     with pytest.raises(MeasureError):
         measure.inj_bench(tmp_path)
 
 
-def write_loops(folder, dc=100.0):
+def write_loop(path, freq, forward, back):
+    rows = "\n".join(f"{f} {a.real} {a.imag} {b.real} {b.imag}" for f, a, b in zip(freq, forward, back))
+    path.write_text("frequency re_fwd im_fwd re_back im_back\n" + rows + "\n")
+
+
+def write_loops(folder, dc=100.0, master_dc=100.0, beta=0.33):
     freq = np.logspace(0, 8, 801)
-    forward, back = two_pole(freq, dc=dc)
-    for loop in ("ctat", "beta"):
-        rows = "\n".join(f"{f} {a.real} {a.imag} {b.real} {b.imag}" for f, a, b in zip(freq, forward, back))
-        (folder / f"loop_{loop}.txt").write_text("frequency re_fwd im_fwd re_back im_back\n" + rows + "\n")
+    for loop, gain in (("ctat", dc), ("master", master_dc)):
+        write_loop(folder / f"loop_{loop}.txt", freq, *two_pole(freq, dc=gain))
+    forward, back = two_pole(freq, dc=beta)
+    write_loop(folder / "loop_beta.txt", freq, forward, -back)
+
+
+def write_state(folder, point):
+    """The working state of tests/cases with the outputs, IP and IC set to the given currents."""
+    iout, ip, ic = (float(word) for word in point.split())
+    text = (CASES / "state_working.raw").read_text()
+    text = text.replace("\t3.750000000000000e-02", f"\t{ip * 1.5e6:.15e}").replace("\t4.000000000000000e-02", f"\t{ic * 1e6:.15e}")
+    text = text.replace("\t1.000000000000000e-07", f"\t{iout:.15e}")
+    (folder / "hb_state.raw").write_text(text)
+    (folder / "hb_listing.txt").write_text((CASES / "listing_core.txt").read_text())
 
 
 def test_stab_refuses_a_core_off_its_working_point(tmp_path):
     write_loops(tmp_path)
-    (tmp_path / "op.txt").write_text("iout ip ic\n1e-7 25e-9 40e-9\n")
+    write_state(tmp_path, "1e-7 25e-9 40e-9")
     assert measure.stab_bench(tmp_path)[-1].startswith("pm_deg = ")
     for point in ("1e-7 5e-9 40e-9", "1e-7 25e-9 5e-9", "1e-9 25e-9 40e-9"):
-        (tmp_path / "op.txt").write_text(f"iout ip ic\n{point}\n")
+        write_state(tmp_path, point)
         with pytest.raises(MeasureError):
             measure.stab_bench(tmp_path)

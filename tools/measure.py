@@ -8,6 +8,14 @@ loop phase margin from two injections, box temperature coefficient, line
 sensitivity. Each bench's post step calls `measure.py KIND FOLDER`, which reads
 the files the deck wrote with wrdata and prints `name = number` lines.
 
+Every bench that starts from an operating point writes that point with all
+its nodes (hb_state*.raw), and mismatch, which starts from a supply ramp, its
+reading window. The working-state check refuses either when a node lies
+beyond a rail or the core carries under half its design current. The
+core's currents are read from nets: IP = V(SP) / R(RP) and IC = V(VX) / R(RC),
+with R from the bench's reference segment at the run's own corner and
+temperature, scaled by the strings found in the simulated listing.
+
 Any file that is missing, short or unreadable raises MeasureError, and the
 command exits non-zero: a check that cannot run fails.
 """
@@ -18,10 +26,18 @@ from pathlib import Path
 
 import numpy as np
 
-BAND = 0.02                # outputs within 2% of final
-MIN_WINDOW = 50e-6         # a release counts as a wake-up case when PD then stays low this long
-FUNCTION_WINDOW_NA = (85.0, 125.0)   # a valid reference lies where untrimmed code 8 may lie
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import restore_tc  # noqa: E402
+
+BAND = 0.02                       # outputs within 2% of final
+MIN_WINDOW = 50e-6                # a release counts as a wake-up case when PD then stays low this long
 DESIGN_NA = {"iout": 100.0, "ip": 25.0, "ic": 40.0}   # output, PTAT and CTAT design currents at tt
+RAIL_MARGIN = 0.1                 # V beyond VSS or VDD that marks a false operating point
+CORE = "xtop.xcore"               # hb_core in the benches
+REFERENCE = "xhb_rref.x0"         # reference segment of benches/loads.inc
+REFERENCE_NODE = "hb_rref"
+REFERENCE_SOURCE = "vhb_rref"
+LISTING = "hb_listing.txt"        # written by benches/restore_tc.inc in every run folder
 
 
 class MeasureError(Exception):
@@ -31,7 +47,7 @@ class MeasureError(Exception):
 def require_working_state(name, value_na, what=None):
     """A current under half its design value means the circuit sits off its working state."""
     design = DESIGN_NA[name]
-    if value_na < 0.5 * design:
+    if not value_na >= 0.5 * design:
         raise MeasureError(f"{what or name} at {value_na:.1f} nA, under half of {design:g} nA: the operating point is not the working state")
 
 
@@ -69,6 +85,54 @@ def read_wrdata_single(path):
         raise MeasureError(f"{path}: unparsed number ({error})") from None
 
 
+def read_raw(path):
+    """Vectors of a real ngspice raw file written as ascii (set filetype=ascii; write):
+    one operating point, or the points of a transient's reading window.
+
+    Returns {name: (kind, values)}, names in lower case, kind 'voltage' or 'current',
+    values an array with one entry a point.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    header, k = {}, 0
+    while k < len(lines) and lines[k].strip() != "Variables:":
+        key, _, value = lines[k].partition(":")
+        header[key.strip().lower()] = value.strip()
+        k += 1
+    try:
+        count, points = int(header["no. variables"]), int(header["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path} is not an ngspice ascii raw file") from None
+    if points < 1 or header.get("flags") != "real":
+        raise MeasureError(f"{path} holds {points} points, flags {header.get('flags')!r}: no real values")
+    variables = [line.split() for line in lines[k + 1:k + 1 + count]]
+    if len(variables) != count or any(len(words) != 3 for words in variables) or \
+            len(lines) <= k + 1 + count or lines[k + 1 + count].strip() != "Values:":
+        raise MeasureError(f"{path}: the variable list is cut or garbled")
+    words = " ".join(lines[k + 2 + count:]).split()
+    if len(words) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(words)} words for {points} points of {count} variables")
+    table = np.array(words, dtype=object).reshape(points, count + 1)
+    if list(table[:, 0]) != [str(point) for point in range(points)]:
+        raise MeasureError(f"{path}: the points are not numbered 0 to {points - 1}")
+    try:
+        values = table[:, 1:].astype(float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed number ({error})") from None
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: a non-finite value")
+    return {name.lower(): (kind.lower(), values[:, j]) for j, (_, name, kind) in enumerate(variables)}
+
+
+def state_value(state, name, path="state"):
+    """A vector's value at the last point."""
+    if name not in state:
+        raise MeasureError(f"{path} has no {name}")
+    return float(state[name][1][-1])
+
+
 def column(table, name, path="data"):
     if name not in table:
         raise MeasureError(f"{path} has no column {name}")
@@ -77,6 +141,86 @@ def column(table, name, path="data"):
 
 def output_columns(table, count=8):
     return [column(table, f"i(vm{k})") for k in range(count)]
+
+
+# ---- working state ----------------------------------------------------------------
+
+def check_rails(state, margin=RAIL_MARGIN, path="state"):
+    """Every node voltage within VSS - margin .. VDD + margin at every point;
+    returns the lowest and highest node voltage."""
+    if "v(vdd)" not in state:
+        raise MeasureError(f"{path} has no v(vdd)")
+    vdd = state["v(vdd)"][1]
+    nodes = {name: values for name, (kind, values) in state.items() if kind == "voltage"}
+    below = {name: float(np.max(-values)) for name, values in nodes.items()}
+    above = {name: float(np.max(values - vdd)) for name, values in nodes.items()}
+    low, high = max(below, key=below.get), max(above, key=above.get)
+    for name, beyond in ((low, -nodes[low]), (high, nodes[high] - vdd)):
+        if np.max(beyond) > margin:
+            worst = float(nodes[name][np.argmax(beyond)])
+            raise MeasureError(f"{path}: {name} at {worst:.4g} V lies beyond the rails 0 .. {float(np.max(vdd)):g} V:"
+                               " a false operating point")
+    return float(np.min(nodes[low])), float(np.max(nodes[high]))
+
+
+def core_currents(values, listing_text, core=CORE):
+    """IP and IC in amperes, from V(SP) and V(VX) over their strings' resistance.
+
+    values holds v(CORE.sp), v(CORE.vx), and the reference segment's v(hb_rref) and
+    i(vhb_rref); the strings' size in reference units comes from the listing.
+    """
+    def value(name):
+        if name not in values:
+            raise MeasureError(f"no {name} to read the core's currents from")
+        return float(values[name])
+    unit = value(f"v({REFERENCE_NODE})") / -value(f"i({REFERENCE_SOURCE})")
+    if not (math.isfinite(unit) and unit > 0):
+        raise MeasureError(f"reference segment reads {unit:g} ohm")
+    currents = {}
+    for name, net in (("ip", "sp"), ("ic", "vx")):
+        try:
+            units, count = restore_tc.string_units(listing_text, f"{core}.{net}", REFERENCE)
+        except restore_tc.RestoreError as error:
+            raise MeasureError(str(error)) from None
+        currents[name] = value(f"v({core}.{net})") / (units * unit)
+        currents[f"{name}_segments"] = count
+    currents["unit_ohm"] = unit
+    return currents
+
+
+def read_listing(folder):
+    path = Path(folder) / LISTING
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    return path.read_text(errors="replace")
+
+
+def operating_point(folder, name="hb_state.raw", core=CORE):
+    """Node range, core currents and mean output (nA) of one state file, checked."""
+    path = Path(folder) / name
+    state = read_raw(path)
+    low, high = check_rails(state, path=path)
+    currents = core_currents({key: values[-1] for key, (_, values) in state.items()}, read_listing(folder), core)
+    point = {"low": low, "high": high, "ip_na": 1e9 * currents["ip"], "ic_na": 1e9 * currents["ic"],
+             "iout_na": 1e9 * float(np.mean([state_value(state, f"i(vm{k})", path) for k in range(8)])),
+             "ip_segments": currents["ip_segments"], "ic_segments": currents["ic_segments"],
+             "unit_kohm": 1e-3 * currents["unit_ohm"]}
+    require_working_state("ip", point["ip_na"], f"{name}: IP")
+    require_working_state("ic", point["ic_na"], f"{name}: IC")
+    require_working_state("iout", point["iout_na"], f"{name}: mean output")
+    return point
+
+
+def working_state(folder, names=("hb_state.raw",), core=CORE):
+    """Check each operating point a bench started from; returns comment lines."""
+    lines = []
+    for name in names:
+        point = operating_point(folder, name, core)
+        lines.append(f"* {name}: nodes {point['low']:.3f} to {point['high']:.3f} V,"
+                     f" IP {point['ip_na']:.2f} nA over {point['ip_segments']} segments,"
+                     f" IC {point['ic_na']:.2f} nA over {point['ic_segments']}, outputs {point['iout_na']:.2f} nA,"
+                     f" segment {point['unit_kohm']:.1f} kohm")
+    return lines
 
 
 # ---- settling -------------------------------------------------------------------
@@ -116,14 +260,13 @@ def edges(time, level, threshold):
 
 
 def reference_finals(time, outputs, start, end):
-    """Mean of each output over a settled window of the reference run."""
+    """Mean of each output over a settled window of the reference run, which must
+    carry at least half the design current (its start is checked by working_state)."""
     window = (time >= start) & (time <= end)
     if np.count_nonzero(window) < 2:
         raise MeasureError("the reference window holds no samples")
     finals = [float(np.mean(y[window])) for y in outputs]
-    mean_na = 1e9 * float(np.mean(finals))
-    if not FUNCTION_WINDOW_NA[0] <= mean_na <= FUNCTION_WINDOW_NA[1]:
-        raise MeasureError(f"reference mean {mean_na:.1f} nA lies outside {FUNCTION_WINDOW_NA} nA: not a working state")
+    require_working_state("iout", 1e9 * float(np.mean(finals)), "reference mean")
     return finals
 
 
@@ -175,6 +318,23 @@ def choose_code(means, target):
 
 # ---- loops ----------------------------------------------------------------------
 
+def loop_file(path):
+    """Return ratio and frequencies of a loop written by the stab deck."""
+    table = read_wrdata(path)
+    forward = column(table, "re_fwd", path) + 1j * column(table, "im_fwd", path)
+    back = column(table, "re_back", path) + 1j * column(table, "im_back", path)
+    return column(table, "frequency", path), loop_gain(forward, back)
+
+
+def positive_loop_gain(gain):
+    """Largest magnitude over frequency of a positive loop's gain (the return
+    ratio's negative); it must be positive at the lowest frequency."""
+    gain = -np.asarray(gain)
+    if not np.real(gain[0]) > 0:
+        raise MeasureError(f"loop gain {np.real(gain[0]):.3g} at the lowest frequency: not a positive loop")
+    return float(np.max(np.abs(gain)))
+
+
 def loop_gain(h_forward, h_back):
     """Return ratio of a unilateral two-node loop: the product of the two
     injected transfers, sign turned so that negative feedback is positive at DC."""
@@ -222,13 +382,13 @@ def line_pct_per_volt(vdd_low, i_low, vdd_high, i_high):
 # ---- bench entries --------------------------------------------------------------------
 
 def wake_bench(folder):
+    lines = working_state(folder)
     reference = read_wrdata(Path(folder) / "wake_ref.txt")
     time = column(reference, "time")
     finals = reference_finals(time, output_columns(reference), time[-1] - 50e-6, time[-1])
     table = read_wrdata(Path(folder) / "wake.txt")
     time, pd = column(table, "time"), column(table, "v(pd)")
     threshold = 0.5 * float(np.max(column(table, "v(vdd)")))
-    lines = []
     for release, seconds, settled in wake_times(time, pd, output_columns(table), finals, threshold):
         note = "" if settled else ", not settled: the figure is the whole window"
         lines.append(f"* release at {1e6 * release:.2f} us{note}")
@@ -237,10 +397,10 @@ def wake_bench(folder):
 
 
 def startup_bench(folder):
+    lines, worst = working_state(folder), 0.0
     reference = read_wrdata(Path(folder) / "startup_ref.txt")
     time = column(reference, "time")
     finals = reference_finals(time, output_columns(reference), time[-1] - 20e-6, time[-1])
-    lines, worst = [], 0.0
     for name in ("startup_1u.txt", "startup_1m.txt"):
         table = read_wrdata(Path(folder) / name)
         time = column(table, "time")
@@ -254,30 +414,24 @@ def startup_bench(folder):
 
 
 def trimsweep_bench(folder):
+    lines = working_state(folder)
     table = read_wrdata(Path(folder) / "codes.txt")
     low, high, step = trim_figures(column(table, "imean"))
-    return [f"range_lo_pct = {low:.4f}", f"range_hi_pct = {high:.4f}", f"step_max_pct = {step:.4f}"]
+    return lines + [f"range_lo_pct = {low:.4f}", f"range_hi_pct = {high:.4f}", f"step_max_pct = {step:.4f}"]
 
 
 def stab_bench(folder):
-    point = read_wrdata_single(Path(folder) / "op.txt")
-    for name in DESIGN_NA:
-        require_working_state(name, 1e9 * float(column(point, name)[0]))
-    lines, margins = [f"* operating point: outputs {1e9 * float(point['iout'][0]):.2f} nA, "
-                      f"IP {1e9 * float(point['ip'][0]):.2f} nA, IC {1e9 * float(point['ic'][0]):.2f} nA"], []
-    for loop in ("ctat", "beta"):
-        table = read_wrdata(Path(folder) / f"loop_{loop}.txt")
-        freq = column(table, "frequency")
-        forward = column(table, "re_fwd") + 1j * column(table, "im_fwd")
-        back = column(table, "re_back") + 1j * column(table, "im_back")
-        gain = loop_gain(forward, back)
-        if loop == "beta":
-            # positive loop: its DC gain below 1 keeps the working point
-            lines.append(f"beta_gain = {float(np.real(-gain[0])):.4f}")
-            continue
-        crossover, margin = phase_margin(freq, gain)
+    lines = working_state(folder)
+    point = operating_point(folder)
+    lines += [f"ip_na = {point['ip_na']:.3f}", f"ic_na = {point['ic_na']:.3f}", f"iout_na = {point['iout_na']:.3f}"]
+    margins = []
+    for loop in ("ctat", "master"):
+        crossover, margin = phase_margin(*loop_file(Path(folder) / f"loop_{loop}.txt"))
         margins.append(margin)
         lines.append(f"* {loop} loop: crossover {crossover:.4g} Hz, margin {margin:.2f} deg")
+    # positive loop: under 1 at every frequency keeps the working point
+    _, beta = loop_file(Path(folder) / "loop_beta.txt")
+    lines.append(f"beta_gain = {positive_loop_gain(beta):.4f}")
     lines.append(f"pm_deg = {min(margins):.3f}")
     return lines
 
@@ -287,8 +441,9 @@ def line_bench(folder):
     supply, mean = column(table, "vdd"), column(table, "imean")
     if supply.size != 2:
         raise MeasureError("line needs two supply points")
-    return [f"* imean {1e9 * mean[0]:.3f} nA at {supply[0]:g} V, {1e9 * mean[1]:.3f} nA at {supply[1]:g} V",
-            f"line_pct_v = {line_pct_per_volt(supply[0], mean[0], supply[1], mean[1]):.4f}"]
+    lines = working_state(folder, [f"hb_state_{value:g}.raw" for value in supply])
+    return lines + [f"* imean {1e9 * mean[0]:.3f} nA at {supply[0]:g} V, {1e9 * mean[1]:.3f} nA at {supply[1]:g} V",
+                    f"line_pct_v = {line_pct_per_volt(supply[0], mean[0], supply[1], mean[1]):.4f}"]
 
 
 def output_deviation(currents, first=0, last=7):
@@ -301,6 +456,7 @@ def output_deviation(currents, first=0, last=7):
 
 
 def mismatch_bench(folder):
+    lines = working_state(folder)
     table = read_wrdata(Path(folder) / "outputs.txt")
     currents = column(table, "current")
     if currents.size != 8:
@@ -308,16 +464,24 @@ def mismatch_bench(folder):
     mean_na = 1e9 * float(np.mean(currents))
     # a mismatch sample may move the mean across the function window's edge, not to half of it
     require_working_state("iout", mean_na, "mean output")
-    return [f"* imean {mean_na:.3f} nA", f"dev_pct = {output_deviation(currents):.4f}"]
+    return lines + [f"* imean {mean_na:.3f} nA", f"dev_pct = {output_deviation(currents):.4f}"]
 
 
 def inj_bench(folder):
+    """inj starts from a supply ramp, not from an operating point: the core's
+    currents are read from nets over the same window as the pins."""
     table = read_wrdata_single(Path(folder) / "inj.txt")
     mean_na = 1e9 * float(column(table, "imean")[0])
     if mean_na < 0.5 * DESIGN_NA["iout"]:
         raise MeasureError(f"outputs at {mean_na:.1f} nA: the core does not conduct, so the injector was never due to release")
+    names = {"vsp": "v(xcore.sp)", "vvx": "v(xcore.vx)", "vref": f"v({REFERENCE_NODE})", "iref": f"i({REFERENCE_SOURCE})"}
+    currents = core_currents({net: float(column(table, name)[0]) for name, net in names.items()},
+                             read_listing(folder), core="xcore")
+    require_working_state("ip", 1e9 * currents["ip"], "IP")
+    require_working_state("ic", 1e9 * currents["ic"], "IC")
     vdd_pin, vss_pin = (1e9 * abs(float(column(table, name)[0])) for name in ("ivdd", "ivss"))
-    return [f"* start-up VDD pin {vdd_pin:.3f} nA, VSS pin {vss_pin:.3f} nA, outputs {mean_na:.2f} nA",
+    return [f"* start-up VDD pin {vdd_pin:.3f} nA, VSS pin {vss_pin:.3f} nA, outputs {mean_na:.2f} nA,"
+            f" IP {1e9 * currents['ip']:.2f} nA, IC {1e9 * currents['ic']:.2f} nA",
             f"iinj_na = {max(vdd_pin, vss_pin):.4f}"]
 
 

@@ -12,9 +12,15 @@ body's temperature coefficient. A deck writes `listing e` to a file and runs
     foreach hb_cmd ...   (see benches/restore_tc.inc)
 
 The script reads the expanded listing for the bodies and the deck (or its header) for the
-kit's resistor corner, and prints one word list: tc1, tc2, then every body's name. When it
-finds no body, no corner, or cannot read a file, it prints a name that ngspice cannot alter,
-so the run stops with an error instead of going on at a flat resistor.
+kit's resistor corner, and prints one word list: tc1, tc2, then every body's name. Every
+body must come with its two heads and every head pair with its body, so a listing that lost
+some lines is refused. When it finds no body, no corner, a body without its heads, or cannot
+read a file, it prints a name that ngspice cannot alter, so the run stops with an error
+instead of going on at a flat resistor.
+
+The same listing gives the resistor strings of the core: `string_units` walks a series string
+of segments from one net to another and returns its resistance in units of a reference
+segment, from the nominal body values that the kit's expansion writes into each body.
 """
 
 import os
@@ -28,6 +34,9 @@ TC1_SLOPE = -5e-7
 TC2 = 2.7e-6
 
 BODY = re.compile(r"^\s*(?:\d+\s*:\s*)?(b\.\S+\.brbody)\s", re.M | re.I)
+SEGMENT_BODY = re.compile(r"^\s*(?:\d+\s*:\s*)?b\.(\S+)\.brbody\s+(\S+)\s+(\S+)(.*)$", re.M | re.I)
+SEGMENT_HEAD = re.compile(r"^\s*(?:\d+\s*:\s*)?r\.(\S+)\.rend([12])\s+(\S+)\s+(\S+)", re.M | re.I)
+NOMINAL = re.compile(r"i\s*=\s*v\([^)]*\)\s*/\s*\(\s*\(\s*\(\s*([-+\d.eE]+)\s*\)")
 RES_FILE = re.compile(r"""^\s*\.include\s+['"]?(\S*parameters_res_(?:nom|low|high)\.spice)""", re.M | re.I)
 LIB_CALL = re.compile(r"""^\s*\.lib\s+['"]?(\S+?)['"]?\s+(\w+)\s*$""", re.M | re.I)
 RS_PARAM = re.compile(r"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{\s*([-+\d.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+\d.eE]+)\s*\}")
@@ -43,7 +52,75 @@ def bodies(listing_text):
     names = list(dict.fromkeys(name.lower() for name in BODY.findall(listing_text)))
     if not names:
         raise RestoreError("no res_xhigh_po body (b.*.brbody) in the listing")
+    segments(listing_text)
     return names
+
+
+# ---- segments and strings ------------------------------------------------------
+
+def segments(listing_text):
+    """Each res_xhigh_po segment of the listing: its two outer nets and its nominal body value.
+
+    Every body needs its two heads (r.*.rend1, rend2) and every head its body: a listing
+    that lost lines fails here.
+    """
+    found = {}
+    for prefix, top, bottom, rest in SEGMENT_BODY.findall(listing_text):
+        nominal = NOMINAL.search(rest)
+        found[prefix.lower()] = {"body": (top.lower(), bottom.lower()),
+                                 "nominal": float(nominal[1]) if nominal else None}
+    heads = {}
+    for prefix, end, first, second in SEGMENT_HEAD.findall(listing_text):
+        heads.setdefault(prefix.lower(), {})[end] = (first.lower(), second.lower())
+    headless = sorted(set(found) - {name for name, ends in heads.items() if len(ends) == 2})
+    bodiless = sorted(set(heads) - set(found))
+    if headless or bodiless:
+        raise RestoreError(f"{len(found)} bodies against {sum(len(ends) for ends in heads.values())} heads in the listing"
+                           f" (no heads: {headless[:3]}, no body: {bodiless[:3]}): the listing is not whole")
+    for prefix, segment in found.items():
+        inner = set(segment["body"])
+        ends = []
+        for end in ("1", "2"):
+            outer = [net for net in heads[prefix][end] if net not in inner]
+            if len(outer) != 1:
+                raise RestoreError(f"head rend{end} of {prefix} does not join its body to one outer net")
+            ends.append(outer[0])
+        segment["ends"] = tuple(ends)
+    return found
+
+
+def string_units(listing_text, top, reference, bottom="0"):
+    """(units, count): a series string of segments from net top to net bottom, its
+    resistance in units of the reference segment and its number of segments.
+
+    The string must be a plain chain: no branch, no dead end, no loop.
+    """
+    found = segments(listing_text)
+    top, bottom, reference = top.lower(), bottom.lower(), reference.lower()
+    if reference not in found or not found[reference]["nominal"]:
+        raise RestoreError(f"no nominal value for the reference segment {reference} in the listing")
+    at = {}
+    for prefix, segment in found.items():
+        if prefix == reference or segment["ends"][0] == segment["ends"][1]:
+            continue
+        for net in segment["ends"]:
+            at.setdefault(net, []).append(prefix)
+    chain, net, came = [], top, None
+    while net != bottom:
+        onward = [prefix for prefix in at.get(net, []) if prefix != came]
+        if len(onward) != 1:
+            raise RestoreError(f"the string from {top} to {bottom} is not a plain series chain at net {net}"
+                               f" ({len(at.get(net, []))} segments meet there)")
+        came = onward[0]
+        if came in chain:
+            raise RestoreError(f"the string from {top} closes on itself at {came}")
+        chain.append(came)
+        first, second = found[came]["ends"]
+        net = second if first == net else first
+    nominals = [found[prefix]["nominal"] for prefix in chain]
+    if None in nominals:
+        raise RestoreError(f"a segment of the string from {top} has no nominal body value in the listing")
+    return sum(nominals) / found[reference]["nominal"], len(chain)
 
 
 def _library_section(path, section):

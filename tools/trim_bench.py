@@ -9,6 +9,11 @@ as the code whose mean output lies nearest TARGET_NA, from one transient that
 steps all 16 codes (benches/trimsweep.sp). That code is then run at the
 bench's point (trim: the row's supply and temperature) or over 0 to 70 C (tc).
 
+The search deck prints its own temperature and supply, and ngspice states the
+temperature of every analysis; the search fails unless all of them read 27 C
+and 1.8 V. Every run that starts from an operating point has that point
+checked (measure.working_state).
+
 Both commands read $SIGNOFF_HEADER (models, corner, options) and
 $SIGNOFF_NETLIST (the leaves) into decks of their own in $SIGNOFF_DIR, and
 exit non-zero when any simulation fails.
@@ -28,6 +33,8 @@ BENCHES = ROOT / "benches"
 TARGET_NA = 98.0           # 27 C target: 2% under 100 nA, the same at every corner, centres the typical box
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.8
+TEMP_TOLERANCE = 0.01      # C
+VDD_TOLERANCE = 1e-4       # V
 KIT_PATH = re.compile(r"/libs\.tech/|/sky130_fd_pr/")
 ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                    r"is not a valid .* line, ignored|Unable to open input file|no such vector")
@@ -77,14 +84,44 @@ def run(folder, header, netlist, text, name):
     return folder, log
 
 
+def search_point():
+    """Deck lines that move the search to 27 C and 1.8 V, after the header's own."""
+    return f".temp {SEARCH_TEMP}\n.param vdd={SEARCH_VDD}\n"
+
+
+def search_conditions(log):
+    """(temperature, supply) the search ran at, read back from its log.
+
+    The deck prints sim_temp_c and sim_vdd_v once; ngspice prints the
+    temperature of every analysis. All must agree with 27 C and 1.8 V.
+    """
+    printed = {name: re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log) for name in ("sim_temp_c", "sim_vdd_v")}
+    analyses = re.findall(r"Doing analysis at TEMP = (\S+)", log)
+    if any(len(found) != 1 for found in printed.values()) or not analyses:
+        raise BenchError("the search log does not state its temperature and supply once each")
+    try:
+        temps = [float(printed["sim_temp_c"][0])] + [float(value) for value in analyses]
+        supply = float(printed["sim_vdd_v"][0])
+    except ValueError:
+        raise BenchError("the search log's temperature or supply is not a number") from None
+    if any(abs(temp - SEARCH_TEMP) > TEMP_TOLERANCE for temp in temps):
+        raise BenchError(f"the search ran at {sorted(set(temps))} C, not {SEARCH_TEMP} C")
+    if abs(supply - SEARCH_VDD) > VDD_TOLERANCE:
+        raise BenchError(f"the search ran at {supply:g} V, not {SEARCH_VDD} V")
+    return temps[0], supply
+
+
 def search(folder, header, netlist):
-    """Means of the 16 codes at 27 C and 1.8 V, and the chosen code."""
-    at = f".temp {SEARCH_TEMP}\n.param vdd={SEARCH_VDD}\n"
-    place, _ = run(folder, header, netlist, at + body("trimsweep.sp"), "search")
+    """Means of the 16 codes at 27 C and 1.8 V, the chosen code, and comment lines."""
+    place, log = run(folder, header, netlist, search_point() + body("trimsweep.sp"), "search")
+    temp, supply = search_conditions(log)
+    lines = [f"* search at {temp:g} C, {supply:g} V (read back from its log)"]
+    lines += measure.working_state(place)
     means = measure.column(measure.read_wrdata(place / "codes.txt"), "imean")
     if means.size != 16:
         raise BenchError("the search did not give 16 codes")
-    return [1e9 * value for value in means], measure.choose_code([1e9 * value for value in means], TARGET_NA)
+    means = [1e9 * value for value in means]
+    return means, measure.choose_code(means, TARGET_NA), lines
 
 
 def code_params(code):
@@ -101,9 +138,12 @@ def point_mean(folder, header, netlist, code):
 
 
 def temperature_means(folder, header, netlist, code):
+    """Temperatures, mean outputs, and the working-state lines of each start."""
     place, _ = run(folder, header, netlist, body("tc_sweep.sp") + "\n" + code_params(code), "temps")
     table = measure.read_wrdata(place / "temps.txt")
-    return measure.column(table, "temp"), 1e9 * measure.column(table, "imean")
+    temps = measure.column(table, "temp")
+    lines = measure.working_state(place, [f"hb_state_{temp:g}.raw" for temp in temps])
+    return temps, 1e9 * measure.column(table, "imean"), lines
 
 
 def environment():
@@ -116,17 +156,20 @@ def environment():
 
 def trim_main():
     folder, header, netlist = environment()
-    means, code = search(folder, header, netlist)
-    print("* search at 27 C, 1.8 V: " + " ".join(f"{value:.2f}" for value in means))
+    means, code, lines = search(folder, header, netlist)
+    print("\n".join(lines))
+    print("* code means: " + " ".join(f"{value:.2f}" for value in means))
     print(f"code = {code}")
     print(f"imean_na = {point_mean(folder, header, netlist, code):.4f}")
 
 
 def tc_main():
     folder, header, netlist = environment()
-    means, code = search(folder, header, netlist)
+    _, code, lines = search(folder, header, netlist)
+    print("\n".join(lines))
     print(f"code = {code}")
-    temps, values = temperature_means(folder, header, netlist, code)
+    temps, values, lines = temperature_means(folder, header, netlist, code)
+    print("\n".join(lines))
     for temp, value in zip(temps, values):
         print(f"* {temp:g} C: {value:.3f} nA")
     print(f"tc_ppm = {measure.box_tc_ppm(temps, values):.2f}")
