@@ -82,44 +82,28 @@ SUM_PINS = "VDD VSS PDD VBPP VBPC TRIM3 TRIM2 TRIM1 TRIM0 ISUM ICB".split()
 s = Sheet()
 s.text("hb_sum.sch  summing mirror, trim legs, cascode-bias leg", -300, -500, 0.4)
 s.text("Every pfet is the core diodes' unit, W 2 L 5 (hb_core: 20 units on VBPP, 12 on VBPC), so each leg-to-diode ratio is a count", -300, -440, 0.25)
-s.text("and stays flat over temperature and corner. A unit on VBPP carries IP/20, on VBPC IC/12: four unit legs.", -300, -410, 0.25)
-s.text("Quarter rails VBPPQ and VBPCQ: one unit copy into a 1:1 nfet mirror and a 4-unit diode, so a unit there is one unit leg.", -300, -380, 0.25)
-s.text("Series stacks do not divide (2 in series carry 0.60 of one, 4 carry 0.33), parallel units do.", -300, -350, 0.25)
-s.text("Base leg 27 unit legs, trim legs 1, 2, 4, 8: s/B = 1/27, reach +-21.7 %, steps 2.90 %, for the untrimmed spread over process and passives", -300, -320, 0.25)
-s.text("nfet switches into ISUM (about 0.55 V): gate drive at least 0.3 V over VT at 1.62 V, no well on a leg node", -300, -290, 0.25)
+s.text("and stays flat over temperature and corner. A unit on VBPP carries IP/20, on VBPC IC/12: one unit of each is one unit leg.", -300, -410, 0.25)
+s.text("Parallel units only: series stacks of this device do not divide (2 in series carry 0.60 of one, 4 carry 0.33).", -300, -380, 0.25)
+s.text("Base leg 27 unit legs, trim legs 1, 2, 4, 8: s/B = 1/27, reach +-21.7 %, steps 2.90 %; ISUM about 200 nA at code 8 (hb_dist halves it)", -300, -350, 0.25)
+s.text("nfet switches into ISUM (about 0.6 V): gate drive at least 0.3 V over VT at 1.62 V, no well on a leg node", -300, -320, 0.25)
 for i, pin in enumerate(SUM_PINS):
     s.port(i, pin)
 
-# quarter rails, one for each weight
-y = 0
-s.text("quarter rails: unit copy, 1:1 nfet mirror of 4 in series (W 1 L 20 each: DIBL of one device at 1.07 V read 6.5 %), 4-unit diode", 0, y - 60, 0.3)
-for part, rail, x0 in (("P", "VBPP", 100), ("C", "VBPC", 1300)):
-    s.mos("pfet", f"MQ{part}", x0, y, UNIT["W"], UNIT["L"], f"NQ{part}", rail, "VDD", "VDD")
-    for side, top in (("A", f"NQ{part}"), ("B", f"{rail}Q")):
-        chain = [top] + [f"NQ{part}{side}{k}" for k in range(1, 4)] + ["VSS"]
-        for k in range(4):
-            s.mos("nfet", f"MQ{part}N{side}{k}", x0 + (0 if side == "A" else 150), y + 150 + 100 * k, 1, 20,
-                  chain[k], f"NQ{part}", chain[k + 1], "VSS")
-    for k in range(4):
-        s.mos("pfet", f"MQ{part}D{k}", x0 + 300 + k * 150, y, UNIT["W"], UNIT["L"], f"{rail}Q", f"{rail}Q", "VDD", "VDD")
-y += 800
-
 legs = [("B", "VDD")] + [(str(i), f"TRIMS{i}") for i in range(4)]
-# each leg, per weight: (units on the main rail, units on the quarter rail)
-SHAPE = {"B": (6, 3), "3": (2, 0), "2": (1, 0), "1": (0, 2), "0": (0, 1)}
 UNITS = {"B": 27, "3": 8, "2": 4, "1": 2, "0": 1}
+y = 0
 for leg, gate in legs:
     node = f"LEG{leg}"
-    main, quarter = SHAPE[leg]
-    s.text(f"leg {leg}: {UNITS[leg]} unit leg(s); PTAT and CTAT each {main} unit(s) on the main rail and {quarter} on the quarter rail (W {UNIT['W']} L {UNIT['L']})", 0, y - 60, 0.3)
-    for part, rail, x0 in (("P", "VBPP", 100), ("C", "VBPC", 1700)):
-        gates = [rail] * main + [f"{rail}Q"] * quarter
-        for c, g in enumerate(gates):
-            s.mos("pfet", f"MP{part}{leg}_{c}", x0 + c * 150, y, UNIT["W"], UNIT["L"], node, g, "VDD", "VDD")
-    sx = 3300
+    count = UNITS[leg]
+    s.text(f"leg {leg}: {count} unit leg(s), {count} unit(s) on VBPP and {count} on VBPC (W {UNIT['W']} L {UNIT['L']})", 0, y - 60, 0.3)
+    for part, rail, x0 in (("P", "VBPP", 100), ("C", "VBPC", 2300)):
+        for c in range(count):
+            s.mos("pfet", f"MP{part}{leg}_{c}", x0 + (c % 14) * 150, y + (c // 14) * 100, UNIT["W"], UNIT["L"],
+                  node, rail, "VDD", "VDD")
+    sx = 4600
     s.mos("nfet", f"MSW{leg}", sx, y, 1, 1, node, gate, "ISUM", "VSS")
     s.text("base switch, always on: every leg sees the same drop" if leg == "B" else "switch, on for TRIM = 1", sx + 60, y + 40)
-    y += 400
+    y += ((count + 13) // 14) * 100 + 300
 
 # TRIM buffers behind the PD header
 y0 = y + 100
@@ -151,13 +135,15 @@ d.text(f"VCN: ICB into {P['NS']} series nfet W 0.5 L 20 (W 0.42 L 20 has a bad m
 d.text("Cascodes W/L 2 and 4, weak inversion: outputs hold down to 0.25 V", -300, -280, 0.25)
 for i, pin in enumerate(DIST_PINS):
     d.port(i, pin)
-d.text("master, diode taken at the cascode drain", 0, -60, 0.3)
-d.mos("nfet", "MNC", 100, 0, 2, 1, "ISUM", "VCN", "NM", "VSS")
-d.mos("nfet", "MNM", 100, 150, 1, 20, "NM", "VBN", "VSS", "VSS")
-d.res_m1("RTIE", 300, 0, "ISUM", "VBN")
-d.text("metal tie, VBN to ISUM", 330, 0)
+d.text("master, diode taken at the cascode drain: 4 units for ISUM of 200 nA, each output 2 units", 0, -60, 0.3)
+for k in range(2):
+    d.mos("nfet", f"MNC{k}", 100 + 150 * k, 0, 4, 1, "ISUM", "VCN", "NM", "VSS")
+for k in range(4):
+    d.mos("nfet", f"MNM{k}", 100 + 150 * k, 150, 1, 20, "NM", "VBN", "VSS", "VSS")
+d.res_m1("RTIE", 800, 0, "ISUM", "VBN")
+d.text("metal tie, VBN to ISUM", 830, 0)
 for k in range(8):
-    x = 600 + k * 300
+    x = 1100 + k * 300
     d.mos("nfet", f"MOC{k}", x, 0, 4, 1, f"IOUT{k}", "VCN", f"NO{k}", "VSS")
     if SPLIT:
         d.mos("nfet", f"MOM{k}A", x, 150, 1, 20, f"NO{k}", "VBN", "VSS", "VSS")
