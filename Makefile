@@ -32,7 +32,7 @@ build/layout/%.gds: layout/%.tcl layout/place.tcl
 	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
 
 # every crossing of process with the passives' corners, outside CI; table into doc/
-crossings: netlist
+crossings: netlist layout
 	python3 tools/crossings.py
 
 sim: netlist

@@ -1,29 +1,195 @@
-Design review, second round
-===========================
+Design review
+=============
 
-Two cases from a second reading of the plan held for it. Neither was simulated in the review; both
-were run afterwards, and docs/review.md names the runs.
+The plan was reviewed before design work (R1 to R15), a second reading of the plan added S1 and S2,
+and the first circuit was reviewed on the schematic (V1 to V15). Each finding is listed once below
+with its failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. "Sign-off run" means ``signoff run`` on the configuration named, as CI runs it; the
+figures of that run stand in README.md, section 2, and in doc/crossings.md for the crossings.
 
 .. list-table::
    :header-rows: 1
+   :widths: 5 33 10 27 25
 
    * - id
      - failing case
      - severity
-     - fix
-     - covered by
-   * - S1
-     - After a long power-down, MN5's drain must climb about 0.7 V on MN5's own 12 nA feed before IC
-       flows, and VBPC must then fall about 0.7 V on IC alone. The kick ends first, so wake-up at the
-       slow corner runs past 50 us.
-     - binding row wake
-     - The kick precharges VCD from a VBPP copy and pulls VBPC towards its level, and ends on the
-       same edge as the VBN and VCN boost.
-     - wake bench at every corner
-   * - S2
-     - The wake bench took each output's final value from the end of its own run, so a circuit that
-       never woke read 0 us.
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - Mirrors planned at L = 30 to 50 um lie beyond the kit's last bin (L = 20.2 um): ngspice stops.
+     - every bench
+     - Every device L at most 20 um; longer ones are series stacks.
+     - tests/test_device_bins.py lists every MOS of the leaves against the kit's bins; every bench runs.
+   * - R2
+     - MN2's body is the substrate, so IP = UT·ln K/RP; a design for n·UT·ln K/RP is 20% off.
+     - binding
+     - RP set from the simulated IP·RP/UT (2.6, not ln 8 = 2.08; failure F1).
+     - stab bench prints IP from V(SP) over RP's resistance at the run's corner.
+   * - R3
+     - The MN5-MN6 VGS-over-R loop is uncompensated: about 30 degrees.
+     - binding (stability)
+     - MOS capacitor MCC from MN5's drain to VSS.
+     - stab bench, row stability, every corner.
+   * - R4
+     - Final values taken from a deck's own end pass a never-released injector; an operating point in
+       the zero state passes stab.
      - bench fault
-     - Finals come from a separate reference run at the working point, checked to lie in 85 to 125
-       nA, and an output outside 2% at the end of its window counts as the whole window.
-     - wake bench; planted fault injector_blocked; tests/test_measure.py
+     - Finals from a separate reference run at the working point; stab refuses currents under half
+       their design value.
+     - startup and wake benches; planted fault injector_never_released (row injector_release).
+   * - R5
+     - VBN settles in about 10 us per tau and VBPC was never precharged: 60 to 90 us at ss_cold.
+     - binding (wake)
+     - Output devices at L = 20 um; the kick boosts master and VCN stack at their own level.
+     - wake bench at every corner.
+   * - R6
+     - Short PD pulses find the one-shot unarmed; PD again mid-kick fights the switches.
+     - binding (wake)
+     - One-shot armed at once from PD, gated by PD-bar.
+     - wake bench: long PD, pulses of 0.2, 1 and 5 us, PD again mid-kick.
+   * - R7
+     - An injector that senses the rail it forces releases early and chatters.
+     - binding (startup)
+     - Inject on VBPP, sense on VBNP with hysteresis.
+     - startup at ss_cold with the 1 ms ramp; planted fault sense_on_forced_rail (caught by startup; a
+       listed miss on injector_release, signoff/pending).
+   * - R8
+     - The injector's pull-up draws about 3 nA in power-down at ff_hot.
+     - binding (ipd)
+     - A PD pfet holds the sense node; the injector's output device is blocked.
+     - pd bench, row ipd at ff_hot.
+   * - R9
+     - Matched trim legs put tens of pF on VBPP and VBPC; small legs give a large carry sigma.
+     - binding (trim, wake)
+     - s = B/27 (reach ±21.7%, steps 2.90%); legs sized for wake.
+     - trimsweep at every corner; the step sigma is a figure of the model, not built yet (pending).
+   * - R10
+     - Eight outputs of 50 um² each put 4 to 7 pF on VBN.
+     - binding (wake)
+     - Outputs at L = 20 um, two W 1 um devices each.
+     - mismatch row at tt and ss_cold; wake row.
+   * - R11
+     - Minimum-L gates left powered in power-down leak 3 to 6 nA.
+     - binding (ipd)
+     - L of at least 1 um; TRIM buffers behind a PD header.
+     - pd bench at ff_hot with trim codes 0000 and 1111; ipd_tolerance_shift.
+   * - R12
+     - No accuracy allocation; ff_hot at 70 C reached -5.6%.
+     - binding (mean_trimmed)
+     - Allocation written; one 27 C trim target (99 nA) for every corner.
+     - trim bench over 1.62/1.98 V and 0, 15, 27, 45, 70 C at every corner; crossings configuration.
+   * - R13
+     - 330 to 650 whole-circuit transients: 25 to 46 min of CI.
+     - CI time
+     - Codes stepped in one transient, temperatures looped in one run.
+     - CI time recorded in README.md.
+   * - R14
+     - A stuck injector shows only in the start-up cell's VSS current.
+     - bench fault
+     - Start-up cell on its own VDD and VSS in the inj bench.
+     - planted fault injector_never_released must fail injector_release.
+   * - R15
+     - function_corners admitted 80 nA, which no trim brings to 100 nA.
+     - limit
+     - Locked window 85 to 125 nA.
+     - the row itself.
+   * - S1
+     - After a long power-down the CTAT branch wakes only after the kick: past 50 us at ss.
+     - binding (wake)
+     - The kick precharges VCD from a VBPP copy and pulls VBPC towards its level.
+     - wake bench at every corner.
+   * - S2
+     - A wake bench reading finals from its own end passes a macro that never wakes.
+     - bench fault
+     - Finals from a separate reference run; an output outside 2% at the end counts as the whole
+       window.
+     - planted fault injector_blocked must fail wake; tests/test_measure.py.
+   * - V1
+     - Sum legs (pfet W 0.6 um) copy core diodes of W 4 um in another model bin: 377 ppm/C at tt
+       where the core alone sums to far less.
+     - stretch (tempco), binding through V2
+     - Core diodes and every leg from one unit pfet, W 2 L 5; weights retuned (20 units on VBPP,
+       12 on VBPC; failures F21, F22). Each leg's ratio to its diodes moves by at most 0.5% over 0
+       to 70 C (hb_sum's row leg_ratio_flat).
+     - tc bench at every corner (locked row tempco at tt, project row tempco_corners at all three);
+       hb_sum's ratio bench (signoff/hb_sum.toml) at the three corners and at every crossing.
+   * - V2
+     - Untrimmed output 68.5 to 144 nA over the crossings, beyond a 4-bit trim: mean_trimmed misses by
+       up to 14 nA.
+     - binding (mean_trimmed at the crossings)
+     - One unit device (V1); base leg of 27 unit legs, every leg whole unit pfets, no fractional legs
+       (F23 to F25); resistor segment set so that the crossings' spread is centred on the trim's reach
+       (F31); spread budget in doc/spread_budget.md. What no 4-bit trim at under 3% steps reaches is
+       analysed there and listed in signoff/pending.
+     - ``make crossings`` (doc/crossings.md) and the sign-off run of signoff/crossings.toml.
+   * - V3
+     - The trimmed mean's minimum falls between 0, 27 and 70 C.
+     - binding
+     - mean_trimmed judged at 0, 15, 27, 45, 70 C (lock); the crossings run on a 9-point grid.
+     - trim bench; ``make crossings``.
+   * - V4
+     - Line 4.1 to 4.6 %/V: the core and the legs see drain voltages that follow VDD.
+     - stretch (line)
+     - Not fixed: binding rows came first. The unit-device legs moved line to about 3.8 to 4.0 %/V.
+       A cascoded diode stack has no headroom at ss, 0 C and 1.62 V (signoff/pending, line_stretch).
+     - line bench at every corner (stretch row).
+   * - V5
+     - pfet trim switches in weak inversion, each on its own n-well at a leg node.
+     - layout, binding (trim)
+     - nfet switches into ISUM, gated by two inverters behind the PD header; no well on a leg node.
+     - trimsweep at every corner; hb_sum's DRC and LVS (signoff/hb_sum.toml).
+   * - V6
+     - stab opened only the CTAT loop; the beta loop's gain was read at 1 Hz.
+     - bench fault
+     - stab opens the master loop too and takes the least margin; the beta loop's largest gain over
+       1 Hz to 100 MHz is the figure.
+     - stab bench (rows stability, beta_loop_gain); tests/test_working_state.py.
+   * - V7
+     - The trim search's point was fixed text: a lost deck line re-chose the code at every point.
+     - bench fault
+     - The search reads temperature and supply back from its own log and fails otherwise.
+     - tests/test_trim_bench.py (a stub run with each point line lost must fail).
+   * - V8
+     - 12 of 22 slips in the measurement code survived the tests.
+     - test gap
+     - Partly answered: stab, trim search and working-state code got tests with known answers; the
+       file-level tests of wake_bench, startup_bench and beta_gain follow with the model.
+     - tests/test_working_state.py, tests/test_trim_bench.py; rest pending (signoff/pending).
+   * - V9
+     - A listing that lost some resistor bodies restored a subset and passed.
+     - bench fault
+     - Bodies and heads must pair; tc1, tc2 and one body are read back in the log.
+     - tests/test_restore_tc.py (partial listing must fail; a real ngspice read-back).
+   * - V10
+     - The inj bench runs on a hand-typed copy of the top cell.
+     - bench fault
+     - Not fixed yet: follows with the model (signoff/pending).
+     - none yet.
+   * - V11
+     - False operating points (a node at 3.4e10 V, a mismatch sample at 5.4 uA) were counted.
+     - bench fault
+     - Every bench that starts from an operating point checks each node within the rails and the core
+       at half its design current or more; mismatch starts from a supply ramp.
+     - tests/test_working_state.py; every bench run.
+   * - V12
+     - After a supply drop the outputs take 54 us to recover at ss_cold.
+     - no row
+     - To be stated in the datasheet with its run (follows with the datasheet).
+     - brown-out bench not built (signoff/pending).
+   * - V13
+     - The leaf schematics are device grids with no topology.
+     - readability
+     - Not redrawn yet: follows once the circuit has settled (signoff/pending).
+     - none yet.
+   * - V14
+     - stab read currents by device names, which extraction renumbers.
+     - bench fault
+     - IP and IC from V(SP) and V(VX) over the string's resistance, taken from a reference segment
+       in the bench; string lengths read from the simulated listing.
+     - stab and the working-state checks on the extracted core (sign-off run of hopbias.toml).
+   * - V15
+     - Outputs overshoot 24 to 64 times the design current for about a microsecond at start-up.
+     - no row
+     - To be stated in the datasheet with its run.
+     - startup and wake benches; datasheet not built (signoff/pending).

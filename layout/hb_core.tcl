@@ -6,7 +6,7 @@
 #
 # MN1 sits in the middle of the eight MN2 units, one row, same orientation,
 # with a shorted dummy at each end, in a substrate ring. RP (6) and RC (15)
-# are one array of straight 53.3 um segments, the RP segments spread
+# are one array of straight 51.7 um segments, the RP segments spread
 # through the RC ones and a shorted dummy segment at each end, in one
 # substrate ring. The pfet units all face one way in one n-well: MP1 and
 # MP2 on a checkerboard of five rows, MP5 and MP6 interleaved in three, a
@@ -75,7 +75,7 @@ set rows [concat [list \
         {MND_2  nfet 4   4   VSS   VSS   VSS}
     } ring} \
     [list up nfet [list \
-        [list RES array 53.3 $segs] \
+        [list RES array 51.7 $segs] \
         {MN5_1  nfet 16  2   VCD   VX    VSS} \
         {MN5_2  nfet 16  2   VCD   VX    VSS} \
         {MN5_3  nfet 16  2   VCD   VX    VSS} \

@@ -11,6 +11,7 @@
 #          above, a down row (the top row only) the channel below. An up
 #          nfet row marked ring gets a substrate ring closed by its tap strip.
 # Device:  {NAME nfet|pfet W L LEFT GATE RIGHT}  or  {NAME res L NX LEFT RIGHT}
+#          {- gap WIDTH}: free space in the row, where spines may pass
 #          LEFT and RIGHT are the nets of the diffusion strips or resistor
 #          heads. A pfet in a down row gets its own n-well and tap.
 #          {NAME array L {{SEG BOTTOM TOP} ...}}: straight res_xhigh_po_0p35
@@ -278,6 +279,11 @@ proc hb::build {cell rows ports {labels {}}} {
         set top $base
         foreach d $list {
             set model [lindex $d 1]
+            if {$model eq "gap"} {
+                # free space, room for spines
+                set x [expr {$x + [lindex $d 2]}]
+                continue
+            }
             if {$model eq "res"} {
                 lassign [res $d $x $base $i $chan] x2 y2
                 set x [expr {$x2 + $gap_r}]

@@ -30,7 +30,7 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-TARGET_NA = 98.0           # 27 C target: 2% under 100 nA, the same at every corner, centres the typical box
+TARGET_NA = 99.0           # 27 C target: 1% under 100 nA, the same at every corner, centres the spread of the crossings
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.8
 TEMP_TOLERANCE = 0.01      # C

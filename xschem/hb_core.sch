@@ -6,7 +6,7 @@ S {}
 E {}
 T {Typed out by xschem/gen/hb_core.py; edit the script, not this file} -400 -700 0 0 0.3 0.3 {}
 T {hb_core: subthreshold beta-multiplier PTAT (IP = UT ln8 / RP) and VGS-over-R CTAT (IC = VGS5 / RC)} 40 -500 0 0 0.3 0.3 {}
-T {RP and RC are one res_xhigh_po unit segment (W 0.35, L 53.3): interleaved in one array, end dummies} 40 -440 0 0 0.3 0.3 {}
+T {RP and RC are one res_xhigh_po unit segment (W 0.35, L 51.7): interleaved in one array, end dummies; L centres the crossings on the trim} 40 -440 0 0 0.3 0.3 {}
 T {Every pfet is the unit W 2 L 5 that hb_sum legs copy: leg-to-diode ratios are counts, flat over temperature and corner} 40 -380 0 0 0.3 0.3 {}
 T {MN1 and MN2 drawn common-centroid with dummies; MN2 body is the substrate (VSS)} 40 -320 0 0 0.3 0.3 {}
 T {Ccomp sits from VCD to VSS, not across MN5: gm6 above gm5 would make that worse} 40 -260 0 0 0.3 0.3 {}
@@ -265,28 +265,28 @@ C {lab_pin.sym} 220 3190 0 1 {name=l193 lab=VBPP}
 C {lab_pin.sym} 180 3220 0 0 {name=l194 lab=VBNP}
 C {lab_pin.sym} 220 3250 0 1 {name=l195 lab=SP}
 C {lab_pin.sym} 220 3220 0 1 {name=l196 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 3220 0 0 {name=RP_1 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 3220 0 0 {name=RP_1 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 3190 0 1 {name=l197 lab=SP}
 C {lab_pin.sym} 900 3250 0 1 {name=l198 lab=RP1}
 C {lab_pin.sym} 880 3220 0 0 {name=l199 lab=VSS}
-T {RP = 6 units: IP about 29 nA (IP RP = 2.6 UT simulated)} 990 3200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 3220 0 0 {name=RP_2 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {RP = 6 units: IP about 30 nA (IP RP = 2.6 UT simulated)} 990 3200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 3220 0 0 {name=RP_2 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 3190 0 1 {name=l200 lab=RP1}
 C {lab_pin.sym} 1600 3250 0 1 {name=l201 lab=RP2}
 C {lab_pin.sym} 1580 3220 0 0 {name=l202 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2300 3220 0 0 {name=RP_3 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2300 3220 0 0 {name=RP_3 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 3190 0 1 {name=l203 lab=RP2}
 C {lab_pin.sym} 2300 3250 0 1 {name=l204 lab=RP3}
 C {lab_pin.sym} 2280 3220 0 0 {name=l205 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 3480 0 0 {name=RP_4 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 3480 0 0 {name=RP_4 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 3450 0 1 {name=l206 lab=RP3}
 C {lab_pin.sym} 200 3510 0 1 {name=l207 lab=RP4}
 C {lab_pin.sym} 180 3480 0 0 {name=l208 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 3480 0 0 {name=RP_5 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 3480 0 0 {name=RP_5 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 3450 0 1 {name=l209 lab=RP4}
 C {lab_pin.sym} 900 3510 0 1 {name=l210 lab=RP5}
 C {lab_pin.sym} 880 3480 0 0 {name=l211 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 3480 0 0 {name=RP_6 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 3480 0 0 {name=RP_6 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 3450 0 1 {name=l212 lab=RP5}
 C {lab_pin.sym} 1600 3510 0 1 {name=l213 lab=VSS}
 C {lab_pin.sym} 1580 3480 0 0 {name=l214 lab=VSS}
@@ -429,73 +429,73 @@ C {lab_pin.sym} 920 5330 0 1 {name=l319 lab=VBPC}
 C {lab_pin.sym} 880 5300 0 0 {name=l320 lab=VBPC}
 C {lab_pin.sym} 920 5270 0 1 {name=l321 lab=VDD}
 C {lab_pin.sym} 920 5300 0 1 {name=l322 lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 5300 0 0 {name=RC_1 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 5300 0 0 {name=RC_1 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 5270 0 1 {name=l323 lab=VX}
 C {lab_pin.sym} 1600 5330 0 1 {name=l324 lab=RC1}
 C {lab_pin.sym} 1580 5300 0 0 {name=l325 lab=VSS}
-T {RC = 15 units: IC about 51 nA; NUP over NUC sets the TC} 1690 5280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2300 5300 0 0 {name=RC_2 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {RC = 15 units: IC about 52 nA; NUP over NUC sets the TC} 1690 5280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2300 5300 0 0 {name=RC_2 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 5270 0 1 {name=l326 lab=RC1}
 C {lab_pin.sym} 2300 5330 0 1 {name=l327 lab=RC2}
 C {lab_pin.sym} 2280 5300 0 0 {name=l328 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 5560 0 0 {name=RC_3 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 5560 0 0 {name=RC_3 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 5530 0 1 {name=l329 lab=RC2}
 C {lab_pin.sym} 200 5590 0 1 {name=l330 lab=RC3}
 C {lab_pin.sym} 180 5560 0 0 {name=l331 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 5560 0 0 {name=RC_4 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 5560 0 0 {name=RC_4 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 5530 0 1 {name=l332 lab=RC3}
 C {lab_pin.sym} 900 5590 0 1 {name=l333 lab=RC4}
 C {lab_pin.sym} 880 5560 0 0 {name=l334 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 5560 0 0 {name=RC_5 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 5560 0 0 {name=RC_5 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 5530 0 1 {name=l335 lab=RC4}
 C {lab_pin.sym} 1600 5590 0 1 {name=l336 lab=RC5}
 C {lab_pin.sym} 1580 5560 0 0 {name=l337 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2300 5560 0 0 {name=RC_6 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2300 5560 0 0 {name=RC_6 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 5530 0 1 {name=l338 lab=RC5}
 C {lab_pin.sym} 2300 5590 0 1 {name=l339 lab=RC6}
 C {lab_pin.sym} 2280 5560 0 0 {name=l340 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 5820 0 0 {name=RC_7 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 5820 0 0 {name=RC_7 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 5790 0 1 {name=l341 lab=RC6}
 C {lab_pin.sym} 200 5850 0 1 {name=l342 lab=RC7}
 C {lab_pin.sym} 180 5820 0 0 {name=l343 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 5820 0 0 {name=RC_8 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 5820 0 0 {name=RC_8 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 5790 0 1 {name=l344 lab=RC7}
 C {lab_pin.sym} 900 5850 0 1 {name=l345 lab=RC8}
 C {lab_pin.sym} 880 5820 0 0 {name=l346 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 5820 0 0 {name=RC_9 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 5820 0 0 {name=RC_9 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 5790 0 1 {name=l347 lab=RC8}
 C {lab_pin.sym} 1600 5850 0 1 {name=l348 lab=RC9}
 C {lab_pin.sym} 1580 5820 0 0 {name=l349 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2300 5820 0 0 {name=RC_10 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2300 5820 0 0 {name=RC_10 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 5790 0 1 {name=l350 lab=RC9}
 C {lab_pin.sym} 2300 5850 0 1 {name=l351 lab=RC10}
 C {lab_pin.sym} 2280 5820 0 0 {name=l352 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 6080 0 0 {name=RC_11 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 6080 0 0 {name=RC_11 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 6050 0 1 {name=l353 lab=RC10}
 C {lab_pin.sym} 200 6110 0 1 {name=l354 lab=RC11}
 C {lab_pin.sym} 180 6080 0 0 {name=l355 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 6080 0 0 {name=RC_12 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 6080 0 0 {name=RC_12 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 6050 0 1 {name=l356 lab=RC11}
 C {lab_pin.sym} 900 6110 0 1 {name=l357 lab=RC12}
 C {lab_pin.sym} 880 6080 0 0 {name=l358 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 6080 0 0 {name=RC_13 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 6080 0 0 {name=RC_13 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 6050 0 1 {name=l359 lab=RC12}
 C {lab_pin.sym} 1600 6110 0 1 {name=l360 lab=RC13}
 C {lab_pin.sym} 1580 6080 0 0 {name=l361 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2300 6080 0 0 {name=RC_14 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2300 6080 0 0 {name=RC_14 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 6050 0 1 {name=l362 lab=RC13}
 C {lab_pin.sym} 2300 6110 0 1 {name=l363 lab=RC14}
 C {lab_pin.sym} 2280 6080 0 0 {name=l364 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 6340 0 0 {name=RC_15 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 6340 0 0 {name=RC_15 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 6310 0 1 {name=l365 lab=RC14}
 C {lab_pin.sym} 200 6370 0 1 {name=l366 lab=VSS}
 C {lab_pin.sym} 180 6340 0 0 {name=l367 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 6340 0 0 {name=RD_1 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 6340 0 0 {name=RD_1 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 6310 0 1 {name=l368 lab=VSS}
 C {lab_pin.sym} 900 6370 0 1 {name=l369 lab=VSS}
 C {lab_pin.sym} 880 6340 0 0 {name=l370 lab=VSS}
 T {end dummy, shorted} 990 6320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 6340 0 0 {name=RD_2 L=53.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 6340 0 0 {name=RD_2 L=51.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 6310 0 1 {name=l371 lab=VSS}
 C {lab_pin.sym} 1600 6370 0 1 {name=l372 lab=VSS}
 C {lab_pin.sym} 1580 6340 0 0 {name=l373 lab=VSS}

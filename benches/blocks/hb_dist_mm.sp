@@ -10,7 +10,7 @@ hb_dist output mismatch, tt_mm 1.8 V 27 C
 
 * supply and the hb_sum currents
 vdd   VDD 0 1.8
-isum  VDD ISUM 50n
+isum  VDD ISUM 200n
 icb   VDD ICB  25n
 
 * next stage: diode-connected pfet W 2 L 1 to VDD with 2 pF, sensed by vmK

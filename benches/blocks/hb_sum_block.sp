@@ -4,15 +4,21 @@ hb_sum block bench: trim reach and steps, fed from the core
 * ----------------------------------------------------------------------------
 * The sum is the block under test; core, start-up and distribution are the
 * schematic leaves around it, wired as in the top cell with its wire loads,
-* PDD low through 10 kohm (header on). The supply ramps from zero in 10 us
+* PDD low through 10 kohm (header on). ISUM, about 200 nA at code 8, runs
+* into hb_dist's cascoded master (four W 1 L 20 units under two W 4 L 1
+* cascodes), ICB into its VCN stack. The supply ramps from zero in 10 us
 * and the start-up cell brings the core up. Code 0 holds until 200 us, then
-* each code holds 100 us (the stacked legs settle in tens of us), the trim
-* pins switching with 10 ns edges through 10 kohm. ISUM is read through vmi
-* over the last 20 us of each window. Reach and steps are shares of the
-* mid-scale ISUM (the mean of codes 7 and 8): reach_lo_pct is code 0 below
-* it, reach_hi_pct code 15 above it, reach_min_pct the smaller of the two,
-* step_max_pct the largest step between neighbouring codes. A core that never starts leaves SP low, the start measure
-* fails and the run is void. res_xhigh_po body TC restored in the core.
+* each code holds 100 us, the trim pins switching with 10 ns edges through
+* 10 kohm; every leg is whole unit pfets on VBPP and VBPC, so a code
+* settles in a few us. ISUM is read through vmi over the last 20 us of
+* each window, and settle_pct is the largest move of any code's ISUM
+* between the 20 us before that and its last 20 us, as a share of the
+* mid-scale ISUM. Reach and steps are shares of the mid-scale ISUM (the
+* mean of codes 7 and 8): reach_lo_pct is code 0 below it, reach_hi_pct
+* code 15 above it, reach_min_pct the smaller of the two, step_max_pct the
+* largest step between neighbouring codes, step_min_pct the smallest. A
+* core that never starts leaves SP low, the start measure fails and the
+* run is void. res_xhigh_po body TC restored in the core.
 
 .include $ROOT/benches/restore_tc.inc
 .include $ROOT/build/xschem/hb_core.spice
@@ -30,7 +36,7 @@ epdb  PDBS 0   VDD 0 1
 rpdb  PDBS PDB 10k
 rpdd  PDD  0   10k
 
-* trim codes 0..15, windows of 100 us from 100 us, as in the trimsweep bench
+* trim codes 0..15: code 0 until 200 us, then windows of 100 us
 vt3  TS3 0 pwl(0 0 900u 0 900.01u {vdd})
 vt2  TS2 0 pwl(0 0 500u 0 500.01u {vdd} 900u {vdd} 900.01u 0 1300u 0 1300.01u {vdd})
 vt1  TS1 0 pwl(0 0 300u 0 300.01u {vdd} 500u {vdd} 500.01u 0 700u 0 700.01u {vdd} 900u {vdd} 900.01u
@@ -88,14 +94,18 @@ save v(VDD) i(vmi) v(xcore.sp)
 tran 1u 1700u
 meas tran t_start_s when v(xcore.sp)=25m rise=1
 
-* ISUM of each code, then the steps between neighbours
+* ISUM of each code, its move before that, then the steps between neighbours
 let isum_code = vector(16) * 0
+let isum_prev = vector(16) * 0
 let hb_k = 0
 while hb_k < 16
   let hb_from = 180u + 100u * hb_k
   let hb_to = 200u + 100u * hb_k
+  let hb_pfrom = 160u + 100u * hb_k
   meas tran hb_avg avg i(vmi) from=$&hb_from to=$&hb_to
+  meas tran hb_pavg avg i(vmi) from=$&hb_pfrom to=$&hb_from
   let isum_code[$&hb_k] = abs(hb_avg)
+  let isum_prev[$&hb_k] = abs(hb_pavg)
   let hb_k = hb_k + 1
 end
 let steps = vector(15) * 0
@@ -112,9 +122,11 @@ let t_start_us = t_start_s * 1e6
 let reach_lo_pct = 100 * (mid_na - code0_na) / mid_na + 0 * t_start_s
 let reach_hi_pct = 100 * (code15_na - mid_na) / mid_na + 0 * t_start_s
 let reach_min_pct = min(reach_lo_pct, reach_hi_pct)
-let step_max_pct = 100 * vecmax(steps) / (mid_na * 1e-9)
+let step_max_pct = 100 * vecmax(steps) / (mid_na * 1e-9) + 0 * t_start_s
+let step_min_pct = 100 * vecmin(steps) / (mid_na * 1e-9) + 0 * t_start_s
+let settle_pct = 100 * vecmax(abs(isum_code - isum_prev)) / (mid_na * 1e-9) + 0 * t_start_s
 print t_start_us code0_na mid_na code8_na code15_na
-print reach_lo_pct reach_hi_pct step_max_pct
+print reach_lo_pct reach_hi_pct step_max_pct step_min_pct settle_pct
 print reach_min_pct
 .endc
 .end

@@ -8,7 +8,7 @@ from cells import write_cell
 P = dict(L=5, W=2)   # the one pfet unit of the core diodes and of every hb_sum leg
 NUP = 20             # VBPP diode units, 1.45 nA a unit
 NUC = 12             # VBPC diode units, 4.2 nA a unit
-RU = '53.3'          # resistor unit segment length
+RU = '51.7'          # resistor unit segment length: sets the level of IP and IC together
 NRP = 6
 NRC = 15
 devs = []
@@ -29,7 +29,7 @@ for i in range(8):
 rp = ['SP'] + ['RP%d' % k for k in range(1, NRP)] + ['VSS']
 for i in range(NRP):
     devs.append(('r', 'RP_%d' % (i + 1), dict(P=rp[i], M=rp[i + 1], B='VSS'), dict(L=RU),
-                 'RP = 6 units: IP about 29 nA (IP RP = 2.6 UT simulated)' if i == 0 else ''))
+                 'RP = 6 units: IP about 30 nA (IP RP = 2.6 UT simulated)' if i == 0 else ''))
 # CTAT
 for i in range(NUP // 2):
     devs.append(('p', 'MP5_%d' % (i + 1), dict(D='VCD', G='VBPP', S='VDD', B='VDD'), P,
@@ -44,7 +44,7 @@ for i in range(NUC):
 rc = ['VX'] + ['RC%d' % k for k in range(1, NRC)] + ['VSS']
 for i in range(NRC):
     devs.append(('r', 'RC_%d' % (i + 1), dict(P=rc[i], M=rc[i + 1], B='VSS'), dict(L=RU),
-                 'RC = 15 units: IC about 51 nA; NUP over NUC sets the TC' if i == 0 else ''))
+                 'RC = 15 units: IC about 52 nA; NUP over NUC sets the TC' if i == 0 else ''))
 for i in range(2):
     devs.append(('r', 'RD_%d' % (i + 1), dict(P='VSS', M='VSS', B='VSS'), dict(L=RU),
                  'end dummy, shorted' if i == 0 else ''))
@@ -52,7 +52,7 @@ devs.append(('n', 'MCC', dict(D='VSS', G='VCD', S='VSS', B='VSS'), dict(L=7, W=7
              'about 0.3 pF, loop compensation'))
 notes = [
     'hb_core: subthreshold beta-multiplier PTAT (IP = UT ln8 / RP) and VGS-over-R CTAT (IC = VGS5 / RC)',
-    'RP and RC are one res_xhigh_po unit segment (W 0.35, L 53.3): interleaved in one array, end dummies',
+    'RP and RC are one res_xhigh_po unit segment (W 0.35, L 51.7): interleaved in one array, end dummies; L centres the crossings on the trim',
     'Every pfet is the unit W 2 L 5 that hb_sum legs copy: leg-to-diode ratios are counts, flat over temperature and corner',
     'MN1 and MN2 drawn common-centroid with dummies; MN2 body is the substrate (VSS)',
     'Ccomp sits from VCD to VSS, not across MN5: gm6 above gm5 would make that worse',

@@ -29,7 +29,7 @@ def deck(title, banner, corner, vsup, temp, control, extra=""):
 
 * supply and the hb_sum currents
 vdd   VDD 0 {vsup}
-isum  VDD ISUM 50n
+isum  VDD ISUM 200n
 icb   VDD ICB  25n
 
 * next stage: diode-connected pfet W 2 L 1 to VDD with 2 pF, sensed by vmK

@@ -14,12 +14,19 @@ long-channel nfet mirror distributes the eight outputs.
 ```
  VDD ─────────┬───────────────────────────┬────────────────────────────────┐
  hb_start ──► │ hb_core                   │ hb_sum                         │ hb_dist
- inject VBPP  │ PTAT: MN1 / 8 x MN2 + RP  ├VBPP─► base leg  a·IP + b·IC    ├ISUM─► cascoded master ─VBN, VCN─►
- sense VBNP   │ CTAT: VGS(MN5) / RC, Cc   ├VBPC─► legs 1,2,4,8 (TRIM3:0)   │        8 cascoded sinks ─► IOUT7..IOUT0
+ inject VBPP  │ PTAT: MN1 / 8 x MN2 + RP  ├VBPP─► base leg 27 units         ├ISUM─► cascoded master ─VBN, VCN─►
+ sense VBNP   │ CTAT: VGS(MN5) / RC, Cc   ├VBPC─► legs 8,4,2,1 (TRIM3:0)   │  (200 nA)  8 cascoded sinks ─► IOUT7..IOUT0
               │ RP, RC: one unit segment  │       cascode-bias leg ──ICB───┤
  hb_pd: PD buffers, rail switches (VBPP VBPC VBNP VCD VBN VCN), wake kick and its one-shot
  VSS ─────────┴───────────────────────────┴────────────────────────────────┘
 ```
+
+Every pfet that carries IP or IC is one unit device (W 2 um, L 5 um). The core's diodes are 20 units
+on VBPP and 12 on VBPC, and each leg of hb_sum is the same count of units on each rail: 27 in the
+base leg and 8, 4, 2 and 1 in the trim legs. A leg's share of IP and IC is therefore a ratio of
+counts at every corner and temperature. RP (6) and RC (15) are segments of one res_xhigh_po_0p35
+unit (L 51.7 um) in one interleaved array. ISUM is about 200 nA at code 8, and the master of hb_dist
+halves it at each output.
 
 The pins are listed in the following table. Buses are spelled without brackets in SPICE, since
 ngspice reads brackets as a vector index.
@@ -33,13 +40,17 @@ ngspice reads brackets as a vector index.
 
 The leaves are xschem schematics in `xschem/` (typed out by the scripts in `xschem/gen/`), the top
 cell `spice/hopbias.spice` is written by hand, the benches are plain ngspice decks in `benches/`, and
-the measurement and trim scripts are in `tools/`.
+the measurement and trim scripts are in `tools/`. hb_core, hb_start, hb_sum and hb_pd are drawn by
+one Magic Tcl script each in `layout/` (`make layout` writes the GDS into `build/layout/`), on the
+row, strap and track procedures of `layout/place.tcl`. hb_dist is not drawn.
 
 ## 2. Results
 
-The table below is the specification table of the sign-off run named in its first line, copied by
-`tools/readme_results.py` from that run's `spec/table.md`. Every figure comes from schematic
-simulation in ngspice (no block is drawn yet), with the res_xhigh_po body TC restored in every run.
+The tables below come from the sign-off runs named in their first line and are copied by
+`tools/readme_results.py` from those runs' tables. In every run of the macro, hb_core, hb_start,
+hb_sum and hb_pd are simulated from their extracted layouts (capacitance only) and hb_dist from its
+schematic, with the res_xhigh_po body TC restored. signoff words such a run "on the schematic",
+since one cell has no layout, and the Simulated column says which netlists were used.
 
 <!-- results: begin -->
 Run: bash .ci/run on a clean clone of commit 3ac7b88 with an empty HOME, 2026-12-23: 39 tests passed, signoff run 186 s (whole CI 3 min 22 s on 8 cores), verdict SIGNOFF OPEN (model_agreement, and one planted fault's listed miss, are open). Schematic simulation; no layout extracted.
@@ -66,36 +77,58 @@ Run: bash .ci/run on a clean clone of commit 3ac7b88 with an empty HOME, 2026-12
 | Beta-multiplier's positive loop gain at its working point, below 1 so that the working point holds | at most 1 | 0.3342 |  | ss_cold | 0.327 | 0.3342 | met on the schematic |
 <!-- results: end -->
 
-The technique shows in the tc bench of that run (schematic, tt, trim code 8 chosen at 27 C, resistor
-TC restored): the trimmed mean is 100.4 nA at 0 C, 98.4 nA at 30 C and 101.0 nA at 70 C, a box TC of
-377 ppm/C. The first-order TC is cancelled (the two ends lie within 0.6%), and what remains is
-curvature, mostly from the summing legs and the core diodes lying in different model bins. The stretch
-rows tempco and line are missed and gate nothing.
+The quiescent current exceeds the specification's budget of about 300 nA, though not the 600 nA row.
+Whole unit legs leave ISUM at 200 nA at code 8 (failure F25 of doc/failures.md), where the plan had
+50 nA, so the master and cascode bias draw about 225 nA instead of about 100 nA.
 
-The trim code is chosen at 27 C and 1.8 V at each corner as the code nearest 98 nA, one offset of -2%
-for every corner, which centres the typical 0 to 70 C box (97.6 to 101.8 nA over supply and
-temperature at code 8).
+The trim code is chosen at 27 C and 1.8 V at each corner as the code nearest 99 nA, one target for
+every corner. Every crossing of the MOS corners ss, ff, sf and fs with the passives low, typical and
+high was run at both supply ends over 0 to 70 C (`make crossings`, outside CI). The table, with
+its run and misses, is in doc/crossings.md, the spread that the trim must cover is budgeted in
+doc/spread_budget.md, and signoff/crossings.toml keeps each crossing's worst points as rows that CI
+runs.
 
-Rows not yet met, cells and faults not yet built, and the reasons, stand in `signoff/pending`, which CI
-prints.
+Rows not yet met, parts not yet built, and the reasons, stand in `signoff/pending`, which CI prints.
+The design review's findings, with the test or run that covers each, are in doc/design_review.rst,
+and every design failure met so far is in doc/failures.md.
 
-## 3. Use
+## 3. Layout
+
+The four drawn blocks are shown below, each drawn by `$PYTHON_EXE tools/layout_png.py CELL` from
+`build/layout/CELL.gds`. Their areas stand in section 2.
+
+| block | matching |
+|---|---|
+| hb_core | MN1 among the eight MN2 units with dummies in a substrate ring, RP and RC interleaved in one array with end dummies, MP1 and MP2 on a checkerboard |
+| hb_sum | 90 unit pfets in six rows, the top three the bottom three turned through 180 degrees, so every leg has its centroid in the middle, with a dummy at each row end |
+| hb_start, hb_pd | logic and switches, no matched pairs |
+
+![hb_core](doc/img/hb_core_layout.png)
+![hb_sum](doc/img/hb_sum_layout.png)
+![hb_start](doc/img/hb_start_layout.png)
+![hb_pd](doc/img/hb_pd_layout.png)
+
+## 4. Use
 
 Set up and run the main job, the whole circuit at typical (trim code 8):
 
     make sim BENCH=func CORNER=tt
 
-Run the tests (installs the packages, builds the netlists, runs `make test` and the whole sign-off):
+Run the tests (installs the packages, builds the netlists and layouts, runs `make test` and the
+whole sign-off of every configuration):
 
     bash .ci/run
 
 `make test` alone runs the project's own tests (pytest). `make sim BENCH=NAME CORNER=NAME` runs any
 sign-off bench at one corner, `make block B=NAME` runs a block bench of `benches/blocks/` in a run
-folder of its own, and `make signoff` runs the whole sign-off.
+folder of its own, `make layout` draws the four blocks, `make crossings` runs every crossing (about
+an hour on 8 cores), and `make signoff` runs the whole sign-off of the macro.
 
-## 4. Sign-off
+## 5. Sign-off
 
 The project needs the `signoff` tool (`signoff help`), which CI runs whole on every configuration in
-`signoff/`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands in `signoff/pending`. The machine must also provide ngspice 45, xschem
-and the sky130A kit under `$PDK_ROOT`.
+`signoff/`: the macro (hopbias.toml), the four drawn blocks (hb_core.toml, hb_start.toml,
+hb_sum.toml, hb_pd.toml) and the crossings (crossings.toml). Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`. The machine must also provide ngspice 45, xschem, Magic, Netgen, KLayout and the
+sky130A kit under `$PDK_ROOT`.

@@ -27,3 +27,19 @@ from schematic simulation in ngspice 45 with the kit's models unless an entry sa
 | F18 | hb_dist | A W = 2 um output over a W = 1 um master gave a ratio of 2.24 (ff) to 2.48 (ss), beyond the trim range at ss. | W = 1 and 2 um fall in different model bins. | Each output is two W = 1 um, L = 20 um devices: ratio 2.000 at every corner. |
 | F19 | hb_dist | VBN read 1871 V in the first netlist. | ICB did not reach the VCN stack and VBN was not tied to ISUM: an xschem cell cannot put two ports on one net without a device. | Kit metal resistors (res_generic_m1) tie VBN to ISUM and VCN to ICB. |
 | F20 | hb_pd | The wake chain is still moving when the kick ends at tt in the block bench (VBN 0.39 V against 0.63 V). | Each step waits for the one before: VBPP, then VCD, then VBPC, and only then the VBN copies deliver. | Not changed in this cut: the whole-circuit wake bench reads at most 24.7 us at every corner, within the 50 us row. |
+
+## 2. Corners closed over the crossings, and the drawn blocks
+
+| # | block | failure | cause | fix |
+|---|---|---|---|---|
+| F21 | hb_sum | With legs of W 0.6 um copying core diodes of W 4 um, the trimmed mean's box TC read 377 ppm/C at tt, and the untrimmed output ran from 68.5 nA (sf, res high) to 144 nA (fs, res low), beyond a 4-bit trim. | The legs and the diodes lay in different model bins: their ratio bent with temperature and moved -13% at sf and +15% at fs. | Core diodes and legs from one unit pfet, W 2 L 5 (mid-bin), leg-to-diode ratios as unit counts: 72 ppm/C at tt and 78 to 132 nA untrimmed over the twelve crossings (schematic, 1.8 V, 27 C). |
+| F22 | hb_core | The first unit-device cut (12 units on each diode, RC 15 segments of 65 um) read +780 ppm/C at tt, a straight PTAT slope. | Too much PTAT weight: a core-only estimate put the cancelling PTAT share at 36%, while the whole circuit needs about 28%. | The VBPP diode grew to 20 units (MP1 to 20, MP5 to 10), cutting the PTAT weight of each leg unit by 12/20: 34 to 72 ppm/C at tt. The segment length then set the level. |
+| F23 | hb_sum | The untrimmed spread over the twelve crossings was 1.59:1, while a base leg of 28 unit legs reaches 1.58:1 including two half steps. | The CTAT current's own process spread (about ±9% at sf and fs) on top of the resistor's 1/R (+17.6%, -13%). | Base leg of 27 unit legs (reach ±21.7%, steps 2.90%), code 8 centred on the crossings' spread. |
+| F24 | hb_sum | Fractional legs from series stacks of the unit pfet did not divide: two in series carried 0.597 of one unit and four carried 0.333 (a fit of about 1.506/(n + 0.522) for n in series), at every MOS corner, so the least trim step read 3.80% (hb_sum block bench, schematic, tt). | The kit's model of a stacked device does not add up as one device of the summed length, also at a drain-source voltage equal to the diode's. | Stacks dropped; see F25 for the next attempt and its fix. |
+| F25 | hb_sum | Quarter rails for the fractional legs (one unit copy through a 1:1 nfet mirror into a 4-unit pfet diode) met the step at 2.95%, but the whole-circuit wake read 200 to 280 us against the 50 us row. | A quarter rail carries about 1.5 nA: its diode and the gates on it slew for hundreds of microseconds after power-down, and the kick cannot reach it. | No fractional legs: every leg is whole unit pfets (base 27, binary legs 8, 4, 2, 1 on each rail), so ISUM is 200 nA at code 8 and the hb_dist master is four units, halving it at the outputs. Wake 24.4 us, step 2.90% at tt (schematic run build/lead/p1). |
+| F26 | hb_pd | The wake kick at ss_cold lasts 10.68 us extracted against 9.68 us on the schematic, past the one-shot's planned 5 to 10 us. | About 35 fF of wiring on the one-shot's timing node T, which counts while the MOS timing capacitors MC1 and MC2 are still below threshold. | Judged against the wake budget's 12 us at the long corner (hb_pd's own row); the whole-circuit wake row holds. Shortening the RC, or placing the Schmitt inverter next to it, is left open. |
+| F27 | layout | hb_core's first draw had 16 met2 spacing errors. | Nets reached from both sides of a channel (SP, VX, VSS) shared the top track zone with nets reached only from above. | Tracks packed in three zones (below, both sides, above); the resistor heads on VSS tied to the ring on local interconnect. |
+| F28 | benches | Mismatch runs started from a DC operating point could settle in a false operating point, the core far below its design current, and then report that as mismatch. | Newton's DC solution found the core's second stable state. | Mismatch runs start from a supply ramp, as start-up does; every bench that starts from an operating point checks the working state (V11, tests/test_working_state.py). |
+| F29 | benches | After the unit-device core, the stab bench read the master loop's current from 4 of the 20 MP2 units. | It read device currents by instance name, and the core now holds MP2 as 20 unit copies. | Currents read from nets through a reference segment (benches/reference_segment.inc), not from device names (V14). |
+| F30 | benches | The hb_sum block bench read code 0 before the legs had settled. | Too short a time per code for the core's slow rails in front of the legs. | 100 us per code, as in trimsweep. |
+| F31 | hb_core, hb_sum | At the crossing sf with res high the trimmed mean read 94.70 nA at 70 C and 1.62 V (limit 95), at code 15, the top of the trim; fs with res low trimmed at code 0 to 97.3 to 99.1 nA (make crossings on 45dfe75 with the drawn blocks extracted, 2026-12-24, before the fix). | The untrimmed output spans 1.60:1 over the twelve crossings and the 4-bit trim reaches 42/27 = 1.556:1, so the two ends must share the window; with the level set for 100 nA at tt, sf with res high sat 2.5% low and fs with res low had room above. | Both resistor strings' unit segment from 53.3 to 51.7 um, raising IP and IC together by about 3%: the typical trims one code lower, fs with res low still at code 0 but centred, and sf with res high moves up by the same 3%. The crossings ran again after the change (doc/crossings.md). |
