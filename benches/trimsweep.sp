@@ -1,8 +1,8 @@
 * trimsweep: all 16 trim codes stepped in one transient
 * ----------------------------------------------------------------------------
-* The macro settles at code 0 for 200 us, then each code holds 100 us: the
-* stacked PTAT devices of the smallest legs take tens of us to settle once
-* their switch closes. The trim pins switch with 10 ns edges through 10 kohm.
+* The macro settles at code 0 for 200 us, then each code holds 100 us, so
+* that a leg and ISUM have settled well before the window is read (failure
+* F12). The trim pins switch with 10 ns edges through 10 kohm.
 * Each code's mean output is read over the last 20 us of its window. The
 * operating point at code 0 is written whole (hb_state.raw) for the
 * working-state check, and the run prints its own temperature and supply,

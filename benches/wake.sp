@@ -6,6 +6,9 @@
 * working point, PD low, gives each output's final value; its operating point
 * is written whole (hb_state.raw) for the working-state check. measure.py finds
 * each release that PD then leaves low for 50 us or more.
+* The release run limits its step to 0.1 us: at the kick's falling edge after
+* the interrupted release (ss, res low, 70 C, 1.62 V), Gear otherwise jumped
+* to a false solution with SP at 810 V and every output at 719 nA.
 
 .include hopbias_bench.inc
 .include trim_code.inc
@@ -24,7 +27,7 @@ rpd  PDS PD 10k
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
-tran 0.2u 800u
+tran 0.2u 800u 0 0.1u
 wrdata wake.txt v(pd) v(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 alter @vpd[pwl] = [ 0 0 1 0 ]
 set filetype=ascii

@@ -29,6 +29,15 @@ def trimmed(first, second, crossing="sf_rhigh"):
             f"cross_mean_trimmed,{crossing} temp=70 vdd=1.98,{second},nA,schematic"]
 
 
+def one_wide_crossing(tmp_path, wide, first, second):
+    """Trimmed means of every crossing: two points at the wide one, one point of 99 nA elsewhere."""
+    by_crossing = {}
+    for name, _, _ in crossings.CROSSINGS:
+        lines = trimmed(first, second, name) if name == wide else trimmed(99.0, 99.0, name)[:1]
+        by_crossing[name] = crossings.read_values(values_file(tmp_path, lines, f"{name}.csv"))
+    return by_crossing
+
+
 # values.csv
 
 def test_read_values_known(tmp_path):
@@ -115,12 +124,13 @@ def test_judge_refuses_another_unit(tmp_path):
 
 # table
 
-def test_table_puts_misses_first_and_says_schematic(tmp_path):
+def test_table_puts_misses_first_and_names_the_netlists(tmp_path):
     values = crossings.read_values(values_file(tmp_path, trimmed(98.0, 103.0, "ss_rlow") + trimmed(81.2, 84.0)))
     lines = [crossings.judge(TRIMMED, name, values, TWO_POINTS) for name in ("ss_rlow", "sf_rhigh")]
     table = crossings.table_lines(TRIMMED, lines)
-    assert table[2].startswith("| sf_rhigh | 1.62 | 20 | 81.20 nA, schematic | at least 95, at most 105 nA | -13.80 | 81.20 to 84.00 | missed")
-    assert table[3].startswith("| ss_rlow | 1.98 | 70 | 103.00 nA, schematic |")
+    assert table[2].startswith("| sf_rhigh | 1.62 | 20 | 81.20 nA, extracted (hb_dist schematic) | at least 95, "
+                               "at most 105 nA | -13.80 | 81.20 to 84.00 | missed")
+    assert table[3].startswith("| ss_rlow | 1.98 | 70 | 103.00 nA, extracted (hb_dist schematic) |")
     assert table[3].endswith("| 2.00 | 98.00 to 103.00 | met |")
 
 
@@ -157,11 +167,7 @@ def test_worst_corners_take_both_extremes_in_both_orders(tmp_path):
 
 
 def test_worst_corners_names_and_one_corner_where_extremes_coincide(tmp_path):
-    by_crossing = {}
-    for name, _, _ in crossings.CROSSINGS:
-        lines = trimmed(96.0, 103.0, name) if name == "sf_rhigh" else trimmed(99.0, 99.0, name)[:1]
-        by_crossing[name] = crossings.read_values(values_file(tmp_path, lines, f"{name}.csv"))
-    corners = crossings.worst_corners(by_crossing)
+    corners = crossings.worst_corners(one_wide_crossing(tmp_path, "sf_rhigh", 96.0, 103.0))
     names = [corner["name"] for _, corner in corners]
     assert len(names) == 13
     assert names.index("sf_rhigh_1v98_70c") == names.index("sf_rhigh_1v62_20c") + 1
@@ -288,11 +294,7 @@ def test_collect_marks_benches_left_out(tmp_path, monkeypatch):
 
 
 def test_worst_corner_comes_first_and_serves_the_other_rows(tmp_path):
-    by_crossing = {}
-    for name, _, _ in crossings.CROSSINGS:
-        lines = trimmed(99.0, 104.5, name) if name == "fs_rlow" else trimmed(99.0, 99.0, name)[:1]
-        by_crossing[name] = crossings.read_values(values_file(tmp_path, lines, f"{name}.csv"))
-    corners = crossings.worst_corners(by_crossing)
+    corners = crossings.worst_corners(one_wide_crossing(tmp_path, "fs_rlow", 99.0, 104.5))
     names = [corner["name"] for _, corner in corners]
     assert names.index("fs_rlow_1v98_70c") + 1 == names.index("fs_rlow_1v62_20c")
     rows = {row["name"]: row for row in crossings.project_rows(corners)}
@@ -366,3 +368,13 @@ def test_spread_point_and_trim_code(tmp_path, monkeypatch):
         crossings.spread_point("sf_rhigh")
     with pytest.raises(CrossingsError):
         crossings.spread_point("fs_rlow")
+
+
+def test_block_row_without_temperature_takes_the_corner_point():
+    assert crossings.block_point_words({"at": {"vdd": 1.8}}) == [(1.8, 27.0)]
+    assert crossings.block_point_words({"at": {"temp": [0, 70]}}) == [(1.8, 0.0), (1.8, 70.0)]
+
+
+def test_netlist_words_name_the_schematic_cells():
+    assert crossings.netlist_words("schematic") == "extracted (hb_dist schematic)"
+    assert crossings.netlist_words("extracted") == "extracted"

@@ -251,13 +251,13 @@ def load_config(path, root=ROOT):
         raise CrossingsError(f"cannot read {path}: {error}") from None
     merged = {}
     for name in ([data.pop("include")] if isinstance(data.get("include"), str) else data.pop("include", [])):
-        for key, value in load_config(Path(name), root).items():
-            if isinstance(value, list) and key in merged:
-                merged[key] = merged[key] + value
-            elif isinstance(value, dict) and key in merged:
-                merged[key] = {**merged[key], **value}
-            else:
-                merged[key] = value
+        add_up(merged, load_config(Path(name), root))
+    add_up(merged, data)
+    return merged
+
+
+def add_up(merged, data):
+    """Lists append and tables merge, as signoff adds included files up."""
     for key, value in data.items():
         if isinstance(value, list) and key in merged:
             merged[key] = merged[key] + value
@@ -265,7 +265,6 @@ def load_config(path, root=ROOT):
             merged[key] = {**merged[key], **value}
         else:
             merged[key] = value
-    return merged
 
 
 def copied_parts(source=SOURCE_CONFIG, benches=None, root=ROOT):
@@ -381,7 +380,8 @@ def write_block_configs():
 
 
 def block_point_words(row):
-    at = row["at"]
+    """The (vdd, temp) points of a block row; a key the row leaves out is the corner's own (1.8 V, 27 C)."""
+    at = {"vdd": TRIM_POINT["vdd"], "temp": TRIM_POINT["temp"], **row["at"]}
     return [(float(v), float(t)) for v in (at["vdd"] if isinstance(at["vdd"], list) else [at["vdd"]])
             for t in (at["temp"] if isinstance(at["temp"], list) else [at["temp"]])]
 
@@ -403,7 +403,8 @@ def run_block_config(crossing, block):
         (TREE / out / "sim.log").write_text(done.stdout + done.stderr)
         values = read_values(TREE / out / "spec" / "values.csv")
         for row in block_rows(config):
-            line = judge(row, crossing, values, block_point_words(row))
+            line = judge(row, crossing, values, block_point_words(row),
+                         corner_vdd=TRIM_POINT["vdd"], corner_temp=TRIM_POINT["temp"])
             line["about"] = row["about"]
             if "shown_only" in row and line["status"] == "missed" and line["value"] is not None \
                     and line["measured"] == line["points"]:
@@ -416,8 +417,8 @@ def run_block_config(crossing, block):
         missed = [line["row"] for line in result["rows"] if line["status"] not in ("met", "shown")]
         if missed:
             result["error"] = f"missed or not measured: {', '.join(missed)}"
-    except CrossingsError as error:
-        result["error"] = str(error)
+    except (CrossingsError, KeyError, ValueError, TypeError) as error:
+        result["error"] = f"{type(error).__name__}: {error}" if not isinstance(error, CrossingsError) else str(error)
     result["seconds"] = round(time.monotonic() - started, 1)
     return result
 
@@ -561,13 +562,24 @@ def number(value, digits=2):
     return "" if value is None else f"{value:.{digits}f}"
 
 
+def netlist_words(word):
+    """signoff says 'schematic' when any cell has no layout; name the drawn cells that were extracted."""
+    if word != "schematic":
+        return word
+    drawn = [cell["name"] for cell in load_config(SOURCE_CONFIG, TREE).get("cell", []) if "layout" in cell]
+    if not drawn:
+        return word
+    plain = [name for name in load_config(SOURCE_CONFIG, TREE)["library"]["cells"] if name not in drawn]
+    return f"extracted ({', '.join(plain)} schematic)" if plain else "extracted"
+
+
 def table_lines(row, lines):
     ordered = sorted(lines, key=lambda line: (line["status"] == "met",
                                               line["margin"] if line["margin"] is not None else -1e30))
     out = ["| crossing | supply (V) | temperature (C) | figure | limit | margin | all points | status |",
            "|---|---|---|---|---|---|---|---|"]
     for line in ordered:
-        figure = "" if line["value"] is None else f"{line['value']:.2f} {row['unit']}, {line['netlist']}"
+        figure = "" if line["value"] is None else f"{line['value']:.2f} {row['unit']}, {netlist_words(line['netlist'])}"
         status = line["status"] + (f" ({line['note']})" if line["note"] else "")
         vdd = "" if line["vdd"] is None else f"{line['vdd']:g}"
         temp = "" if line["temp"] is None else f"{line['temp']:g}"

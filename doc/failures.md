@@ -43,3 +43,4 @@ from schematic simulation in ngspice 45 with the kit's models unless an entry sa
 | F29 | benches | After the unit-device core, the stab bench read the master loop's current from 4 of the 20 MP2 units. | It read device currents by instance name, and the core now holds MP2 as 20 unit copies. | Currents read from nets through a reference segment (benches/reference_segment.inc), not from device names (V14). |
 | F30 | benches | The hb_sum block bench read code 0 before the legs had settled. | Too short a time per code for the core's slow rails in front of the legs. | 100 us per code, as in trimsweep. |
 | F31 | hb_core, hb_sum | At the crossing sf with res high the trimmed mean read 94.70 nA at 70 C and 1.62 V (limit 95), at code 15, the top of the trim; fs with res low trimmed at code 0 to 97.3 to 99.1 nA (make crossings on 45dfe75 with the drawn blocks extracted, 2026-12-24, before the fix). | The untrimmed output spans 1.60:1 over the twelve crossings and the 4-bit trim reaches 42/27 = 1.556:1, so the two ends must share the window; with the level set for 100 nA at tt, sf with res high sat 2.5% low and fs with res low had room above. | Both resistor strings' unit segment from 53.3 to 51.7 um, raising IP and IC together by about 3%: the typical trims one code lower, fs with res low still at code 0 but centred, and sf with res high moves up by the same 3%. The crossings ran again after the change (doc/crossings.md). |
+| F32 | benches | At the crossing ss with res low, 70 C and 1.62 V, the wake bench read 155 us, the whole window: after the release that PD interrupts mid-kick, every output stayed at 719 nA (make crossings, 2026-12-24). | A false transient solution, not a state of the circuit: at the kick's falling edge ngspice, with signoff's start-up file (ngbehavior=hsa), jumped within 1 us to a point with SP at 810 V, VBPP above VDD and VBPC below VSS, and stayed there. The same deck without that start-up file, or with the step limited, settles at 127.1 nA. | The release run of the wake bench limits its step to 0.1 us; wake ran again at every crossing. |
