@@ -14,7 +14,7 @@ The text between the results markers of README.md is replaced by:
     read from the run's netlists/ (a cell's netlist either says "extracted by
     Magic" in its first lines or is the schematic's, NAME.schematic.spice);
   - one line per drawn block: verdict, area and its own row;
-  - the crossings table (signoff/crossings.toml).
+  - the crossings table (signoff/crossings.toml), with the same column.
 
 Fails (exit 1) when a folder, a table or a verdict is missing.
 """
@@ -95,7 +95,8 @@ def block_lines(base):
 def body(label, base):
     hopbias = with_column(read(base / "hopbias" / "spec" / "table.md"), "Simulated",
                           simulated(base / "hopbias" / "netlists"))
-    crossings = read(base / "crossings" / "spec" / "table.md").strip()
+    crossings = with_column(read(base / "crossings" / "spec" / "table.md"), "Simulated",
+                            simulated(base / "crossings" / "netlists"))
     verdict(base / "hopbias")
     cross = verdict(base / "crossings")
     lines = [f"Run: {label}", "", hopbias, "",
