@@ -394,7 +394,7 @@ def run_block_config(crossing, block):
               "rows": [], "error": None}
     started = time.monotonic()
     try:
-        _, config = block_config_text(block, source)
+        config = block_parts(source, root=TREE)
         benches = [bench["name"] for bench in config["bench"]]
         command = ["signoff", "sim", str(block_sweep_path(block)), *benches, "--corner", crossing, "-j", "1",
                    "--out", str(out)]
@@ -562,24 +562,27 @@ def number(value, digits=2):
     return "" if value is None else f"{value:.{digits}f}"
 
 
-def netlist_words(word):
+def netlist_words(word, config=None):
     """signoff says 'schematic' when any cell has no layout; name the drawn cells that were extracted."""
     if word != "schematic":
         return word
-    drawn = [cell["name"] for cell in load_config(SOURCE_CONFIG, TREE).get("cell", []) if "layout" in cell]
+    config = config or load_config(SOURCE_CONFIG, TREE)
+    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
     if not drawn:
         return word
-    plain = [name for name in load_config(SOURCE_CONFIG, TREE)["library"]["cells"] if name not in drawn]
+    plain = [name for name in config["library"]["cells"] if name not in drawn]
     return f"extracted ({', '.join(plain)} schematic)" if plain else "extracted"
 
 
 def table_lines(row, lines):
     ordered = sorted(lines, key=lambda line: (line["status"] == "met",
                                               line["margin"] if line["margin"] is not None else -1e30))
+    config = load_config(SOURCE_CONFIG, TREE)
     out = ["| crossing | supply (V) | temperature (C) | figure | limit | margin | all points | status |",
            "|---|---|---|---|---|---|---|---|"]
     for line in ordered:
-        figure = "" if line["value"] is None else f"{line['value']:.2f} {row['unit']}, {netlist_words(line['netlist'])}"
+        figure = ("" if line["value"] is None
+                  else f"{line['value']:.2f} {row['unit']}, {netlist_words(line['netlist'], config)}")
         status = line["status"] + (f" ({line['note']})" if line["note"] else "")
         vdd = "" if line["vdd"] is None else f"{line['vdd']:g}"
         temp = "" if line["temp"] is None else f"{line['temp']:g}"
@@ -782,35 +785,43 @@ def sim_job(bench, crossing):
             "seconds": round(time.monotonic() - started, 1)}
 
 
-def run_all(jobs, crossings, benches, blocks, rev=None):
-    write_sweep_config()
-    write_block_configs()
-    work = [("sim", bench, crossing) for bench in BENCH_ORDER if bench in benches for crossing, _, _ in crossings]
-    work += [("config", block, crossing) for crossing, _, _ in crossings for block in BLOCK_CONFIGS if blocks]
-    work += [("block", block, crossing) for crossing, _, _ in crossings for block in BLOCK_DECKS if blocks]
-    kinds = {name: (process, passive) for name, process, passive in crossings}
-    total, done_count, results = len(work), 0, []
-    started = time.monotonic()
-    print(f"crossings: {total} runs, {jobs} at a time, in {WORK}", flush=True)
+def run_work(jobs, work):
+    """Runs ("sim", bench, crossing) and ("block", block, crossing) items, jobs at a time, with progress.
+
+    Returns (kind, result) pairs in the order they finished.
+    """
+    kinds = {name: (process, passive) for name, process, passive in CROSSINGS}
+    started, results = time.monotonic(), []
 
     def one(item):
         kind, what, crossing = item
         if kind == "sim":
             return kind, sim_job(what, crossing)
-        if kind == "config":
-            return "block", run_block_config(crossing, what)
+        if what in BLOCK_CONFIGS:
+            return kind, run_block_config(crossing, what)
         return kind, run_block(crossing, *kinds[crossing], what)
 
+    print(f"crossings: {len(work)} runs, {jobs} at a time, in {WORK}", flush=True)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for future in as_completed([pool.submit(one, item) for item in work]):
             kind, result = future.result()
-            done_count += 1
             results.append((kind, result))
             what = result.get("bench") or result.get("deck")
             state = (f"exit {result['exit']}" if kind == "sim"
                      else ("ran" if not result["error"] else f"failed: {result['error']}"))
-            print(f"[{done_count}/{total}] {what} at {result['crossing']}: {result['seconds']:.0f} s, {state} "
+            print(f"[{len(results)}/{len(work)}] {what} at {result['crossing']}: {result['seconds']:.0f} s, {state} "
                   f"({(time.monotonic() - started) / 60:.1f} min)", flush=True)
+    return results
+
+
+def run_all(jobs, crossings, benches, blocks, rev=None):
+    write_sweep_config()
+    write_block_configs()
+    work = [("sim", bench, crossing) for bench in BENCH_ORDER if bench in benches for crossing, _, _ in crossings]
+    work += [("block", block, crossing) for crossing, _, _ in crossings
+             for block in (*BLOCK_CONFIGS, *BLOCK_DECKS) if blocks]
+    started = time.monotonic()
+    results = run_work(jobs, work)
     wall = time.monotonic() - started
     commit, dirty = git_state(rev)
     options = (f" --rev {rev}" if rev else "") + (" --no-blocks" if not blocks else "")
@@ -825,7 +836,7 @@ def run_all(jobs, crossings, benches, blocks, rev=None):
               "blocks": [result for kind, result in results if kind == "block"]}
     (ROOT / RUN_RECORD).parent.mkdir(parents=True, exist_ok=True)
     (ROOT / RUN_RECORD).write_text(json.dumps(record, indent=1))
-    print(f"crossings: {total} runs in {wall / 60:.1f} min", flush=True)
+    print(f"crossings: {len(work)} runs in {wall / 60:.1f} min", flush=True)
     return record
 
 
@@ -840,20 +851,9 @@ def run_again(jobs, record, names):
         raise CrossingsError("the last run simulated an export of a commit; rerun it whole")
     write_sweep_config()
     write_block_configs()
-    kinds = {name: (process, passive) for name, process, passive in CROSSINGS}
     work = [("sim", bench, crossing) for bench in sims for crossing, _, _ in CROSSINGS]
     work += [("block", block, crossing) for crossing, _, _ in CROSSINGS for block in blocks]
-
-    def one(item):
-        kind, what, crossing = item
-        if kind == "sim":
-            return kind, sim_job(what, crossing)
-        if what in BLOCK_CONFIGS:
-            return kind, run_block_config(crossing, what)
-        return kind, run_block(crossing, *kinds[crossing], what)
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = [future.result() for future in as_completed([pool.submit(one, item) for item in work])]
+    results = run_work(jobs, work)
     commit, dirty = git_state()
     record["sims"] = [sim for sim in record["sims"] if sim["bench"] not in sims]
     record["sims"] += [result for kind, result in results if kind == "sim"]
