@@ -53,7 +53,7 @@ schematic, with the res_xhigh_po body TC restored. signoff words such a run "on 
 since one cell has no layout, and the Simulated column says which netlists were used.
 
 <!-- results: begin -->
-Run: bash .ci/run on a clean clone of commit d68c2e8 with an empty HOME, 2026-12-24: 140 tests passed; signoff of the six configurations 529 s, the whole CI 9 min 40 s on 8 cores. Verdicts: hopbias SIGNOFF OPEN (model_agreement, and one planted fault's listed miss), crossings SIGNOFF OPEN (cross_function, out of reach, signoff/pending), hb_core, hb_start, hb_sum and hb_pd SIGNOFF PASS.
+Run: bash .ci/run on a clean clone of commit 4e143e4 with an empty HOME, 2026-12-24: 140 tests passed; signoff of the six configurations 593 s, the whole CI 10 min 40 s on 8 cores. Verdicts: hopbias SIGNOFF OPEN (model_agreement, and one planted fault's listed miss), crossings SIGNOFF OPEN (cross_function, out of reach, signoff/pending), hb_core, hb_start, hb_sum and hb_pd SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated |
 |---|---|---|---|---|---|---|---|---|
