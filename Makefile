@@ -7,7 +7,7 @@ CORNER     ?= tt
 CONFIG     := signoff/hopbias.toml
 XSCHEM_CFG := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlist layout crossings sim block test signoff clean
+.PHONY: all netlist layout crossings sim block test signoff model-records datasheet clean
 
 all: netlist
 
@@ -35,21 +35,68 @@ build/layout/%.gds: layout/%.tcl layout/place.tcl
 crossings: netlist layout
 	python3 tools/crossings.py
 
-sim: netlist
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# a block bench in a run folder of its own, with $$ROOT filled in as signoff does for its decks
+# a hand-run block bench at one corner: make block B=NAME CORNER=tt|ss|ff [VDD=V TEMP=C],
+# in a run folder of its own under BLOCKS_DIR.
+# The run deck is the bench's title line, the kit's section for CORNER (its _mm form for a
+# bench named *_mm), .temp and .param vdd, then the rest of the bench with $$ROOT filled in as
+# signoff does (in netlist lines, and as a variable for .control lines such as those of
+# benches/restore_tc.inc); sf and fs take VDD and TEMP given. Any ngspice error fails the run.
+KIT_LIB    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+VDD_tt     := 1.8
+VDD_ss     := 1.62
+VDD_ff     := 1.98
+TEMP_tt    := 27
+TEMP_ss    := 0
+TEMP_ff    := 70
+VDD        ?= $(VDD_$(CORNER))
+TEMP       ?= $(TEMP_$(CORNER))
+SECTION     = $(CORNER)$(if $(filter %_mm,$(B)),_mm)
+BLOCKS_DIR ?= build/blocks
+BLOCK_RUN   = $(BLOCKS_DIR)/$(B)/$(CORNER)_$(VDD)V_$(TEMP)C
+NG_ERROR   := ^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|is not a valid .* line, ignored|Unable to open input file|no such vector|failed!
+
 block: netlist
-	@test -f benches/blocks/$(B).sp || { echo "make block B=NAME, NAME a deck in benches/blocks" >&2; exit 2; }
-	@mkdir -p build/blocks/$(B)
-	sed 's|\$$ROOT|$(CURDIR)|g' benches/blocks/$(B).sp > build/blocks/$(B)/run.sp
-	cd build/blocks/$(B) && ngspice -b run.sp
+	@test -n "$(B)" && test -f benches/blocks/$(B).sp || { echo "make block B=NAME, NAME a deck in benches/blocks" >&2; exit 2; }
+	@grep -q "^\.lib $(SECTION)\s*$$" $(KIT_LIB) || { echo "no section $(SECTION) in $(KIT_LIB)" >&2; exit 2; }
+	@[[ "$(VDD)" =~ ^[0-9.]+$$ && "$(TEMP)" =~ ^-?[0-9.]+$$ ]] || \
+	    { echo "CORNER=$(CORNER) with VDD '$(VDD)' and TEMP '$(TEMP)': give VDD and TEMP as numbers" >&2; exit 2; }
+	@! grep -qiE '^\s*\.(lib|temp)\b|^\s*\.param\s+vdd\b' benches/blocks/$(B).sp || \
+	    { echo "benches/blocks/$(B).sp sets its own models, temperature or supply" >&2; exit 2; }
+	@mkdir -p $(BLOCK_RUN)
+	{ head -n 1 benches/blocks/$(B).sp; \
+	  echo ".lib $(KIT_LIB) $(SECTION)"; echo ".temp $(TEMP)"; echo ".param vdd=$(VDD)"; \
+	  printf '.control\nset ROOT = $(CURDIR)\n.endc\n'; \
+	  tail -n +2 benches/blocks/$(B).sp | sed 's|\$$ROOT|$(CURDIR)|g'; } > $(BLOCK_RUN)/run.sp
+	cd $(BLOCK_RUN) && { ngspice -b run.sp > run.log 2>&1; status=$$?; cat run.log; \
+	    if [ $$status -ne 0 ] || grep -qE '$(NG_ERROR)' run.log; then echo "make block: $(B) failed at $(SECTION), $(VDD) V, $(TEMP) C ($(BLOCK_RUN)/run.log)" >&2; exit 1; fi; }
 
 test: netlist
 	python3 -m pytest -q tests
 
 signoff: netlist
 	signoff run $(CONFIG)
+
+# leaf netlists of a revision (default f432a21) against the present schematics, by Netgen
+.PHONY: compare-netlists
+compare-netlists:
+	tools/compare_netlists.sh $(REV)
+
+# model records outside CI: the model bench at every corner, the record benches, the Monte
+# Carlo, then doc/model.md and the plots of doc/img
+model-records: netlist layout
+	python3 -m model.records crossings
+	python3 -m model.records waveforms
+	python3 -m model.records mc
+	python3 -m model.records page
+
+# doc/datasheet.md's tables from a sign-off run (SIGNOFF_DIR, as `signoff run` leaves it) and
+# the model records: make datasheet LABEL="which run" SIGNOFF_DIR=build/signoff
+SIGNOFF_DIR ?= build/signoff
+datasheet:
+	python3 tools/datasheet.py "$(LABEL)" $(SIGNOFF_DIR)
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
 * inj: start-up injector's own supply current once the core conducts
 * ----------------------------------------------------------------------------
 * The macro is wired as in spice/hopbias.spice, except that hb_start has its
-* own VDD and VSS sources, so that an injector stuck on shows on either pin.
+* own VDD and VSS sources, so that an injector stuck on shows on either pin;
+* tests/test_inj_top.py holds the two to the same instances, nets and loads.
 * The supply ramps from zero in 10 us; the pins are read after 350 us, and
 * with them the voltages on RP and RC and the reference segment, from which
 * measure.py reads the core's currents. A second run in power-down prints the

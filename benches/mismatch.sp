@@ -6,9 +6,9 @@
 * nodes at kilovolts), and which sample does so changes with any edit of the
 * netlist. The outputs are read over 350 to 400 us, and every node is kept
 * over that window (hb_state.raw) for the working-state check. The row draws
-* 30 samples with fixed seeds. The kit's mismatch models are asked for here.
+* 30 samples with fixed seeds; signoff supplies the models with mismatch and
+* the seed of each sample, so the deck calls no kit library of its own.
 
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include hopbias_bench.inc
 .include trim_code.inc
 

@@ -63,7 +63,9 @@ figures of that run stand in README.md, section 2, and in doc/crossings.md for t
      - Matched trim legs put tens of pF on VBPP and VBPC; small legs give a large carry sigma.
      - binding (trim, wake)
      - s = B/27 (reach ±21.7%, steps 2.90%); legs sized for wake.
-     - trimsweep at every corner; the step sigma is a figure of the model, not built yet (pending).
+     - trimsweep at every corner; the model bench prints the 7-to-8 step's sigma (sigma_step78_pct,
+       9.5 to 9.7% of a step at the three corners), stated in doc/datasheet.md, section 9, and listed
+       in signoff/pending (trim_step_mismatch).
    * - R10
      - Eight outputs of 50 um² each put 4 to 7 pF on VBN.
      - binding (wake)
@@ -153,9 +155,12 @@ figures of that run stand in README.md, section 2, and in doc/crossings.md for t
    * - V8
      - 12 of 22 slips in the measurement code survived the tests.
      - test gap
-     - Partly answered: stab, trim search and working-state code got tests with known answers; the
-       file-level tests of wake_bench, startup_bench and beta_gain follow with the model.
-     - tests/test_working_state.py, tests/test_trim_bench.py; rest pending (signoff/pending).
+     - File-level tests of wake_bench, startup_bench, stab_bench (beta gain and margins) and
+       trimsweep_bench on synthetic wrdata files with closed-form answers, asymmetric trim data in
+       both orders, and trim_bench's trim and tc commands on a stub ngspice. Each of 55 slips
+       planted in scratch copies of tools/measure.py and tools/trim_bench.py (factors of 2, swapped
+       pairs and signs, the five slips above among them) fails these tests.
+     - tests/test_bench_files.py, tests/test_trim_bench.py, tests/test_working_state.py.
    * - V9
      - A listing that lost some resistor bodies restored a subset and passed.
      - bench fault
@@ -164,8 +169,9 @@ figures of that run stand in README.md, section 2, and in doc/crossings.md for t
    * - V10
      - The inj bench runs on a hand-typed copy of the top cell.
      - bench fault
-     - Not fixed yet: follows with the model (signoff/pending).
-     - none yet.
+     - A test parses spice/hopbias.spice and benches/inj.sp and requires the same instances, nets
+       (apart from the start-up cell's two supply pins) and wire loads.
+     - tests/test_inj_top.py.
    * - V11
      - False operating points (a node at 3.4e10 V, a mismatch sample at 5.4 uA) were counted.
      - bench fault
@@ -175,13 +181,19 @@ figures of that run stand in README.md, section 2, and in doc/crossings.md for t
    * - V12
      - After a supply drop the outputs take 54 us to recover at ss_cold.
      - no row
-     - To be stated in the datasheet with its run (follows with the datasheet).
-     - brown-out bench not built (signoff/pending).
+     - Stated in doc/datasheet.md, section 7, with its run: after a drop to 0 V for 50 us the outputs
+       are within 2% 40.7 us after the supply returns at tt, 44.5 us at ss_cold and 22.7 us at
+       ff_hot (extracted drawn blocks). No row of the specification covers it.
+     - benches/brownout.sp, a record bench outside CI (``make model-records``).
    * - V13
      - The leaf schematics are device grids with no topology.
      - readability
-     - Not redrawn yet: follows once the circuit has settled (signoff/pending).
-     - none yet.
+     - Each leaf redrawn in its topology, wired, VDD at the top and VSS at the bottom, unit copies
+       as one vector instance (MP2_[1..20], which netlists as MP2_1 to MP2_20), the size reasons
+       beside the devices; the generator scripts are retired.
+     - ``make compare-netlists`` (tools/compare_netlists.sh): Netgen matches the new netlists with
+       those of the device grids (commit f432a21) uniquely, cell by cell; LVS of the four drawn
+       blocks against the new schematics (their sign-off configurations).
    * - V14
      - stab read currents by device names, which extraction renumbers.
      - bench fault
@@ -191,5 +203,7 @@ figures of that run stand in README.md, section 2, and in doc/crossings.md for t
    * - V15
      - Outputs overshoot 24 to 64 times the design current for about a microsecond at start-up.
      - no row
-     - To be stated in the datasheet with its run.
-     - startup and wake benches; datasheet not built (signoff/pending).
+     - Not limited: stated in doc/datasheet.md, section 7, with its run. With the 1 us ramp the mean
+       output peaks at 28 to 36 times its final value about 1 us after the ramp starts and stays
+       above twice final for 5 to 6 us; wake-up peaks at 2.4 to 11 times (extracted drawn blocks).
+     - startup and wake record runs at the three corners (``make model-records``, model/page.py).

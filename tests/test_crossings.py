@@ -378,3 +378,14 @@ def test_block_row_without_temperature_takes_the_corner_point():
 def test_netlist_words_name_the_schematic_cells():
     assert crossings.netlist_words("schematic") == "extracted (hb_dist schematic)"
     assert crossings.netlist_words("extracted") == "extracted"
+
+
+def test_one_deck_block_bench_gets_its_point_and_the_crossing():
+    deck = "hb_dist outputs\n.include $ROOT/build/xschem/hb_dist.spice\nvdd VDD 0 {vdd}\n"
+    text = crossings.point_block_deck(crossings.block_deck_text(deck, "ff"), "fs_rlow", "fs", "low",
+                                      with_resistor=False)
+    assert ".temp 70" in text and ".param vdd=1.98" in text and "parameters_fet_fs.spice" in text
+    text = crossings.block_deck_text(deck, "ss")
+    assert ".temp 0" in text and ".param vdd=1.62" in text
+    with pytest.raises(CrossingsError):
+        crossings.block_deck_text(deck + ".temp 27\n", "ss")

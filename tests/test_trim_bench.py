@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_trim_bench.py  trim search conditions, read back from its own log
+# test_trim_bench.py  trim search, trimmed run and sweep on a stub
 # ---------------------------------------------------------------------------
 import os
 import sys
@@ -94,3 +94,72 @@ def test_sweep_checks_each_temperature(stub, monkeypatch):
         with pytest.raises(measure.MeasureError, match="hb_state_30"):
             trim_bench.temperature_means(stub, CORNER_HEADER, "cells.spice", 8)
         monkeypatch.delenv(name)
+
+
+# the whole commands: search, chosen code, trimmed run, temperature sweep
+# Code means not symmetric about mid-scale; the nearest to 99 nA is code 11
+# (binary 1011), which read with its bits reversed would be code 13.
+
+TRIM_MEANS = [80.0, 82.1, 84.3, 86.2, 88.6, 90.4, 92.9, 94.1, 95.3, 96.6, 97.7, 98.8, 100.6, 103.0, 106.4, 112.0]
+
+
+@pytest.fixture
+def command(stub, monkeypatch):
+    header = stub / "header.spice"
+    header.write_text(CORNER_HEADER)
+    monkeypatch.setenv("SIGNOFF_DIR", str(stub))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("STUB_MEANS", " ".join(f"{mean:g}" for mean in TRIM_MEANS))
+    return stub
+
+
+def test_code_params_bit_order():
+    assert trim_bench.code_params(11) == ".param t0=1 t1=1 t2=0 t3=1\n"
+    assert trim_bench.code_params(4) == ".param t0=0 t1=0 t2=1 t3=0\n"
+
+
+def test_trim_command_runs_the_nearest_code(command, capsys):
+    assert trim_bench.main(["trim_bench.py", "trim"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "code = 11" in lines
+    assert "imean_na = 98.8000" in lines
+    assert "* code means: " + " ".join(f"{mean:.2f}" for mean in TRIM_MEANS) in lines
+    deck = (command / "point" / "run.sp").read_text()
+    assert [line for line in deck.splitlines() if line.startswith(".param t")][-1] == ".param t0=1 t1=1 t2=0 t3=1"
+
+
+def test_trim_command_other_codes(command, monkeypatch, capsys):
+    # the means mirrored: the nearest to 99 nA is code 3 (binary 0011, reversed 1100)
+    mirrored = [200 - mean for mean in reversed(TRIM_MEANS)]
+    monkeypatch.setenv("STUB_MEANS", " ".join(f"{mean:g}" for mean in mirrored))
+    assert trim_bench.main(["trim_bench.py", "trim"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "code = 3" in lines and f"imean_na = {mirrored[3]:.4f}" in lines
+
+
+def test_tc_command_sweeps_the_chosen_code(command, monkeypatch, capsys):
+    monkeypatch.setenv("STUB_TC_PPM", "60")
+    assert trim_bench.main(["trim_bench.py", "tc"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "code = 11" in lines
+    assert f"* 0 C: {98.8 * (1 - 60e-6 * 35):.3f} nA" in lines
+    assert f"* 70 C: {98.8 * (1 + 60e-6 * 35):.3f} nA" in lines
+    assert lines[-1].startswith("tc_ppm = ") and float(lines[-1][9:]) == pytest.approx(60, abs=0.05)
+    monkeypatch.setenv("STUB_TC_PPM", "-60")
+    assert trim_bench.main(["trim_bench.py", "tc"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert f"* 0 C: {98.8 * (1 + 60e-6 * 35):.3f} nA" in lines
+    assert float(lines[-1][9:]) == pytest.approx(60, abs=0.05)
+
+
+def test_trim_command_fails_without_its_inputs(command, monkeypatch, capsys):
+    body = trim_bench.body
+    monkeypatch.setattr(trim_bench, "body", lambda deck: body(deck).replace("print imean_na", "print imin_na"))
+    assert trim_bench.main(["trim_bench.py", "trim"]) == 1
+    assert "no single imean_na" in capsys.readouterr().err
+    monkeypatch.setattr(trim_bench, "body", body)
+    monkeypatch.setenv("STUB_MEANS", " ".join(f"{mean:g}" for mean in TRIM_MEANS[:15]))
+    assert trim_bench.main(["trim_bench.py", "trim"]) == 1
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    assert trim_bench.main(["trim_bench.py", "tc"]) == 1

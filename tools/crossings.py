@@ -121,9 +121,9 @@ def row_points(row):
 # The drawn blocks' benches are those of their analog configurations (signoff/hb_*.toml):
 # they run extracted through `signoff sim` on a copy of that configuration with the twelve
 # crossings as corners, each row at both supply ends and at 0 and 70 C (a row that names its
-# own point keeps it). hb_dist, not drawn, keeps its schematic bench of benches/blocks in the
-# slow-and-cold (_ss) or fast-and-hot (_ff) form: the bench keeps its own supply and
-# temperature, the crossing sets process and passives.
+# own point keeps it). hb_dist, not drawn, runs its schematic bench of benches/blocks at the
+# slow-and-cold point (1.62 V, 0 C) for ss and sf, and the fast-and-hot one (1.98 V, 70 C) for
+# ff and fs; the crossing sets process and passives.
 
 BLOCK_CONFIGS = {
     "hb_core": Path("signoff/hb_core.toml"),
@@ -148,8 +148,22 @@ class CrossingsError(Exception):
     pass
 
 
+BLOCK_POINTS = {"ss": (1.62, 0), "ff": (1.98, 70)}
+
+
 def block_variant(process):
     return "ss" if process in ("ss", "sf") else "ff"
+
+
+def block_deck_text(text, variant):
+    """A one-corner block bench as `make block` writes it: title, kit section, point, ROOT, the rest."""
+    lines = text.splitlines()
+    if not lines or any(re.match(r"(?i)\s*\.(lib|temp)\b|\s*\.param\s+vdd\b", line) for line in lines):
+        raise CrossingsError("a block bench must leave models, temperature and supply to its header")
+    vdd, temp = BLOCK_POINTS[variant]
+    header = [f".lib {KIT_LIBRARY} {variant}", f".temp {temp:g}", f".param vdd={vdd:g}",
+              ".control", f"set ROOT = {TREE}", ".endc"]
+    return "\n".join([lines[0], *header, *lines[1:]]) + "\n"
 
 
 def model_lines(process, passive):
@@ -211,16 +225,17 @@ def printed_figures(log):
 
 
 def run_block(crossing, process, passive, block):
-    deck_name = f"{BLOCK_DECKS[block]}_{block_variant(process)}"
+    variant = block_variant(process)
+    deck_name = f"{BLOCK_DECKS[block]}_{variant}"
     result = {"crossing": crossing, "block": block, "deck": deck_name, "figures": {}, "error": None}
-    source = TREE / "benches" / "blocks" / f"{deck_name}.sp"
+    source = TREE / "benches" / "blocks" / f"{BLOCK_DECKS[block]}.sp"
     folder = TREE / WORK / "blocks" / crossing / deck_name
     started = time.monotonic()
     try:
         if not source.is_file():
-            raise CrossingsError(f"benches/blocks/{deck_name}.sp is missing")
+            raise CrossingsError(f"benches/blocks/{BLOCK_DECKS[block]}.sp is missing")
         folder.mkdir(parents=True, exist_ok=True)
-        text = source.read_text()
+        text = block_deck_text(source.read_text(), variant)
         (folder / "run.sp").write_text(point_block_deck(text, crossing, process, passive, includes_resistor(text)))
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                               timeout=1200, stdin=subprocess.DEVNULL)

@@ -109,16 +109,24 @@ def body(label, base):
     return "\n".join(lines) + "\n"
 
 
-def main(argv):
+def arguments(argv, usage):
+    """(label, sign-off folder) from `SCRIPT "run label" [SIGNOFF_FOLDER]`, or None after printing usage."""
     if len(argv) not in (2, 3):
-        print(__doc__, file=sys.stderr)
+        print(usage, file=sys.stderr)
+        return None
+    return argv[1], Path(argv[2]) if len(argv) == 3 else ROOT / "build" / "signoff"
+
+
+def main(argv):
+    given = arguments(argv, __doc__)
+    if given is None:
         return 2
-    base = Path(argv[2]) if len(argv) == 3 else ROOT / "build" / "signoff"
+    label, base = given
     try:
         text = README.read_text()
         if text.count(BEGIN) != 1 or text.count(END) != 1:
             raise ResultsError("README.md needs one pair of results markers")
-        new = body(argv[1], base)
+        new = body(label, base)
     except (ResultsError, OSError, ValueError, KeyError, IndexError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

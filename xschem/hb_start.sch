@@ -4,134 +4,154 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/gen/hb_start.py; edit the script, not this file} -400 -700 0 0 0.3 0.3 {}
-T {hb_start: injects on VBPP while S is high; an MN1 copy on VBNP pulls S low once MP1 really drives MN1} 40 -560 0 0 0.3 0.3 {}
-T {S pull-up: MPA (VBPP copy, IP/16) is the designed current when running; MPF is an always-on fallback} 40 -500 0 0 0.3 0.3 {}
-T {mirrored from a PDB-gated diode stack: it only has to beat the sense copy zero-state leakage} 40 -440 0 0 0.3 0.3 {}
-T {MCU couples S up with a VDD ramp; in power-down MPPD holds S at inject and MNIP, MNR4 cut all paths} 40 -380 0 0 0.3 0.3 {}
-T {Hysteresis: MNS2 doubles the sense once released; no internal stack node can float above VDD} 40 -320 0 0 0.3 0.3 {}
-T {Logic and switches small in area: the kit models gate tunnelling, about 0.2 nA per um2 at 1.8 V} 40 -260 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
-C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=PDB}
-C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=VBPP}
-C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=VBNP}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MNS L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 70 0 1 {name=l1 lab=S}
-C {lab_pin.sym} 180 100 0 0 {name=l2 lab=VBNP}
-C {lab_pin.sym} 220 130 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 220 100 0 1 {name=l4 lab=VSS}
-T {sense: MN1 unit copy, about IP} 290 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 100 0 0 {name=MPA L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 130 0 1 {name=l5 lab=S}
-C {lab_pin.sym} 880 100 0 0 {name=l6 lab=VBPP}
-C {lab_pin.sym} 920 70 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 920 100 0 1 {name=l8 lab=VDD}
-T {pull-up: IP/16 when running} 990 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 100 0 0 {name=MPR L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 130 0 1 {name=l9 lab=FB}
-C {lab_pin.sym} 1580 100 0 0 {name=l10 lab=FB}
-C {lab_pin.sym} 1620 70 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} 1620 100 0 1 {name=l12 lab=VDD}
-T {fallback ref: tens of pA} 1690 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=MNR1 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 70 0 1 {name=l13 lab=FB}
-C {lab_pin.sym} 2280 100 0 0 {name=l14 lab=FB}
-C {lab_pin.sym} 2320 130 0 1 {name=l15 lab=R1}
-C {lab_pin.sym} 2320 100 0 1 {name=l16 lab=VSS}
-T {diode stack} 2390 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 360 0 0 {name=MNR2 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 330 0 1 {name=l17 lab=R1}
-C {lab_pin.sym} 180 360 0 0 {name=l18 lab=R1}
-C {lab_pin.sym} 220 390 0 1 {name=l19 lab=R2}
-C {lab_pin.sym} 220 360 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 360 0 0 {name=MNR3 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 330 0 1 {name=l21 lab=R2}
-C {lab_pin.sym} 880 360 0 0 {name=l22 lab=R2}
-C {lab_pin.sym} 920 390 0 1 {name=l23 lab=R3}
-C {lab_pin.sym} 920 360 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 360 0 0 {name=MNR4 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 330 0 1 {name=l25 lab=R3}
-C {lab_pin.sym} 1580 360 0 0 {name=l26 lab=PDB}
-C {lab_pin.sym} 1620 390 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 1620 360 0 1 {name=l28 lab=VSS}
-T {cut in power-down} 1690 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 360 0 0 {name=MPF_1 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 390 0 1 {name=l29 lab=S}
-C {lab_pin.sym} 2280 360 0 0 {name=l30 lab=FB}
-C {lab_pin.sym} 2320 330 0 1 {name=l31 lab=VDD}
-C {lab_pin.sym} 2320 360 0 1 {name=l32 lab=VDD}
-T {fallback x4: beats zero-state leak} 2390 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 620 0 0 {name=MPF_2 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 650 0 1 {name=l33 lab=S}
-C {lab_pin.sym} 180 620 0 0 {name=l34 lab=FB}
-C {lab_pin.sym} 220 590 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 220 620 0 1 {name=l36 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 620 0 0 {name=MPF_3 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 650 0 1 {name=l37 lab=S}
-C {lab_pin.sym} 880 620 0 0 {name=l38 lab=FB}
-C {lab_pin.sym} 920 590 0 1 {name=l39 lab=VDD}
-C {lab_pin.sym} 920 620 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 620 0 0 {name=MPF_4 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 650 0 1 {name=l41 lab=S}
-C {lab_pin.sym} 1580 620 0 0 {name=l42 lab=FB}
-C {lab_pin.sym} 1620 590 0 1 {name=l43 lab=VDD}
-C {lab_pin.sym} 1620 620 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 620 0 0 {name=MCU L=5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 650 0 1 {name=l45 lab=VDD}
-C {lab_pin.sym} 2280 620 0 0 {name=l46 lab=S}
-C {lab_pin.sym} 2320 590 0 1 {name=l47 lab=VDD}
-C {lab_pin.sym} 2320 620 0 1 {name=l48 lab=VDD}
-T {lifts S with VDD ramp} 2390 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 880 0 0 {name=MPPD L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 910 0 1 {name=l49 lab=S}
-C {lab_pin.sym} 180 880 0 0 {name=l50 lab=PDB}
-C {lab_pin.sym} 220 850 0 1 {name=l51 lab=VDD}
-C {lab_pin.sym} 220 880 0 1 {name=l52 lab=VDD}
-T {PD: S held at inject} 290 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 880 0 0 {name=MI1P L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 910 0 1 {name=l53 lab=SB}
-C {lab_pin.sym} 880 880 0 0 {name=l54 lab=S}
-C {lab_pin.sym} 920 850 0 1 {name=l55 lab=VDD}
-C {lab_pin.sym} 920 880 0 1 {name=l56 lab=VDD}
-T {small gate area: tunnelling} 990 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 880 0 0 {name=MI1N L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 850 0 1 {name=l57 lab=SB}
-C {lab_pin.sym} 1580 880 0 0 {name=l58 lab=S}
-C {lab_pin.sym} 1620 910 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 1620 880 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 880 0 0 {name=MNH L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 850 0 1 {name=l61 lab=S}
-C {lab_pin.sym} 2280 880 0 0 {name=l62 lab=SB}
-C {lab_pin.sym} 2320 910 0 1 {name=l63 lab=H1}
-C {lab_pin.sym} 2320 880 0 1 {name=l64 lab=VSS}
-T {hysteresis switch} 2390 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1140 0 0 {name=MNS2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1110 0 1 {name=l65 lab=H1}
-C {lab_pin.sym} 180 1140 0 0 {name=l66 lab=VBNP}
-C {lab_pin.sym} 220 1170 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 220 1140 0 1 {name=l68 lab=VSS}
-T {sense x2 once released} 290 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1140 0 0 {name=MIP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1170 0 1 {name=l69 lab=INJ}
-C {lab_pin.sym} 880 1140 0 0 {name=l70 lab=SB}
-C {lab_pin.sym} 920 1110 0 1 {name=l71 lab=VDD}
-C {lab_pin.sym} 920 1140 0 1 {name=l72 lab=VDD}
-T {INJ high = inject} 990 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1140 0 0 {name=MIN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1110 0 1 {name=l73 lab=INJ}
-C {lab_pin.sym} 1580 1140 0 0 {name=l74 lab=SB}
-C {lab_pin.sym} 1620 1170 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 1620 1140 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 1140 0 0 {name=MNI L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 1110 0 1 {name=l77 lab=VBPP}
-C {lab_pin.sym} 2280 1140 0 0 {name=l78 lab=INJ}
-C {lab_pin.sym} 2320 1170 0 1 {name=l79 lab=NI}
-C {lab_pin.sym} 2320 1140 0 1 {name=l80 lab=VSS}
-T {injector, some uA} 2390 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=MNIP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1370 0 1 {name=l81 lab=NI}
-C {lab_pin.sym} 180 1400 0 0 {name=l82 lab=PDB}
-C {lab_pin.sym} 220 1430 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 220 1400 0 1 {name=l84 lab=VSS}
-T {blocked in power-down} 290 1380 0 0 0.2 0.2 {}
+T {hb_start.sch  start-up: sense, release logic and injector on VBPP} 40 -780 0 0 0.4 0.4 {}
+T {Injects on VBPP while S is high; an MN1 copy on VBNP (MNS) pulls S low once MP1 really drives MN1} 40 -720 0 0 0.25 0.25 {}
+T {S pull-up: MPA (VBPP copy, IP/16) is the designed current when running; MPF is an always-on fallback,} 40 -690 0 0 0.25 0.25 {}
+T {mirrored from a PDB-gated diode stack (MPR over MNR1 to MNR3): it only has to beat the sense copy's zero-state leakage} 40 -660 0 0 0.25 0.25 {}
+T {MCU couples S up with a VDD ramp; in power-down MPPD holds S at inject and MNIP, MNR4 cut all paths} 40 -630 0 0 0.25 0.25 {}
+T {Hysteresis: MNS2 doubles the sense once released, so it scales with IP; no internal stack node can float above VDD} 40 -600 0 0 0.25 0.25 {}
+T {Logic and switches small in area: the kit models gate tunnelling, about 0.2 nA per um2 at 1.8 V} 40 -570 0 0 0.25 0.25 {}
+C {devices/iopin.sym} 120 -400 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} 120 300 0 1 {name=p2 lab=VSS}
+C {devices/iopin.sym} 40 130 0 1 {name=p3 lab=PDB}
+C {devices/iopin.sym} 2260 -250 0 0 {name=p4 lab=VBPP}
+C {devices/iopin.sym} 40 230 0 1 {name=p5 lab=VBNP}
+N 120 -400 1770 -400 {}
+N 120 300 2080 300 {}
+T {fallback reference} 130 -480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -300 0 1 {name=MPR L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 220 -400 220 -330 {}
+N 220 -330 220 -300 {}
+N 260 -300 480 -300 {}
+N 220 -240 320 -240 {}
+N 320 -240 320 -300 {}
+N 220 -270 220 -200 {}
+T {fallback ref: tens of pA} 40 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -170 0 0 {name=MNR1 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 180 -170 160 -170 {}
+N 160 -170 160 -220 {}
+N 160 -220 220 -220 {}
+C {lab_pin.sym} 160 -220 0 0 {name=l1 lab=FB}
+N 220 -170 300 -170 {}
+C {lab_pin.sym} 300 -170 0 1 {name=l2 lab=VSS}
+T {diode stack} 240 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -70 0 0 {name=MNR2 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 220 -140 220 -100 {}
+N 180 -70 160 -70 {}
+N 160 -70 160 -120 {}
+N 160 -120 220 -120 {}
+C {lab_pin.sym} 160 -120 0 0 {name=l3 lab=R1}
+N 220 -70 300 -70 {}
+C {lab_pin.sym} 300 -70 0 1 {name=l4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 30 0 0 {name=MNR3 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 220 -40 220 0 {}
+N 180 30 160 30 {}
+N 160 30 160 -20 {}
+N 160 -20 220 -20 {}
+C {lab_pin.sym} 160 -20 0 0 {name=l5 lab=R2}
+N 220 30 300 30 {}
+C {lab_pin.sym} 300 30 0 1 {name=l6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 130 0 0 {name=MNR4 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 220 60 220 100 {}
+C {lab_pin.sym} 220 80 0 0 {name=l7 lab=R3}
+N 40 130 180 130 {}
+N 220 160 220 300 {}
+N 220 130 220 160 {}
+T {cut in power-down} 240 170 0 0 0.2 0.2 {}
+T {sense and pull-ups on S} 480 -480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MPF_[1..4] L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 520 -400 520 -330 {}
+N 520 -330 520 -300 {}
+N 520 -270 520 -30 {}
+T {fallback x4: beats
+zero-state leak} 540 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MNS L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 440 0 480 0 {}
+C {lab_pin.sym} 440 0 0 0 {name=l8 lab=VBNP}
+N 520 30 520 300 {}
+N 520 0 520 30 {}
+T {sense: MN1 unit copy,
+about IP} 540 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -300 0 0 {name=MPA L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 780 -400 780 -330 {}
+N 780 -330 780 -300 {}
+N 700 -300 740 -300 {}
+C {lab_pin.sym} 700 -300 0 0 {name=l9 lab=VBPP}
+N 780 -270 780 -30 {}
+T {pull-up: IP/16
+when running} 800 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=MNH L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 700 0 740 0 {}
+C {lab_pin.sym} 700 0 0 0 {name=l10 lab=SB}
+N 780 0 860 0 {}
+C {lab_pin.sym} 860 0 0 1 {name=l11 lab=VSS}
+N 780 30 780 90 {}
+C {lab_pin.sym} 780 60 0 1 {name=l12 lab=H1}
+T {hysteresis switch} 900 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 120 0 0 {name=MNS2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 700 120 740 120 {}
+C {lab_pin.sym} 700 120 0 0 {name=l13 lab=VBNP}
+N 780 150 780 300 {}
+N 780 120 780 150 {}
+T {sense x2 once released} 800 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -300 0 0 {name=MPPD L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1040 -400 1040 -330 {}
+N 1040 -330 1040 -300 {}
+N 960 -300 1000 -300 {}
+C {lab_pin.sym} 960 -300 0 0 {name=l14 lab=PDB}
+N 1040 -270 1040 -150 {}
+T {PD: S held at inject} 1060 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -300 0 0 {name=MCU L=5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1280 -400 1280 -270 {}
+N 1240 -300 1220 -300 {}
+N 1220 -300 1220 -150 {}
+T {lifts S with VDD ramp} 1300 -270 0 0 0.2 0.2 {}
+N 520 -150 780 -150 {}
+N 780 -150 1040 -150 {}
+N 1040 -150 1220 -150 {}
+N 1220 -150 1400 -150 {}
+C {lab_pin.sym} 650 -150 0 0 {name=l15 lab=S}
+T {release logic: inverters S to SB to INJ} 1380 -480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 -300 0 0 {name=MI1P L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 0 0 0 {name=MI1N L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1470 -400 1470 -330 {}
+N 1470 -330 1470 -300 {}
+N 1470 30 1470 300 {}
+N 1470 0 1470 30 {}
+N 1470 -270 1470 -30 {}
+N 1430 -300 1400 -300 {}
+N 1400 -300 1400 0 {}
+N 1400 0 1430 0 {}
+T {small gate area: tunnelling} 1490 -270 0 0 0.2 0.2 {}
+N 1470 -150 1700 -150 {}
+C {lab_pin.sym} 1620 -150 0 0 {name=l16 lab=SB}
+C {sky130_fd_pr/pfet_01v8.sym} 1750 -300 0 0 {name=MIP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1750 0 0 0 {name=MIN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1770 -400 1770 -330 {}
+N 1770 -330 1770 -300 {}
+N 1770 30 1770 300 {}
+N 1770 0 1770 30 {}
+N 1770 -270 1770 -30 {}
+N 1730 -300 1700 -300 {}
+N 1700 -300 1700 0 {}
+N 1700 0 1730 0 {}
+N 1770 -150 1880 -150 {}
+C {lab_pin.sym} 1880 -150 0 1 {name=l17 lab=INJ}
+T {INJ high = inject} 1790 -270 0 0 0.2 0.2 {}
+T {injector on VBPP} 1980 -480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 -100 0 0 {name=MNI L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2000 -100 2040 -100 {}
+C {lab_pin.sym} 2000 -100 0 0 {name=l18 lab=INJ}
+N 2080 -100 2160 -100 {}
+C {lab_pin.sym} 2160 -100 0 1 {name=l19 lab=VSS}
+N 2080 -130 2080 -250 {}
+N 2080 -250 2260 -250 {}
+N 2080 -70 2080 0 {}
+C {lab_pin.sym} 2080 -35 0 0 {name=l20 lab=NI}
+T {injector, some uA} 2100 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 30 0 0 {name=MNIP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2000 30 2040 30 {}
+C {lab_pin.sym} 2000 30 0 0 {name=l21 lab=PDB}
+N 2080 60 2080 300 {}
+N 2080 30 2080 60 {}
+T {blocked in power-down} 2100 60 0 0 0.2 0.2 {}

@@ -1,89 +1,0 @@
-hb_dist outputs, ss 1.62 V 0 C
-* Typed out by benches/blocks/gen/hb_dist_benches.py; edit the script, not this file
-* ----------------------------------------------------------------------------
-* hb_dist_out_ss.sp  eight sinks, rails and compliance
-* ----------------------------------------------------------------------------
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include $ROOT/build/xschem/hb_dist.spice
-.option gmin=1e-15 abstol=1e-16
-.temp 0
-
-* supply and the hb_sum currents
-vdd   VDD 0 1.62
-isum  VDD ISUM 200n
-icb   VDD ICB  25n
-
-* next stage: diode-connected pfet W 2 L 1 to VDD with 2 pF, sensed by vmK
-vm0 IOUT0 N0 0
-xload0 N0 N0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-cload0 N0 0 2p
-vm1 IOUT1 N1 0
-xload1 N1 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-cload1 N1 0 2p
-vm2 IOUT2 N2 0
-xload2 N2 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-cload2 N2 0 2p
-vm3 IOUT3 N3 0
-xload3 N3 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-cload3 N3 0 2p
-vm4 IOUT4 N4 0
-xload4 N4 N4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-cload4 N4 0 2p
-vm5 IOUT5 N5 0
-xload5 N5 N5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-cload5 N5 0 2p
-vm6 IOUT6 N6 0
-xload6 N6 N6 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-cload6 N6 0 2p
-vm7 IOUT7 N7 0
-xload7 N7 N7 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-cload7 N7 0 2p
-* compliance source on output 7, open until rforce is altered
-vforce F 0 0.9
-rforce N7 F 1e15
-
-xdist 0 ISUM ICB VBN VCN IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 hb_dist
-
-.control
-set num_threads=1
-* settled transient from the operating point
-tran 10u 2m
-let iout = vector(8)
-foreach k 0 1 2 3 4 5 6 7
-  meas tran i_read find i(vm$k) at=2m
-  let iout[$k] = -i_read
-end
-meas tran vbn_v find v(VBN) at=2m
-meas tran vcn_v find v(VCN) at=2m
-meas tran vds_master find v(xdist.NM) at=2m
-meas tran vds_out0 find v(xdist.NO0) at=2m
-meas tran viout0_v find v(IOUT0) at=2m
-let iout_na = iout * 1e9
-let imean_na = mean(iout_na)
-let imin_na = vecmin(iout_na)
-let imax_na = vecmax(iout_na)
-let gain = imean_na / 50
-print iout_na[0] iout_na[1] iout_na[2] iout_na[3] iout_na[4] iout_na[5] iout_na[6] iout_na[7]
-echo corner = ss 1.62 V 0 C
-print imean_na imin_na imax_na gain
-print vbn_v vcn_v vds_master vds_out0 viout0_v
-
-* saturation margins
-op
-show m.xdist.xmnm.msky130_fd_pr__nfet_01v8 m.xdist.xmom0a.msky130_fd_pr__nfet_01v8 m.xdist.xmoc0.msky130_fd_pr__nfet_01v8 : vds vdsat vgs vth id
-
-* compliance: IOUT7 forced from 0.2 to 1.6 V, its load left on
-alter rforce 1
-dc vforce 0.2 1.6 0.01
-let iout7_na = -i(vm7) * 1e9
-meas dc i_at_0p9 find iout7_na at=0.9
-meas dc i_at_0p35 find iout7_na at=0.35
-meas dc i_at_0p25 find iout7_na at=0.25
-meas dc i_at_1p6 find iout7_na at=1.6
-let drop_0p35_pct = 100 * (1 - i_at_0p35 / i_at_0p9)
-let drop_0p25_pct = 100 * (1 - i_at_0p25 / i_at_0p9)
-let rise_1p6_pct = 100 * (i_at_1p6 / i_at_0p9 - 1)
-print drop_0p35_pct drop_0p25_pct rise_1p6_pct
-wrdata hb_dist_compliance_ss.txt iout7_na
-.endc
-.end

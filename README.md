@@ -38,9 +38,10 @@ ngspice reads brackets as a vector index.
 | TRIM3..TRIM0 | in | static trim code, 1 = leg on; code 8 is the untrimmed default |
 | IOUT7..IOUT0 | out | 100 nA sinks, each into a diode-connected pfet_01v8 to VDD with 2 pF |
 
-The leaves are xschem schematics in `xschem/` (typed out by the scripts in `xschem/gen/`), the top
-cell `spice/hopbias.spice` is written by hand, the benches are plain ngspice decks in `benches/`, and
-the measurement and trim scripts are in `tools/`. hb_core, hb_start, hb_sum and hb_pd are drawn by
+The leaves are xschem schematics in `xschem/`, drawn in their topology with unit copies as vector
+instances, the top cell `spice/hopbias.spice` is written by hand, the benches are plain ngspice decks
+in `benches/`, the measurement and trim scripts are in `tools/`, and the Python model is the package
+`model/`. hb_core, hb_start, hb_sum and hb_pd are drawn by
 one Magic Tcl script each in `layout/` (`make layout` writes the GDS into `build/layout/`), on the
 row, strap and track procedures of `layout/place.tcl`. hb_dist is not drawn.
 
@@ -113,6 +114,14 @@ its run and misses, is in doc/crossings.md, the spread that the trim must cover 
 doc/spread_budget.md, and signoff/crossings.toml keeps each crossing's worst points as rows that CI
 runs.
 
+The Python model (`model/`: circuit equations, fits, mismatch, noise) is fitted at every corner by
+the sign-off's model bench from runs of the core and sum blocks, trims itself at 27 C and predicts
+the trimmed mean from 0 to 70 C, which the bench compares with the whole circuit at the same code
+(row model_agreement). `make model-records` runs the records too long for CI: the model bench at
+every crossing, start-up, wake-up, brown-out and compliance records at the locked corners, and a
+Monte Carlo of process and mismatch through the trim; doc/model.md holds them with their runs. The
+datasheet is doc/datasheet.md.
+
 Rows not yet met, parts not yet built, and the reasons, stand in `signoff/pending`, which CI prints.
 The design review's findings, with the test or run that covers each, are in doc/design_review.rst,
 and every design failure met so far is in doc/failures.md.
@@ -144,10 +153,16 @@ whole sign-off of every configuration):
 
     bash .ci/run
 
-`make test` alone runs the project's own tests (pytest). `make sim BENCH=NAME CORNER=NAME` runs any
-sign-off bench at one corner, `make block B=NAME` runs a block bench of `benches/blocks/` in a run
-folder of its own, `make layout` draws the four blocks, `make crossings` runs every crossing (about
-half an hour on 8 cores), and `make signoff` runs the whole sign-off of the macro.
+`make test` alone runs the project's own tests (pytest; `python3 -m pip install numpy scipy pytest`
+first). `make sim BENCH=NAME CORNER=NAME` runs any sign-off bench at one corner (`BENCH=model` the
+model bench), `make block B=NAME CORNER=tt|ss|ff` runs a hand-run block bench of `benches/blocks/`
+at that kit corner (VDD and TEMP default to 1.8 V and 27 C, 1.62 V and 0 C, 1.98 V and 70 C) in a
+run folder of its own, `make layout` draws the four blocks, `make compare-netlists REV=COMMIT`
+compares the leaf netlists with those of another revision by Netgen, `make crossings` runs every
+crossing (about half an hour on 8 cores), `make model-records` writes doc/model.md and the plots of
+doc/img (about 10 minutes; also needs matplotlib), `make datasheet LABEL="run" SIGNOFF_DIR=DIR`
+fills the datasheet's tables from a sign-off run, and `make signoff` runs the whole sign-off of the
+macro.
 
 ## 5. Sign-off
 

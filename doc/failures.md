@@ -10,7 +10,7 @@ from schematic simulation in ngspice 45 with the kit's models unless an entry sa
 | F1 | hb_core | IP came out at 31.6 nA, not 25 nA, with RP = 2.15 Mohm; IP·RP/UT read 2.63 against ln 8 = 2.08 (block bench hb_core_tc, tt). | MN2 works at a VDS of 0.86 V against MN1's 0.46 V; in the kit's models its current depends on drain voltage (DIBL), so the weak-inversion law IP = UT·ln K/RP does not hold exactly. | RP raised to five units (2.69 Mohm); IP = 25.1 nA. The model takes IP·RP/UT from the simulation, not ln K. |
 | F2 | hb_start, hb_pd | nfet_01v8 and pfet_01v8 at W = 0.42 um, L = 20 um stop ngspice at the ss corner ("Pclm is not positive"). | That model bin gives a negative Pclm at the slow corner. | W = 0.5 um for every L = 20 um device. |
 | F3 | hb_start | A Schmitt trigger's inner node was pumped to 4.6 V, above VDD, and gave false pin currents. | Gate coupling when SB rose, with no discharge path at gmin = 1e-15 S. | The Schmitt trigger was replaced by hysteresis from a second sense copy switched in on release. |
-| F4 | hb_start | Power-down current of 0.3 to 0.7 nA at tt from the start-up cell alone. | Gate tunnelling of about 0.2 to 0.3 nA/um² at 1.8 V in the kit's models, on long inverters with VDD across their oxide. | Logic and switch devices at W = 0.42 um, L = 1 um; 2.6 pA at tt, 14 pA at ff and 70 C. |
+| F4 | hb_start | Power-down current of 0.3 to 0.7 nA at tt from the start-up cell alone. | First put down as gate tunnelling, which is wrong: the kit's cards set igcmod = igbmod = 0, and a W 5 L 5 nfet with 1.8 V on its gate draws no gate current in ngspice (0 A in a one-off operating point at tt). The circuit that showed the current was not kept, so its cause was not recovered; a sense node left between the rails in power-down, driving the first inverter into a crowbar current, fits the fix. | MPPD holds the sense node at VDD in power-down; logic and switch devices at W = 0.42 um, L = 1 um; 2.6 pA at tt, 14 pA at ff and 70 C. |
 | F5 | tools | Two ngspice runs in one folder overwrote each other's listing, and one run restored the TC of only 5 of 63 resistor bodies without failing. | The restore reads the listing from the run folder, shared by two runs. | One folder per run, as signoff does; the benches print the count of restored bodies (hb_bodies). |
 | F6 | hb_pd | The Schmitt trigger of the wake one-shot drew 6 to 20 uA while its timing node ramped. | Minimum-size input and L = 1 um feedback devices conducted through the slow ramp. | Input and feedback devices at W = 0.42 um, L = 4 um: about 1 uA on average over the kick. |
 | F7 | hb_pd | The kick ended before VBPC had moved. | A kick-time sink of about one IC could not pull VBPC down 0.86 V within 8 us. | A stronger sink (six times 50 nA) balanced by kick-switched extra VBPC diode units. |
@@ -44,3 +44,7 @@ from schematic simulation in ngspice 45 with the kit's models unless an entry sa
 | F30 | benches | The hb_sum block bench read code 0 before the legs had settled. | Too short a time per code for the core's slow rails in front of the legs. | 100 us per code, as in trimsweep. |
 | F31 | hb_core, hb_sum | At the crossing sf with res high the trimmed mean read 94.70 nA at 70 C and 1.62 V (limit 95), at code 15, the top of the trim; fs with res low trimmed at code 0 to 97.3 to 99.1 nA (make crossings on 45dfe75 with the drawn blocks extracted, 2026-12-24, before the fix). | The untrimmed output spans 1.60:1 over the twelve crossings and the 4-bit trim reaches 42/27 = 1.556:1, so the two ends must share the window; with the level set for 100 nA at tt, sf with res high sat 2.5% low and fs with res low had room above. | Both resistor strings' unit segment from 53.3 to 51.7 um, raising IP and IC together by about 3%: the typical trims one code lower, fs with res low still at code 0 but centred, and sf with res high moves up by the same 3%. The crossings ran again after the change (doc/crossings.md). |
 | F32 | benches | At the crossing ss with res low, 70 C and 1.62 V, the wake bench read 155 us, the whole window: after the release that PD interrupts mid-kick, every output stayed at 719 nA (make crossings, 2026-12-24). | A false transient solution, not a state of the circuit: at the kick's falling edge ngspice, with signoff's start-up file (ngbehavior=hsa), jumped within 1 us to a point with SP at 810 V, VBPP above VDD and VBPC below VSS, and stayed there. The same deck without that start-up file, or with the step limited, settles at 127.1 nA. | The release run of the wake bench limits its step to 0.1 us; wake ran again at every crossing. |
+| F33 | benches | The compliance record as a `.dc` sweep of output 0 from the working point ran gmin stepping at every 10 mV point and took minutes a corner. | The sweep restarts the Newton solve at each point on a nanoamp circuit with a zero state. | A slow transient ramp of the output voltage (0 to the supply in 10 ms), read as a DC sweep (benches/compliance.sp). |
+| F34 | model | The first wake-up overshoot read 13 times final at tt, 151 us after release. | The peak was taken over the whole wake run, which goes on to the later PD pulses and their releases. | The window ends at the next PD edge (model/page.py); 5.6 times at tt. |
+| F35 | model | The kit's `mc` section, tried for the process part of the Monte Carlo, moved a pfet diode's VGS by 0.04 mV and a res_xhigh_po segment not at all from seed to seed. | Its process draws are nearly empty in this kit and ngspice. | Process drawn as three deviates with the kit's corners at three sigma, the model's parameters interpolated between its fits at the corners (model/records.py). |
+| F36 | benches | make block did not stop when restore_tc.inc failed in a hand-run block bench (hb_bodies read -1), and hb_sum_trim lost the vectors it made after its first operating point. | $ROOT was filled in the netlist lines only, not for the .control lines of restore_tc.inc; vectors made in an analysis plot are gone after the next analysis. | The run deck sets ROOT as an ngspice variable and the Makefile fails on any ngspice error; the vectors are made before any analysis. |
