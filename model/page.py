@@ -293,10 +293,10 @@ def page_text(record, mc, figures, wave_run):
               "| figure | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
     rows = [("start-up, 1 us ramp: peak (x final)", lambda f: f"{f['startup']['1u']['peak_ratio']:.1f}"),
             ("start-up, 1 us ramp: time above twice final (us)", lambda f: f"{f['startup']['1u']['above_twice_us']:.1f}"),
-            ("start-up, 1 us ramp: within 2% after (us)", lambda f: f"{f['startup']['1u']['settle_us']:.1f}"),
+            ("start-up, 1 us ramp: within 2%, from the ramp's start (us)", lambda f: f"{f['startup']['1u']['settle_us']:.1f}"),
             ("start-up, 1 ms ramp: peak (x final)", lambda f: f"{f['startup']['1m']['peak_ratio']:.2f}"),
             ("wake-up after a long power-down: peak (x final)", lambda f: f"{f['wake']['peak_ratio']:.2f}"),
-            ("supply drop to 0 V for 50 us: recovery within 2% (us)", lambda f: f"{f['brownout']['0']['recovery_us']:.1f}"),
+            ("supply drop to 0 V for 50 us: within 2% again, from the supply's return (us)", lambda f: f"{f['brownout']['0']['recovery_us']:.1f}"),
             ("supply drop to 0.5 V: recovery (us)", lambda f: f"{f['brownout']['0.5']['recovery_us']:.1f}"),
             ("supply drop to 1.0 V: recovery (us)", lambda f: f"{f['brownout']['1.0']['recovery_us']:.1f}"),
             ("output current at 1.2 V, code 8 (nA)", lambda f: f"{f['compliance']['iout_1v2_na']:.2f}"),

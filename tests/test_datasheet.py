@@ -47,3 +47,9 @@ def test_pending_rows_keep_key_and_reason(tmp_path, monkeypatch):
     (tmp_path / "signoff" / "pending").write_text("# header\n\nkey:a   reason one | two\nother  reason\n")
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
     assert datasheet.pending()[2:] == ["| key:a | reason one / two |", "| other | reason |"]
+
+
+def test_corner_of_each_place_form():
+    assert datasheet.corner_of("tt") == "tt"
+    assert datasheet.corner_of("ff_hot temp=70 vdd=1.62") == "ff_hot"
+    assert datasheet.corner_of("ss_cold, sigma of 30 samples") == "ss_cold"

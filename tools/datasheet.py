@@ -73,6 +73,11 @@ def values(path):
     return found
 
 
+def corner_of(where):
+    """The corner of a values.csv place: "tt", "tt temp=0 vdd=1.62", "tt, sigma of 30 samples"."""
+    return where.replace(",", " ").split()[0]
+
+
 def number(value):
     return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
 
@@ -87,7 +92,7 @@ def characteristics(base):
             raise DatasheetError(f"the run gave no value for row {name}")
         points = found[name]
         numbers = [value for _, value, _, _ in points]
-        typical = [value for where, value, _, _ in points if where.split()[0] == "tt"]
+        typical = [value for where, value, _, _ in points if corner_of(where) == "tt"]
         if not typical:
             typ = "-"
         elif len(typical) == 1 or max(typical) == min(typical):
@@ -120,7 +125,7 @@ def trim(base):
                         ("trim_step", "largest step between neighbours (%)")):
         if name not in found:
             raise DatasheetError(f"the run gave no value for row {name}")
-        by_corner = {where.split()[0]: value for where, value, _, _ in found[name]}
+        by_corner = {corner_of(where): value for where, value, _, _ in found[name]}
         out.append(f"| {label} | " + " | ".join(f"{by_corner[c]:.2f}" if c in by_corner else "-" for c in LOCKED)
                    + " | trimsweep, transistors |")
     return out + ["", "The model's code table at typical, 27 C and 1.8 V (nA):", "",
@@ -144,12 +149,12 @@ def startup():
            "| figure | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
     lines = [("start-up, 1 us ramp: peak mean output (x final)", ("startup", "1u", "peak_ratio"), "{:.1f}"),
              ("start-up, 1 us ramp: time above twice final (us)", ("startup", "1u", "above_twice_us"), "{:.1f}"),
-             ("start-up, 1 us ramp: every output within 2% after (us)", ("startup", "1u", "settle_us"), "{:.1f}"),
+             ("start-up, 1 us ramp: every output within 2%, from the ramp's start (us)", ("startup", "1u", "settle_us"), "{:.1f}"),
              ("start-up, 1 ms ramp: peak mean output (x final)", ("startup", "1m", "peak_ratio"), "{:.2f}"),
-             ("start-up, 1 ms ramp: every output within 2% after (us)", ("startup", "1m", "settle_us"), "{:.0f}"),
+             ("start-up, 1 ms ramp: every output within 2%, from the ramp's start (us)", ("startup", "1m", "settle_us"), "{:.0f}"),
              ("wake-up after a long power-down: peak (x final)", ("wake", "peak_ratio"), "{:.2f}"),
              ("wake-up: time above twice final (us)", ("wake", "above_twice_us"), "{:.1f}"),
-             ("supply drop to 0 V: recovery within 2% (us)", ("brownout", "0", "recovery_us"), "{:.1f}"),
+             ("supply drop to 0 V: within 2% again, from the supply's return (us)", ("brownout", "0", "recovery_us"), "{:.1f}"),
              ("supply drop to 0.5 V: recovery within 2% (us)", ("brownout", "0.5", "recovery_us"), "{:.1f}"),
              ("supply drop to 1.0 V: recovery within 2% (us)", ("brownout", "1.0", "recovery_us"), "{:.1f}")]
     for text, keys, form in lines:
@@ -185,7 +190,7 @@ def noise(base):
 def mismatch(base):
     runs = model_runs(base)
     found = values(base / "hopbias" / "spec" / "values.csv")
-    locked = {where.split()[0]: value for where, value, _, _ in found.get("mismatch", [])}
+    locked = {corner_of(where): value for where, value, _, _ in found.get("mismatch", [])}
     out = ["| figure | tt | ss_cold | ff_hot | source |", "|---|---|---|---|---|",
            "| output to output, sigma of outputs 0 and 7 (%) | "
            + " | ".join(f"{locked[c]:.2f}" if c in locked else "-" for c in LOCKED) + " | mismatch row, 30 samples |"]

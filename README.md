@@ -54,29 +54,30 @@ schematic, with the res_xhigh_po body TC restored. signoff words such a run "on 
 since one cell has no layout, and the Simulated column says which netlists were used.
 
 <!-- results: begin -->
-Run: bash .ci/run on a clean clone of commit 4e143e4 with an empty HOME, 2026-12-24: 140 tests passed; signoff of the six configurations 593 s, the whole CI 10 min 40 s on 8 cores. Verdicts: hopbias SIGNOFF OPEN (model_agreement, and one planted fault's listed miss), crossings SIGNOFF OPEN (cross_function, out of reach, signoff/pending), hb_core, hb_start, hb_sum and hb_pd SIGNOFF PASS.
+Run: bash .ci/run on a clean clone of commit d6d7b93 with an empty HOME, 2026-12-24: 285 tests passed; signoff of the six configurations 426 s, the whole CI 7 min 38 s on 8 cores. Verdicts: hopbias SIGNOFF OPEN (one planted fault's listed miss, signoff/pending), crossings SIGNOFF OPEN (cross_function, out of reach, signoff/pending), hb_core, hb_start, hb_sum and hb_pd SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated |
 |---|---|---|---|---|---|---|---|---|
 | Mean of the eight outputs after trim (code chosen at 27 C and 1.8 V at each corner), over supply and temperature | at least 95, at most 105 | 97.264 | nA | ff_hot temp=70 vdd=1.62 | 97.264 | 101.34 | met on the schematic | extracted (hb_dist schematic) |
 | Supply-pin quiescent current, outputs excluded, from a settled transient | at most 600 | 361.71 | nA | tt | 361.71 | 361.71 | met on the schematic | extracted (hb_dist schematic) |
 | Supply-pin current in power-down | at most 2 | 0.14901 | nA | ff_hot | 0.1401 | 0.14901 | met on the schematic | extracted (hb_dist schematic) |
-| Change of the power-down current when gmin and abstol are tightened by a further decade | at most 5 | 0.16147 | % | ff_hot | 0.1566 | 0.16147 | met on the schematic | extracted (hb_dist schematic) |
-| Wake-up: power-down release (after long and short power-down pulses) until every output, the current in its load's diode-connected pfet, is within 2% of its final value | at most 50 | 34.275 | us | ss_cold | 22.962 | 34.275 | met on the schematic | extracted (hb_dist schematic) |
+| Change of the power-down current when gmin and abstol are tightened by a further decade | at most 5 | 0.16133 | % | ff_hot | 0.15589 | 0.16133 | met on the schematic | extracted (hb_dist schematic) |
+| Wake-up: power-down release (after long and short power-down pulses) until every output, the current in its load's diode-connected pfet, is within 2% of its final value | at most 50 | 34.285 | us | ss_cold | 22.955 | 34.285 | met on the schematic | extracted (hb_dist schematic) |
 | Start-up from all nodes at zero with 1 us and 1 ms supply ramps: worst output's distance, 2 ms after the ramp ends, from its final value in a reference run started at the working point | at most 2 | 0.0023 | % | ff_hot | 0 | 0.0023 | met on the schematic | extracted (hb_dist schematic) |
 | Start-up injector's own supply current once the core conducts | at most 10 | 3.1481 | nA | ff_hot | 0.6464 | 3.1481 | met on the schematic | extracted (hb_dist schematic) |
-| Output-to-output mismatch before trim: sigma of the difference of the two farthest outputs, as a share of the mean | at most 2 | 1.7719 | % | ss_cold, sigma of 30 samples | 1.6477 | 1.7719 | met on the schematic | extracted (hb_dist schematic) |
-| Model against transistors: largest difference of the mean output current over eight temperatures from 0 to 70 C | at most 2 |  | % |  |  |  | not measured | extracted (hb_dist schematic) |
+| Output-to-output mismatch before trim: sigma of the difference of the two farthest outputs, as a share of the mean | at most 2 | 1.8186 | % | ss_cold, sigma of 30 samples | 1.6913 | 1.8186 | met on the schematic | extracted (hb_dist schematic) |
+| Model against transistors: largest difference of the mean output current over eight temperatures from 0 to 70 C | at most 2 | 0.073317 | % | ss_cold | 0.057901 | 0.073317 | met on the schematic | extracted (hb_dist schematic) |
 | Trim reach of code 0 below the mid-scale output (the mean of codes 7 and 8), at 27 C and 1.8 V | at least 20 | 21.722 | % | ss_cold temp=27 vdd=1.8 | 21.722 | 21.722 | met on the schematic | extracted (hb_dist schematic) |
 | Trim reach of code 15 above the mid-scale output (the mean of codes 7 and 8), at 27 C and 1.8 V | at least 20 | 21.716 | % | ss_cold temp=27 vdd=1.8 | 21.716 | 21.717 | met on the schematic | extracted (hb_dist schematic) |
 | Largest step between neighbouring codes, as a share of the mid-scale output, at 27 C and 1.8 V | at most 3 | 2.8968 | % | ff_hot temp=27 vdd=1.8 | 2.8967 | 2.8968 | met on the schematic | extracted (hb_dist schematic) |
 | Whole circuit at trim code 8, untrimmed: mean of the eight outputs at typical | at least 90, at most 110 | 103.41 | nA | tt | 103.41 | 103.41 | met on the schematic | extracted (hb_dist schematic) |
 | Whole circuit at trim code 8, untrimmed: mean of the eight outputs lies where any trim that meets the trim rows reaches 100 nA | at least 85, at most 125 | 90.709 | nA | ss_cold | 90.709 | 119.07 | met on the schematic | extracted (hb_dist schematic) |
-| Smallest phase margin among the circuit's feedback loops | at least 45 | 71.347 | deg | ff_hot | 71.347 | 75.082 | met on the schematic | extracted (hb_dist schematic) |
+| Smallest phase margin among the circuit's feedback loops | at least 45 | 71.377 | deg | ff_hot | 71.377 | 75.082 | met on the schematic | extracted (hb_dist schematic) |
 | Temperature coefficient of the trimmed mean, box method, 0 to 70 C | at most 200 | 32.72 | ppm/C | tt | 32.72 | 32.72 | met on the schematic (stretch) | extracted (hb_dist schematic) |
 | Line sensitivity of the mean output, 1.62 to 1.98 V | at most 1 | 4.0088 | %/V | ff_hot | 3.837 | 4.0088 | missed on the schematic (stretch) | extracted (hb_dist schematic) |
 | Beta-multiplier's positive loop gain at its working point, below 1 so that the working point holds | at most 1 | 0.3336 |  | ss_cold | 0.3261 | 0.3336 | met on the schematic | extracted (hb_dist schematic) |
 | Temperature coefficient of the trimmed mean, box method, 0 to 70 C, at every corner (the locked row tempco judges typical) | at most 200 | 204.77 | ppm/C | ss_cold | 32.72 | 204.77 | missed on the schematic (stretch) | extracted (hb_dist schematic) |
+| Temperature coefficient of the model's trimmed mean, box method, 0 to 70 C, from the block runs' fit | at most 200 | 36.695 | ppm/C | tt | 36.695 | 36.695 | met on the schematic | extracted (hb_dist schematic) |
 
 The four drawn blocks, each signed off on its own (DRC, LVS, its row extracted, at the three locked corners):
 
@@ -86,7 +87,7 @@ The four drawn blocks, each signed off on its own (DRC, LVS, its row extracted, 
 | hb_start | PASS | 1310 | Start-up injector's own supply current once it has started the core and released (larger of its VDD and VSS pins) | 3.1482 nA | at most 10 | met |
 | hb_sum | PASS | 5597 | Largest step of ISUM between neighbouring codes, as a share of the mid-scale ISUM (mean of codes 7 and 8), at 27 C and 1.8 V, fed from the core | 2.8967 % | at most 3 | met |
 | hb_sum | PASS | 5597 | Largest spread over 0, 27 and 70 C of any leg's current over its share of the core diode currents (n/20 IP + n/12 IC), at 1.8 V, fed from the core | 0.22031 % | at most 0.5 | met |
-| hb_pd | PASS | 4971 | Wake kick: power-down release to the end of the kick | 10.676 us | at least 5, at most 12 | met |
+| hb_pd | PASS | 4971 | Wake kick: power-down release to the end of the kick | 6.3049 us | at least 5, at most 12 | met |
 
 The crossings configuration, signoff/crossings.toml (verdict OPEN), each crossing at the points of its trimmed mean's least and greatest values (doc/crossings.md):
 
@@ -97,7 +98,7 @@ The crossings configuration, signoff/crossings.toml (verdict OPEN), each crossin
 | Trim reach of code 0 below the mid-scale output, at 27 C and 1.8 V, at a crossing | at least 20 | 21.72 | % | ss_rlow_1v62_0c temp=27 vdd=1.8 | 21.72 | 21.724 | met on the schematic | extracted (hb_dist schematic) |
 | Trim reach of code 15 above the mid-scale output, at 27 C and 1.8 V, at a crossing | at least 20 | 21.714 | % | ss_rlow_1v62_0c temp=27 vdd=1.8 | 21.714 | 21.719 | met on the schematic | extracted (hb_dist schematic) |
 | Largest step between neighbouring codes, as a share of the mid-scale output, at 27 C and 1.8 V, at a crossing | at most 3 | 2.8971 | % | fs_rlow_1v98_70c temp=27 vdd=1.8 | 2.8966 | 2.8971 | met on the schematic | extracted (hb_dist schematic) |
-| Wake-up from power-down release until every output is within 2% of its final value, at a crossing | at most 50 | 34.58 | us | ff_rhigh_1v62_0c | 22.041 | 34.58 | met on the schematic | extracted (hb_dist schematic) |
+| Wake-up from power-down release until every output is within 2% of its final value, at a crossing | at most 50 | 34.58 | us | ff_rhigh_1v62_0c | 22.046 | 34.58 | met on the schematic | extracted (hb_dist schematic) |
 | Start-up from all nodes at zero with 1 us and 1 ms supply ramps, worst output's distance from its final value, at a crossing | at most 2 | 0.0068 | % | sf_rhigh_1v62_70c | 0 | 0.0068 | met on the schematic | extracted (hb_dist schematic) |
 | Smallest phase margin among the circuit's feedback loops, at a crossing | at least 45 | 71.394 | deg | sf_rlow_1v62_70c | 71.394 | 75.082 | met on the schematic | extracted (hb_dist schematic) |
 | Beta-multiplier's positive loop gain at its working point, below 1 so that the working point holds, at a crossing | at most 1 | 0.3348 |  | ss_rlow_1v62_0c | 0.3259 | 0.3348 | met on the schematic | extracted (hb_dist schematic) |

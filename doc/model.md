@@ -108,10 +108,10 @@ From the record benches at the locked corners (benches/startup.sp, wake.sp, brow
 |---|---|---|---|
 | start-up, 1 us ramp: peak (x final) | 31.0 | 27.8 | 36.1 |
 | start-up, 1 us ramp: time above twice final (us) | 5.1 | 6.1 | 5.2 |
-| start-up, 1 us ramp: within 2% after (us) | 28.6 | 34.8 | 23.2 |
+| start-up, 1 us ramp: within 2%, from the ramp's start (us) | 28.6 | 34.8 | 23.2 |
 | start-up, 1 ms ramp: peak (x final) | 1.13 | 1.15 | 1.10 |
 | wake-up after a long power-down: peak (x final) | 5.55 | 2.44 | 11.01 |
-| supply drop to 0 V for 50 us: recovery within 2% (us) | 40.7 | 44.5 | 22.7 |
+| supply drop to 0 V for 50 us: within 2% again, from the supply's return (us) | 40.7 | 44.5 | 22.7 |
 | supply drop to 0.5 V: recovery (us) | 28.1 | 34.0 | 22.7 |
 | supply drop to 1.0 V: recovery (us) | 24.8 | 28.4 | 20.6 |
 | output current at 1.2 V, code 8 (nA) | 103.43 | 90.75 | 119.08 |
