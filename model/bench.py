@@ -100,18 +100,6 @@ def core_control(vdd_fit):
     return "\n".join(lines + [".endc"])
 
 
-def core_state(folder, name):
-    """Rails and currents of one core point: a false state fails."""
-    path = Path(folder) / f"core_{name}.raw"
-    state = measure.read_raw(path)
-    measure.check_rails(state, path=path)
-    values = {key: trace[-1] for key, (_, trace) in state.items()}
-    currents = measure.core_currents(values, measure.read_listing(folder), CORE)
-    measure.require_working_state("ip", 1e9 * currents["ip"], f"{path.name}: IP")
-    measure.require_working_state("ic", 1e9 * currents["ic"], f"{path.name}: IC")
-    return currents
-
-
 def run_core(folder, header, netlist, vdd_fit):
     place, _ = trim_bench.run(folder, header, netlist, trim_bench.body("model/core.sp") + "\n" + core_control(vdd_fit), "core")
     rows = read_table(place / "core.txt", ("temp", "vdd", "sp", "vx", "vref", "iref"))
@@ -121,9 +109,9 @@ def run_core(folder, header, netlist, vdd_fit):
     for row, (name, temp, vdd) in zip(rows, points(vdd_fit)):
         if abs(row["temp"] - temp) > 1e-6 or abs(row["vdd"] - vdd) > 1e-4:
             raise BenchError(f"core point {name} ran at {row['temp']:g} C, {row['vdd']:g} V")
-        currents = core_state(place, name)
+        point = measure.operating_point(place, f"core_{name}.raw", CORE, outputs=False)
         row["ref_ohm"] = row["vref"] / -row["iref"]
-        row["ip"], row["ic"] = currents["ip"], currents["ic"]
+        row["ip"], row["ic"] = 1e-9 * point["ip_na"], 1e-9 * point["ic_na"]
     units_p, count_p = restore_tc.string_units(listing, f"{CORE}.sp", measure.REFERENCE)
     units_c, count_c = restore_tc.string_units(listing, f"{CORE}.vx", measure.REFERENCE)
     return rows, {"rp_units": units_p, "rc_units": units_c, "rp_segments": count_p, "rc_segments": count_c}
@@ -223,13 +211,12 @@ def compare(model_na, circuit_na):
 
 
 def environment():
+    """signoff's folder, header and netlist, and the corner's supply, which the header must state once."""
+    folder, header, netlist = trim_bench.environment()
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set: run this through signoff") from None
+    except KeyError:
+        raise BenchError("SIGNOFF_VDD is not set: run this through signoff") from None
     except ValueError:
         raise BenchError("SIGNOFF_VDD is not a number") from None
     stated = re.findall(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", header)

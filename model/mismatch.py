@@ -32,6 +32,12 @@ GROUPS = {                  # name: (device, W, L, what spreads)
     "nfet_mn5": ("nfet", 16.0, 2.0, "vgs"),
     "res_segment": ("res", 0.35, 51.7, "current"),
 }
+FIGURE_LABELS = (
+    ("sigma_out_pct", "output to output, sigma of a difference (%)"),
+    ("sigma_mean_pct", "untrimmed mean (%)"),
+    ("sigma_trimmed_pct", "trimmed mean at 27 C, quantisation (%)"),
+    ("sigma_step78_pct", "7-to-8 step, as a share of one step (%)"),
+)
 MIN_COPIES = 16
 MN2_UNITS = 8
 MN5_UNITS = 4
@@ -68,39 +74,59 @@ def pelgrom(sigma, width, length):
     return math.sqrt(2) * sigma * math.sqrt(width * length)
 
 
+def sources(sigmas):
+    """One-sigma error of each mismatch source of the macro, in the order a die draws them.
+
+    dvt_core and dvt_mn5 are offsets in volts (they act through kp*UT and VGS5),
+    mirror_mn5 is in units of UT (it acts as n*UT*eps on VGS5), units_p and
+    units_c are one leg unit's relative error; the rest are relative errors.
+    """
+    missing = set(GROUPS) - set(sigmas)
+    if missing:
+        raise MismatchError(f"no sigma for {sorted(missing)}")
+    sp, sc = sigmas["pfet_unit_ptat"], sigmas["pfet_unit_ctat"]
+    return {
+        "dvt_core": sigmas["nfet_core"] * math.sqrt(1 + 1 / MN2_UNITS),
+        "mirror_core": sp * math.sqrt(2 / circuit.PTAT_DIODE),
+        "rp": sigmas["res_segment"] / math.sqrt(RP_SEGMENTS),
+        "dvt_mn5": sigmas["nfet_mn5"] / math.sqrt(MN5_UNITS),
+        "mirror_mn5": SLOPE_FACTOR * sp * math.sqrt(1 / MP5_UNITS + 1 / circuit.PTAT_DIODE),
+        "rc": sigmas["res_segment"] / math.sqrt(RC_SEGMENTS),
+        "diode_p": sp / math.sqrt(circuit.PTAT_DIODE),
+        "diode_c": sc / math.sqrt(circuit.CTAT_DIODE),
+        "units_p": sp,
+        "units_c": sc,
+        "dist": sigmas["nfet_dist"] * math.sqrt(1 / circuit.MASTER_UNITS + 1 / (8 * circuit.OUTPUT_UNITS)),
+    }
+
+
 def figures(sigmas, model, code, temp_c=circuit.TNOM, vdd=None):
     """The macro's mismatch figures (percent) from one-device sigmas.
 
     sigmas holds each group's one-device sigma; model gives the working
     values (kp, UT, VGS5, the PTAT share) at temp_c.
     """
-    missing = set(GROUPS) - set(sigmas)
-    if missing:
-        raise MismatchError(f"no sigma for {sorted(missing)}")
+    error = sources(sigmas)
     vdd = model.vdd_fit if vdd is None else vdd
     ut = float(circuit.thermal_voltage(temp_c))
     kp = float(model.kp(temp_c, vdd, model.vdd_fit))
     vgs5 = float(model.vgs5(temp_c, vdd, model.vdd_fit))
     units = circuit.leg_units(code)
-    sp, sc, sd = sigmas["pfet_unit_ptat"], sigmas["pfet_unit_ctat"], sigmas["nfet_dist"]
+    sp, sc = error["units_p"], error["units_c"]
 
-    ip = math.hypot(sigmas["nfet_core"] * math.sqrt(1 + 1 / MN2_UNITS) / (kp * ut),
-                    sp * math.sqrt(2 / circuit.PTAT_DIODE) / kp,
-                    sigmas["res_segment"] / math.sqrt(RP_SEGMENTS))
-    ic = math.hypot(sigmas["nfet_mn5"] / math.sqrt(MN5_UNITS) / vgs5,
-                    SLOPE_FACTOR * ut * sp * math.sqrt(1 / MP5_UNITS + 1 / circuit.PTAT_DIODE) / vgs5,
-                    sigmas["res_segment"] / math.sqrt(RC_SEGMENTS))
-    legs_p = sp * math.sqrt(1 / circuit.PTAT_DIODE + 1 / units)
-    legs_c = sc * math.sqrt(1 / circuit.CTAT_DIODE + 1 / units)
-    dist = sd * math.sqrt(1 / circuit.MASTER_UNITS + 1 / (8 * circuit.OUTPUT_UNITS))
+    ip = math.hypot(error["dvt_core"] / (kp * ut), error["mirror_core"] / kp, error["rp"])
+    ic = math.hypot(error["dvt_mn5"] / vgs5, error["mirror_mn5"] * ut / vgs5, error["rc"])
+    legs_p = math.hypot(error["diode_p"], sp / math.sqrt(units))
+    legs_c = math.hypot(error["diode_c"], sc / math.sqrt(units))
     share = float(model.ptat_share(temp_c, vdd))
-    mean = math.sqrt((share * math.hypot(ip, legs_p)) ** 2 + ((1 - share) * math.hypot(ic, legs_c)) ** 2 + dist ** 2)
+    mean = math.sqrt((share * math.hypot(ip, legs_p)) ** 2 + ((1 - share) * math.hypot(ic, legs_c)) ** 2
+                     + error["dist"] ** 2)
 
     unit_p, unit_c = (float(value) for value in model.unit_currents(temp_c, vdd))
     step = math.sqrt(15) * math.hypot(unit_p * sp, unit_c * sc) / (unit_p + unit_c)
     nominal_step = 1 / units
     return {
-        "sigma_out_pct": 100 * sd * math.sqrt(2 / circuit.OUTPUT_UNITS),
+        "sigma_out_pct": 100 * sigmas["nfet_dist"] * math.sqrt(2 / circuit.OUTPUT_UNITS),
         "sigma_mean_pct": 100 * mean,
         "sigma_ip_pct": 100 * ip,
         "sigma_ic_pct": 100 * ic,

@@ -109,43 +109,43 @@ def revision():
     return found, dirty
 
 
-def run_waveforms():
+def simulate(config, text, benches, out, log, extra=()):
+    """Write a record configuration and run `signoff sim` on it; returns (exit code, run facts)."""
     (ROOT / WORK).mkdir(parents=True, exist_ok=True)
+    (ROOT / config).write_text(text)
+    started = datetime.datetime.now(datetime.timezone.utc)
+    done = subprocess.run(["signoff", "sim", str(config), *benches, "-j", str(JOBS), *extra, "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (ROOT / WORK / log).write_text(done.stdout + done.stderr)
+    found, dirty = revision()
+    return done.returncode, {"started": started.isoformat(timespec="seconds"), "revision": found, "dirty": dirty,
+                             "exit": done.returncode}
+
+
+def run_waveforms():
     rows = [{"name": "wake", "figure": "wake.twake_us", "max": 50, "unit": "us"},
             {"name": "startup", "figure": "startup.err_pct", "max": 2, "unit": "%"},
             {"name": "compliance", "figure": "compliance.iout_na", "min": 0, "unit": "nA"}]
-    (ROOT / WAVE_CONFIG).write_text(config_text("waveforms.toml  record benches at the locked corners", WAVE_BENCHES,
-                                                [("compliance", RECORD_DECKS["compliance"]),
-                                                 ("brownout", RECORD_DECKS["brownout"])], locked_corners(), rows))
-    started = datetime.datetime.now(datetime.timezone.utc)
-    done = subprocess.run(["signoff", "sim", str(WAVE_CONFIG), *WAVE_BENCHES, *RECORD_DECKS, "-j", str(JOBS),
-                           "--corner", ",".join(corner["name"] for corner in locked_corners()), "--out", str(WAVE_RUNS)],
-                          cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (ROOT / WORK / "waveforms.log").write_text(done.stdout + done.stderr)
-    found, dirty = revision()
-    record = {"started": started.isoformat(timespec="seconds"), "revision": found, "dirty": dirty, "exit": done.returncode,
-              "command": f"signoff sim {WAVE_CONFIG} {' '.join([*WAVE_BENCHES, *RECORD_DECKS])}"}
+    text = config_text("waveforms.toml  record benches at the locked corners", WAVE_BENCHES,
+                       [("compliance", RECORD_DECKS["compliance"]), ("brownout", RECORD_DECKS["brownout"])],
+                       locked_corners(), rows)
+    benches = [*WAVE_BENCHES, *RECORD_DECKS]
+    status, record = simulate(WAVE_CONFIG, text, benches, WAVE_RUNS, "waveforms.log",
+                              ["--corner", ",".join(corner["name"] for corner in locked_corners())])
+    record["command"] = f"signoff sim {WAVE_CONFIG} {' '.join(benches)}"
     (ROOT / WORK / "waveforms.json").write_text(json.dumps(record, indent=1))
-    if done.returncode != 0:
+    if status != 0:
         raise RecordError(f"the record benches failed; see {WORK}/waveforms.log")
     return record
 
 
 def run_crossings():
-    (ROOT / WORK).mkdir(parents=True, exist_ok=True)
-    (ROOT / CONFIG).write_text(config_text())
-    started = datetime.datetime.now(datetime.timezone.utc)
-    done = subprocess.run(["signoff", "sim", str(CONFIG), "model", "-j", str(JOBS), "--out", str(RUNS)],
-                          cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (ROOT / WORK / "crossings.log").write_text(done.stdout + done.stderr)
-    found, dirty = revision()
+    _, run = simulate(CONFIG, config_text(), ["model"], RUNS, "crossings.log")
     results = {}
     for corner in corners():
         path = ROOT / RUNS / "spec" / "model" / corner["name"] / "model.json"
         results[corner["name"]] = {"corner": corner, "model": json.loads(path.read_text()) if path.is_file() else None}
-    record = {"run": {"started": started.isoformat(timespec="seconds"), "revision": found, "dirty": dirty,
-                      "command": f"signoff sim {CONFIG} model -j {JOBS}", "exit": done.returncode},
-              "corners": results}
+    record = {"run": run | {"command": f"signoff sim {CONFIG} model -j {JOBS}"}, "corners": results}
     (ROOT / RECORD).write_text(json.dumps(record, indent=1))
     missing = [name for name, result in results.items() if result["model"] is None]
     if missing:
@@ -230,26 +230,15 @@ def interpolate(fits, z_speed, z_skew, z_res):
 # ---- mismatch draws ----------------------------------------------------------------------
 
 def mismatch_draw(random, sigmas):
-    """Relative errors of IP, IC, the two leg groups and the outputs' mean, for one die.
+    """One die's errors of every mismatch source (mismatch.sources), each a normal draw.
 
     The offsets act through UT and VGS5, so they are kept as voltages and
-    turned into currents at each temperature (see mismatch.figures).
+    turned into currents at each temperature (sample_iout); each leg gets a
+    draw of its own on each rail.
     """
-    return {
-        "dvt_core": random.normal() * sigmas["nfet_core"] * math.sqrt(1 + 1 / mismatch.MN2_UNITS),
-        "mirror_core": random.normal() * sigmas["pfet_unit_ptat"] * math.sqrt(2 / circuit.PTAT_DIODE),
-        "rp": random.normal() * sigmas["res_segment"] / math.sqrt(mismatch.RP_SEGMENTS),
-        "dvt_mn5": random.normal() * sigmas["nfet_mn5"] / math.sqrt(mismatch.MN5_UNITS),
-        "mirror_mn5": random.normal() * mismatch.SLOPE_FACTOR * sigmas["pfet_unit_ptat"]
-        * math.sqrt(1 / mismatch.MP5_UNITS + 1 / circuit.PTAT_DIODE),
-        "rc": random.normal() * sigmas["res_segment"] / math.sqrt(mismatch.RC_SEGMENTS),
-        "diode_p": random.normal() * sigmas["pfet_unit_ptat"] / math.sqrt(circuit.PTAT_DIODE),
-        "diode_c": random.normal() * sigmas["pfet_unit_ctat"] / math.sqrt(circuit.CTAT_DIODE),
-        "units_p": random.normal(size=len(circuit.TRIM_UNITS) + 1) * sigmas["pfet_unit_ptat"],
-        "units_c": random.normal(size=len(circuit.TRIM_UNITS) + 1) * sigmas["pfet_unit_ctat"],
-        "dist": random.normal() * sigmas["nfet_dist"] * math.sqrt(1 / circuit.MASTER_UNITS
-                                                                   + 1 / (8 * circuit.OUTPUT_UNITS)),
-    }
+    legs = len(circuit.TRIM_UNITS) + 1
+    return {name: random.normal(size=legs if name.startswith("units_") else None) * sigma
+            for name, sigma in mismatch.sources(sigmas).items()}
 
 
 def leg_error(units_errors, code):

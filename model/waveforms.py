@@ -87,3 +87,38 @@ def compliance(vout, iout, at):
     edge = reference * (1 + COMPLIANCE_BAND * np.sign(iout[last] - reference))
     v0, v1, i0, i1 = vout[last], vout[last + 1], iout[last], iout[last + 1]
     return float(v0 if i1 == i0 else v0 + (edge - i0) * (v1 - v0) / (i1 - i0))
+
+
+# ---- tables of the record figures ------------------------------------------------------
+# (label, path into a corner's figures, format), shared by doc/model.md and the datasheet
+
+RECORD_ROWS = (
+    ("start-up, 1 us ramp: peak mean output (x final)", ("startup", "1u", "peak_ratio"), "{:.1f}"),
+    ("start-up, 1 us ramp: time above twice final (us)", ("startup", "1u", "above_twice_us"), "{:.1f}"),
+    ("start-up, 1 us ramp: every output within 2%, from the ramp's start (us)", ("startup", "1u", "settle_us"), "{:.1f}"),
+    ("start-up, 1 ms ramp: peak mean output (x final)", ("startup", "1m", "peak_ratio"), "{:.2f}"),
+    ("start-up, 1 ms ramp: every output within 2%, from the ramp's start (us)", ("startup", "1m", "settle_us"), "{:.0f}"),
+    ("wake-up after a long power-down: peak (x final)", ("wake", "peak_ratio"), "{:.2f}"),
+    ("wake-up: time above twice final (us)", ("wake", "above_twice_us"), "{:.1f}"),
+    ("supply drop to 0 V: within 2% again, from the supply's return (us)", ("brownout", "0", "recovery_us"), "{:.1f}"),
+    ("supply drop to 0.5 V: recovery within 2% (us)", ("brownout", "0.5", "recovery_us"), "{:.1f}"),
+    ("supply drop to 1.0 V: recovery within 2% (us)", ("brownout", "1.0", "recovery_us"), "{:.1f}"),
+)
+COMPLIANCE_ROWS = (
+    ("output current at 1.2 V (nA)", ("compliance", "iout_1v2_na"), "{:.2f}"),
+    ("lowest output voltage within 1% of that (V)", ("compliance", "compliance_v"), "{:.3f}"),
+)
+
+
+def figure_table(figures, corners, rows):
+    """A markdown table: one row a figure, one column a corner."""
+    out = ["| figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    for label, path, form in rows:
+        cells = []
+        for corner in corners:
+            value = figures[corner]
+            for key in path:
+                value = value[key]
+            cells.append(form.format(value))
+        out.append(f"| {label} | " + " | ".join(cells) + " |")
+    return out

@@ -20,7 +20,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT))
 import readme_results  # noqa: E402
+from model import circuit, records, waveforms  # noqa: E402
+from model import mismatch as mismatch_model  # noqa: E402
 
 DATASHEET = ROOT / "doc" / "datasheet.md"
 RECORDS = ROOT / "build" / "model_records"
@@ -135,8 +138,6 @@ def trim(base):
 
 
 def code_table(run):
-    sys.path.insert(0, str(ROOT))
-    from model import circuit, records
     model = records.model_from(run["model"])
     return [1e9 * float(model.iout(code, 27, 1.8)) for code in circuit.CODES]
 
@@ -146,30 +147,9 @@ def startup():
     wave = load_json(RECORDS / "waveforms.json")
     out = [f"Record run: `{wave['command']}` on commit {wave['revision']}"
            f"{' with uncommitted changes' if wave['dirty'] else ''}, {wave['started']}; drawn blocks extracted.", "",
-           "| figure | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
-    lines = [("start-up, 1 us ramp: peak mean output (x final)", ("startup", "1u", "peak_ratio"), "{:.1f}"),
-             ("start-up, 1 us ramp: time above twice final (us)", ("startup", "1u", "above_twice_us"), "{:.1f}"),
-             ("start-up, 1 us ramp: every output within 2%, from the ramp's start (us)", ("startup", "1u", "settle_us"), "{:.1f}"),
-             ("start-up, 1 ms ramp: peak mean output (x final)", ("startup", "1m", "peak_ratio"), "{:.2f}"),
-             ("start-up, 1 ms ramp: every output within 2%, from the ramp's start (us)", ("startup", "1m", "settle_us"), "{:.0f}"),
-             ("wake-up after a long power-down: peak (x final)", ("wake", "peak_ratio"), "{:.2f}"),
-             ("wake-up: time above twice final (us)", ("wake", "above_twice_us"), "{:.1f}"),
-             ("supply drop to 0 V: within 2% again, from the supply's return (us)", ("brownout", "0", "recovery_us"), "{:.1f}"),
-             ("supply drop to 0.5 V: recovery within 2% (us)", ("brownout", "0.5", "recovery_us"), "{:.1f}"),
-             ("supply drop to 1.0 V: recovery within 2% (us)", ("brownout", "1.0", "recovery_us"), "{:.1f}")]
-    for text, keys, form in lines:
-        cells = []
-        for corner in LOCKED:
-            value = figures[corner]
-            for key in keys:
-                value = value[key]
-            cells.append(form.format(value))
-        out.append(f"| {text} | " + " | ".join(cells) + " |")
-    out += ["", "Output 0 against its voltage at code 8 (compliance, from the same record run):", "",
-            "| figure | tt | ss_cold | ff_hot |", "|---|---|---|---|",
-            "| output current at 1.2 V (nA) | " + " | ".join(f"{figures[c]['compliance']['iout_1v2_na']:.2f}" for c in LOCKED) + " |",
-            "| lowest output voltage within 1% of that (V) | "
-            + " | ".join(f"{figures[c]['compliance']['compliance_v']:.3f}" for c in LOCKED) + " |"]
+           *waveforms.figure_table(figures, LOCKED, waveforms.RECORD_ROWS),
+           "", "Output 0 against its voltage at code 8 (compliance, from the same record run):", "",
+           *waveforms.figure_table(figures, LOCKED, waveforms.COMPLIANCE_ROWS)]
     return out
 
 
@@ -194,10 +174,7 @@ def mismatch(base):
     out = ["| figure | tt | ss_cold | ff_hot | source |", "|---|---|---|---|---|",
            "| output to output, sigma of outputs 0 and 7 (%) | "
            + " | ".join(f"{locked[c]:.2f}" if c in locked else "-" for c in LOCKED) + " | mismatch row, 30 samples |"]
-    for name, text in (("sigma_out_pct", "output to output, sigma of a difference (%)"),
-                       ("sigma_mean_pct", "untrimmed mean (%)"),
-                       ("sigma_trimmed_pct", "trimmed mean at 27 C, quantisation (%)"),
-                       ("sigma_step78_pct", "7-to-8 step, share of one step (%)")):
+    for name, text in mismatch_model.FIGURE_LABELS:
         out.append(f"| {text} | " + " | ".join(f"{runs[c]['figures'][name]:.2f}" for c in LOCKED) + " | model |")
     pelgrom = runs["tt"]["pelgrom"]
     out += ["", "Pelgrom coefficients of a pair at typical, from the model bench: "

@@ -195,19 +195,24 @@ def read_listing(folder):
     return path.read_text(errors="replace")
 
 
-def operating_point(folder, name="hb_state.raw", core=CORE):
-    """Node range, core currents and mean output (nA) of one state file, checked."""
+def operating_point(folder, name="hb_state.raw", core=CORE, outputs=True):
+    """Node range, core currents and mean output (nA) of one state file, checked.
+
+    A block run without the macro's outputs (outputs=False) is checked on its
+    rails and core currents alone.
+    """
     path = Path(folder) / name
     state = read_raw(path)
     low, high = check_rails(state, path=path)
     currents = core_currents({key: values[-1] for key, (_, values) in state.items()}, read_listing(folder), core)
     point = {"low": low, "high": high, "ip_na": 1e9 * currents["ip"], "ic_na": 1e9 * currents["ic"],
-             "iout_na": 1e9 * float(np.mean([state_value(state, f"i(vm{k})", path) for k in range(8)])),
              "ip_segments": currents["ip_segments"], "ic_segments": currents["ic_segments"],
              "unit_kohm": 1e-3 * currents["unit_ohm"]}
     require_working_state("ip", point["ip_na"], f"{name}: IP")
     require_working_state("ic", point["ic_na"], f"{name}: IC")
-    require_working_state("iout", point["iout_na"], f"{name}: mean output")
+    if outputs:
+        point["iout_na"] = 1e9 * float(np.mean([state_value(state, f"i(vm{k})", path) for k in range(8)]))
+        require_working_state("iout", point["iout_na"], f"{name}: mean output")
     return point
 
 
