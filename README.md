@@ -54,7 +54,7 @@ schematic, with the res_xhigh_po body TC restored. signoff words such a run "on 
 since one cell has no layout, and the Simulated column says which netlists were used.
 
 <!-- results: begin -->
-Run: bash .ci/run on a clean clone of commit d6d7b93 with an empty HOME, 2026-12-24: 285 tests passed; signoff of the six configurations 426 s, the whole CI 7 min 38 s on 8 cores. Verdicts: hopbias SIGNOFF OPEN (one planted fault's listed miss, signoff/pending), crossings SIGNOFF OPEN (cross_function, out of reach, signoff/pending), hb_core, hb_start, hb_sum and hb_pd SIGNOFF PASS.
+Run: bash .ci/run on a clean clone of commit e2985ed with an empty HOME, 2026-12-24: 286 tests passed; signoff of the six configurations 428 s, the whole CI 7 min 40 s on 8 cores. Verdicts: hopbias SIGNOFF OPEN (one planted fault's listed miss, signoff/pending), crossings SIGNOFF OPEN (cross_function, out of reach, signoff/pending), hb_core, hb_start, hb_sum and hb_pd SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated |
 |---|---|---|---|---|---|---|---|---|

@@ -155,7 +155,7 @@ locked corners. A downstream LDO amplifier sees the start-up overshoot as a bias
 should tolerate it, or hold its enable until the macro has settled.
 
 <!-- datasheet: startup begin -->
-Record run: `signoff sim build/model_records/waveforms.toml wake startup compliance brownout` on commit df53615, 2026-12-24T05:40:54+00:00; drawn blocks extracted.
+Record run: `signoff sim build/model_records/waveforms.toml wake startup compliance brownout` on commit d9aef28, 2026-12-24T06:21:18+00:00; drawn blocks extracted.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -213,7 +213,7 @@ corner, as in the following table.
 | output to output, sigma of a difference (%) | 1.69 | 1.71 | 1.65 | model |
 | untrimmed mean (%) | 1.33 | 1.33 | 1.32 | model |
 | trimmed mean at 27 C, quantisation (%) | 0.87 | 0.76 | 1.00 | model |
-| 7-to-8 step, share of one step (%) | 9.56 | 9.65 | 9.48 | model |
+| 7-to-8 step, as a share of one step (%) | 9.56 | 9.65 | 9.48 | model |
 
 Pelgrom coefficients of a pair at typical, from the model bench: pfet_unit_ptat 16.56 %·um, pfet_unit_ctat 13.70 %·um, nfet_dist 10.67 %·um, nfet_core 5.07 mV·um, nfet_mn5 4.13 mV·um, res_segment 6.49 %·um.
 <!-- datasheet: mismatch end -->
@@ -253,7 +253,7 @@ passives low, typical and high at both supply ends. Planted faults are patches a
 each of which must fail the row named. The following table gives the verdicts and the faults.
 
 <!-- datasheet: verification begin -->
-Run: bash .ci/run on a clean clone of commit d6d7b93 with an empty HOME, 2026-12-24: 285 tests passed; signoff of the six configurations 426 s, the whole CI 7 min 38 s on 8 cores. Verdicts: hopbias SIGNOFF OPEN (one planted fault's listed miss, signoff/pending), crossings SIGNOFF OPEN (cross_function, out of reach, signoff/pending), hb_core, hb_start, hb_sum and hb_pd SIGNOFF PASS.
+Run: bash .ci/run on a clean clone of commit e2985ed with an empty HOME, 2026-12-24: 286 tests passed; signoff of the six configurations 428 s, the whole CI 7 min 40 s on 8 cores. Verdicts: hopbias SIGNOFF OPEN (one planted fault's listed miss, signoff/pending), crossings SIGNOFF OPEN (cross_function, out of reach, signoff/pending), hb_core, hb_start, hb_sum and hb_pd SIGNOFF PASS.
 
 | configuration | verdict |
 |---|---|
@@ -268,9 +268,9 @@ Run: bash .ci/run on a clean clone of commit d6d7b93 with an empty HOME, 2026-12
 |---|---|---|
 | resistor_length_swapped | spec:function_tt | pass: caught by spec:function_tt: 381.9232 nA (at least 90, at most 110) at tt |
 | ctat_leg_on_ptat_rail | spec:model_tempco | pass: caught by spec:model_tempco: 798.95 ppm/C (at most 200) at tt |
-| injector_never_released | spec:injector_release | pass: caught by spec:injector_release: 19654.6 nA (at most 10) at ff_hot; 3 values from 9042.5 to 19655, 3 outside |
 | sense_on_forced_rail_startup | spec:startup | pass: caught by spec:startup: 99.9556 % (at most 2) at ss_cold; 3 values from 0.0016 to 99.956, 2 outside |
-| sense_on_forced_rail | spec:injector_release | fail: no item of spec:injector_release went from pass to fail (error injector_release: 3 of 3 runs gave no value: at tt, the post of bench inj exited with 1: Error: measure inj: outputs at 0.3 nA: the core does not conduct, so the injector was never due to release; see /work/ci_clone/build/signoff/hopbias/faults/sense_on_forced_rail/run/spec/inj/tt/post.log); see build/signoff/hopbias/faults/sense_on_forced_rail |
+| injector_never_released | spec:injector_release | pass: caught by spec:injector_release: 19654.6 nA (at most 10) at ff_hot; 3 values from 9042.5 to 19655, 3 outside |
+| sense_on_forced_rail | spec:injector_release | fail: no item of spec:injector_release went from pass to fail (error injector_release: 3 of 3 runs gave no value: at tt, the post of bench inj exited with 1: Error: measure inj: outputs at 0.3 nA: the core does not conduct, so the injector was never due to release; see /work/ci_clone4/build/signoff/hopbias/faults/sense_on_forced_rail/run/spec/inj/tt/post.log); see build/signoff/hopbias/faults/sense_on_forced_rail |
 | injector_blocked | spec:wake | pass: caught by spec:wake: 154.995 us (at most 50) at tt; 15 values from 145 to 155, 15 outside |
 <!-- datasheet: verification end -->
 
