@@ -86,7 +86,7 @@ def read_table(path, columns):
 def points(vdd_fit):
     """(name, temperature, supply) of the block runs."""
     found = [(f"t{temp}", temp, vdd_fit) for temp in CORE_TEMPS]
-    found += [(f"v{round(vdd * 100)}", circuit.TNOM, vdd) for vdd in FIT_SUPPLIES if abs(vdd - vdd_fit) > 1e-6]
+    found += [(f"v{round(vdd * 100)}", circuit.FIT_TEMP, vdd) for vdd in FIT_SUPPLIES if abs(vdd - vdd_fit) > 1e-6]
     return found
 
 
@@ -181,9 +181,9 @@ def mismatch_deck(unit_p, unit_c, unit_d, ip, imn5):
 
 
 def run_mismatch(folder, header, netlist, model):
-    unit_p, unit_c = (float(value) for value in model.unit_currents(circuit.TNOM, 1.8))
-    ip = float(model.ip(circuit.TNOM, 1.8))
-    unit_d = float(model.isum(FIT_CODE, circuit.TNOM, 1.8)) / circuit.MASTER_UNITS
+    unit_p, unit_c = (float(value) for value in model.unit_currents(circuit.FIT_TEMP, 1.8))
+    ip = float(model.ip(circuit.FIT_TEMP, 1.8))
+    unit_d = float(model.isum(FIT_CODE, circuit.FIT_TEMP, 1.8)) / circuit.MASTER_UNITS
     text = mismatch_deck(unit_p, unit_c, unit_d, ip, ip * mismatch.MP5_UNITS / circuit.PTAT_DIODE / mismatch.MN5_UNITS)
     place, _ = trim_bench.run(folder, mismatch_header(header), netlist, text, "mismatch")
     rows = read_table(place / "mismatch.txt", ("group", "copy", "value"))
@@ -234,7 +234,7 @@ def characterise(folder, header, netlist, vdd_fit):
     """Block runs and the fitted model; returns (model, record)."""
     core_rows, strings = run_core(folder, header, netlist, vdd_fit)
     tc1, tc2, rs = resistor_coefficients(header)
-    at27 = [row for row in core_rows if row["temp"] == circuit.TNOM and abs(row["vdd"] - vdd_fit) < 1e-6]
+    at27 = [row for row in core_rows if row["temp"] == circuit.FIT_TEMP and abs(row["vdd"] - vdd_fit) < 1e-6]
     if len(at27) != 1:
         raise BenchError("no single core point at 27 C on the fit supply")
     ref27 = at27[0]["ref_ohm"]

@@ -5,7 +5,7 @@
 
     IP(T)   = kp(T) * UT(T) / RP(T)            beta-multiplier, kp = IP*RP/UT
     IC(T)   = VGS5(T) / RC(T)                  VGS-over-R branch
-    R(T)    = R27 * (1 + tc1*(T-27) + tc2*(T-27)^2)
+    R(T)    = R27 * r(T) / r(27),  r(T) = 1 + tc1*(T-25) + tc2*(T-25)^2
     ISUM    = (27 + code) * (gP*IP/20 + gC*IC/12)
     IOUT    = gD * ISUM * 2/4
 
@@ -13,7 +13,9 @@ An ideal beta-multiplier in weak inversion with its K = 8 has kp = ln 8; the
 kit's devices give about 2.6, so kp is taken from simulation. gP and gC are
 the sum legs' mirror gains against the core's diodes, gD the output's gain
 against the distribution master, all near 1. Each parameter may move with
-supply, linearly about the supply it was fitted at.
+supply, linearly about the supply it was fitted at. Parameters are fitted, and
+the macro trimmed, at 27 C; the kit states the resistor body's TC about 25 C,
+and the strings are known by their value at 27 C.
 """
 
 import math
@@ -24,7 +26,8 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
-TNOM = 27.0                # C; ngspice's reference for the restored body TC
+FIT_TEMP = 27.0            # C; fit and trim temperature
+RES_TNOM = 25.0            # C; the kit's reference for the body TC
 
 # unit counts
 PTAT_DIODE = 20            # MP2, unit pfets on VBPP
@@ -48,8 +51,11 @@ def leg_units(code):
 
 
 def resistance(r27, tc1, tc2, temp_c):
-    delta = np.asarray(temp_c, dtype=float) - TNOM
-    return r27 * (1 + tc1 * delta + tc2 * delta ** 2)
+    """A resistor of r27 at 27 C at temp_c, its TC taken about the kit's 25 C."""
+    def factor(temp):
+        delta = np.asarray(temp, dtype=float) - RES_TNOM
+        return 1 + tc1 * delta + tc2 * delta ** 2
+    return r27 * factor(temp_c) / factor(FIT_TEMP)
 
 
 @dataclass(frozen=True)
@@ -61,7 +67,7 @@ class Linear:
     v1: float = 0.0
 
     def __call__(self, temp_c, vdd, vdd_fit):
-        delta = np.asarray(temp_c, dtype=float) - TNOM
+        delta = np.asarray(temp_c, dtype=float) - FIT_TEMP
         return self.p0 + self.t1 * delta + self.t2 * delta ** 2 + self.v1 * (np.asarray(vdd, dtype=float) - vdd_fit)
 
 
@@ -102,11 +108,11 @@ class Model:
         ratio = self.units["output"] / self.units["master"]
         return self.gain_d(temp_c, vdd, self.vdd_fit) * ratio * self.isum(code, temp_c, vdd)
 
-    def ptat_share(self, temp_c=TNOM, vdd=None):
+    def ptat_share(self, temp_c=FIT_TEMP, vdd=None):
         unit_p, unit_c = self.unit_currents(temp_c, self.vdd_fit if vdd is None else vdd)
         return unit_p / (unit_p + unit_c)
 
-    def code_table(self, temp_c=TNOM, vdd=1.8):
+    def code_table(self, temp_c=FIT_TEMP, vdd=1.8):
         return np.array([self.iout(code, temp_c, vdd) for code in CODES])
 
     def with_units(self, **units):
@@ -123,7 +129,7 @@ def choose_code(means, target):
     return min(CODES, key=lambda code: (abs(means[code] - target), code))
 
 
-def trim(model, target, temp_c=TNOM, vdd=1.8):
+def trim(model, target, temp_c=FIT_TEMP, vdd=1.8):
     """The code a 27 C, 1.8 V trim picks, as production does it."""
     return choose_code(model.code_table(temp_c, vdd), target)
 

@@ -28,8 +28,8 @@ def _temperature_fit(temps, values, order):
         raise FitError(f"a fit of order {order} needs {order + 2} temperatures or more, got {temps.size}")
     if not np.all(np.isfinite(values)):
         raise FitError("a fitted value is not finite")
-    coefficients = np.polyfit(temps - circuit.TNOM, values, order)[::-1]
-    residual = values - np.polyval(coefficients[::-1], temps - circuit.TNOM)
+    coefficients = np.polyfit(temps - circuit.FIT_TEMP, values, order)[::-1]
+    residual = values - np.polyval(coefficients[::-1], temps - circuit.FIT_TEMP)
     return list(coefficients) + [0.0] * (3 - len(coefficients)), float(np.max(np.abs(residual)))
 
 
@@ -49,9 +49,9 @@ def linear(temps, values, supplies, supply_values, order=1):
 def split(rows, vdd_fit):
     """Rows at the fit supply (over temperature) and at 27 C (over supply)."""
     over_temp = [row for row in rows if abs(row["vdd"] - vdd_fit) < 1e-6]
-    over_vdd = [row for row in rows if abs(row["temp"] - circuit.TNOM) < 1e-6]
+    over_vdd = [row for row in rows if abs(row["temp"] - circuit.FIT_TEMP) < 1e-6]
     if not over_temp or not over_vdd:
-        raise FitError(f"no rows at {vdd_fit:g} V or at {circuit.TNOM:g} C")
+        raise FitError(f"no rows at {vdd_fit:g} V or at {circuit.FIT_TEMP:g} C")
     return over_temp, over_vdd
 
 

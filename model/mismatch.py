@@ -100,7 +100,7 @@ def sources(sigmas):
     }
 
 
-def figures(sigmas, model, code, temp_c=circuit.TNOM, vdd=None):
+def figures(sigmas, model, code, temp_c=circuit.FIT_TEMP, vdd=None):
     """The macro's mismatch figures (percent) from one-device sigmas.
 
     sigmas holds each group's one-device sigma; model gives the working

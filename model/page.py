@@ -251,7 +251,7 @@ def page_text(record, mc, figures, wave_run):
         value = typical["model"][name]
         lines.append(f"| {name} | {value['p0']:.5g} | {value['t1']:.4g} | {value['t2']:.3g} | {value['v1']:.4g} |")
     lines += [f"| RP, RC at 27 C | {typical['model']['rp27'] / 1e6:.4f} MOhm, {typical['model']['rc27'] / 1e6:.4f} MOhm | "
-              f"tc1 {typical['model']['tc1']:.4g} | tc2 {typical['model']['tc2']:.3g} | |", ""]
+              f"tc1 {typical['model']['tc1']:.4g} about 25 C | tc2 {typical['model']['tc2']:.3g} about 25 C | |", ""]
 
     lines += ["## 3. Mismatch", "",
               "Pelgrom coefficients from the kit's mismatch draws (100 copies of each group, seed 7) at typical, "

@@ -37,9 +37,18 @@ def test_ptat_current_rises_with_temperature_as_absolute_temperature():
     assert ratio == pytest.approx((70 + 273.15) / 273.15, rel=1e-9)
 
 
+def test_resistor_tc_about_the_kits_25_c():
+    # known at 27 C; the kit's TC is about 25 C: R(T) = R27 * r(T) / r(27), r(T) = 1 + tc1 (T-25) + tc2 (T-25)^2
+    r27 = 1 - 2.47e-3 * 2 + 2.7e-6 * 4
+    assert circuit.resistance(1.0, -2.47e-3, 2.7e-6, 27) == pytest.approx(1.0, rel=1e-12)
+    assert circuit.resistance(1.0, -2.47e-3, 2.7e-6, 25) == pytest.approx(1 / r27, rel=1e-12)
+    assert circuit.resistance(1.0, -2.47e-3, 2.7e-6, 70) == pytest.approx((1 - 2.47e-3 * 45 + 2.7e-6 * 45 ** 2) / r27, rel=1e-12)
+    assert circuit.resistance(1.0, -2.47e-3, 2.7e-6, 0) == pytest.approx((1 + 2.47e-3 * 25 + 2.7e-6 * 25 ** 2) / r27, rel=1e-12)
+    assert (circuit.RES_TNOM, circuit.FIT_TEMP) == (25.0, 27.0)
+
+
 def test_resistor_tc_lowers_resistance_and_raises_both_currents():
     cold = flat_model(tc1=-2.47e-3, tc2=2.7e-6)
-    assert circuit.resistance(1.0, -2.47e-3, 2.7e-6, 70) == pytest.approx(1 - 2.47e-3 * 43 + 2.7e-6 * 43 ** 2)
     assert cold.ic(70, 1.8) > flat_model().ic(70, 1.8)
     assert cold.ic(0, 1.8) < flat_model().ic(0, 1.8)
 

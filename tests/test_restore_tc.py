@@ -16,6 +16,7 @@ import restore_tc  # noqa: E402
 # Kit model text for the res_xhigh_po body: tc1 = -1.47e-3 - 5e-7*Rs, tc2 = 2.7e-6; Rs 2000 ohm/sq typical
 KIT_TC1 = -1.47e-3 - 5e-7 * 2000
 KIT_TC2 = 2.7e-6
+KIT_MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice"
 LISTING = """  3410 : r.xtop.xcore.xr1.x0.rend1 xtop.xcore.a xtop.xcore.xr1.x0.t1 xtop.xcore.xr1.x0:reshead r= 112
   3412 : r.xtop.xcore.xr1.x0.rend2 xtop.xcore.xr1.x0.t2 xtop.xcore.b xtop.xcore.xr1.x0:reshead r= 112
   3416 : b.xtop.xcore.xr1.x0.brbody xtop.xcore.xr1.x0.t1 xtop.xcore.xr1.x0.t2 i= v(a,b) / 1 reciproctc=1
@@ -26,11 +27,11 @@ LISTING = """  3410 : r.xtop.xcore.xr1.x0.rend1 xtop.xcore.a xtop.xcore.xr1.x0.t
 CORE_LISTING = (ROOT / "tests/cases/listing_core.txt").read_text()
 
 
-def run_deck(case, folder, name=None):
+def run_deck(case, folder, name=None, root=ROOT):
     """Run a case deck with $ROOT filled in and the benches' own .include files read in, as signoff does."""
-    deck = (ROOT / "tests/cases" / case).read_text().replace("$ROOT", str(ROOT))
+    deck = (ROOT / "tests/cases" / case).read_text().replace("$ROOT", str(root))
     deck = re.sub(r"(?m)^\.include\s+(\S+/benches/\S+\.inc)\s*$",
-                  lambda match: Path(match[1]).read_text().replace("$ROOT", str(ROOT)), deck)
+                  lambda match: Path(match[1]).read_text().replace("$ROOT", str(root)), deck)
     (folder / (name or case)).write_text(deck)
     done = subprocess.run(["ngspice", "-b", name or case], cwd=folder, capture_output=True, text=True, timeout=300)
     return done.stdout + done.stderr
@@ -41,7 +42,8 @@ def test_words_typical(tmp_path):
     words = restore_tc.words(tmp_path / "listing.txt", ["tt"])
     assert float(words[0]) == pytest.approx(KIT_TC1)
     assert float(words[1]) == pytest.approx(KIT_TC2)
-    assert words[2:] == ["b.xtop.xcore.xr1.x0.brbody", "b.xtop.xcore.xr2.x0.brbody"]
+    assert float(words[2]) == 2.0                     # 27 C, the B-source's reference, less the kit's 25 C
+    assert words[3:] == ["b.xtop.xcore.xr1.x0.brbody", "b.xtop.xcore.xr2.x0.brbody"]
 
 
 def test_words_follow_resistor_corner(tmp_path):
@@ -72,21 +74,40 @@ def test_garbled_deck_fails(tmp_path, capsys):
     assert restore_tc.main(["restore_tc.py"]) == 2
 
 
-def test_body_current_follows_kit_tc(tmp_path):
-    log = run_deck("tc_body.sp", tmp_path)
-    current = {int(t): float(v) for t, v in re.findall(r"i_at_(\d+) = (\S+)", log)}
-    assert set(current) == {0, 27, 70}, log[-2000:]
-    for temp in (0, 70):
-        # ngspice's B-source takes its TC about the circuit's tnom, 27 C
-        delta = temp - 27
-        expected = current[27] / (1 + KIT_TC1 * delta + KIT_TC2 * delta ** 2)
-        assert current[temp] == pytest.approx(expected, rel=0.005)
-    assert current[70] / current[0] == pytest.approx(1.19, rel=0.02)
+def test_kit_states_the_restored_constants():
+    text = Path(os.path.expandvars(KIT_MODELS)).read_text(errors="replace")
+    number = r"([-+]?[\d.]+(?:[eE][-+]?\d+)?)"
+    card = re.search(rf"(?m)^\.model\s+resbody\s+r\s+tc1\s*=\s*\{{\s*{number}\s*-\s*{number}\s*\*\s*"
+                     rf"sw_sky130_fd_pr__res_xhigh_po_rs\s*\}}\s+tc2\s*=\s*{number}\s+tnom\s*=\s*{number}\s*$", text)
+    assert card, "no res_xhigh_po body model card in the kit"
+    assert float(card[1]) == restore_tc.TC1_OFFSET and float(card[2]) == -restore_tc.TC1_SLOPE
+    assert float(card[3]) == restore_tc.TC2 and float(card[4]) == restore_tc.KIT_TNOM == 25.0
+
+
+def body_resistances(log):
+    found = {int(t): float(v) for t, v in re.findall(r"r_at_(\d+) = (\S+)", log)}
+    assert set(found) == {0, 25, 27, 70}, log[-2000:]
+    return found
+
+
+def test_body_follows_the_kit_about_25_c(tmp_path):
+    log = run_deck("tc_tnom.sp", tmp_path, "run.sp")
+    assert not re.search(r"(?m)^Error", log), log[-2000:]
+    nominal = restore_tc.segments((tmp_path / "hb_listing.txt").read_text())["xr1.x0"]["nominal"]
+    assert nominal == pytest.approx(7.37157e5, rel=1e-5)              # 2000 ohm/sq over 100 / 0.35 - 0.0672*0.34
+    resistance = body_resistances(log)
+    assert resistance[25] == pytest.approx(nominal, rel=1e-5)
+    for temp in (0, 27, 70):
+        delta = temp - 25
+        assert resistance[temp] / resistance[25] == pytest.approx(1 + KIT_TC1 * delta + KIT_TC2 * delta ** 2, rel=1e-6)
+    # a reference left at 27 C would read 1.0 there, 0.49% above the kit
+    assert resistance[27] / nominal == pytest.approx(0.995071, rel=1e-5)
 
 
 def test_deck_without_body_errors(tmp_path):
-    log = run_deck("tc_nobody.sp", tmp_path)
+    log = run_deck("tc_nobody_block.sp", tmp_path, "run.sp")
     assert re.search(r"(?m)^Error", log)
+    assert restore_tc.FAIL_NAME in log
 
 
 # a listing must be whole (every body with its two heads)
@@ -98,7 +119,7 @@ def test_partial_listing_fails(tmp_path, capsys, lost):
     (tmp_path / "listing.txt").write_text(partial)
     assert restore_tc.main(["restore_tc.py", str(tmp_path / "listing.txt"), "tt"]) == 1
     out, err = capsys.readouterr()
-    assert out.split() == ["0", "0", restore_tc.FAIL_NAME]
+    assert out.split() == ["0", "0", "0", restore_tc.FAIL_NAME]
     assert "not whole" in err
 
 
@@ -108,10 +129,10 @@ def test_partial_core_listing_fails(tmp_path, capsys):
     assert len(bodies) == 7
     (tmp_path / "listing.txt").write_text("\n".join(lines[:bodies[4]]) + "\n")   # cut within a segment
     assert restore_tc.main(["restore_tc.py", str(tmp_path / "listing.txt"), "tt"]) == 1
-    assert capsys.readouterr().out.split() == ["0", "0", restore_tc.FAIL_NAME]
+    assert capsys.readouterr().out.split() == ["0", "0", "0", restore_tc.FAIL_NAME]
     (tmp_path / "listing.txt").write_text(CORE_LISTING)
     assert restore_tc.main(["restore_tc.py", str(tmp_path / "listing.txt"), "tt"]) == 0
-    assert len(capsys.readouterr().out.split()) == 2 + 7
+    assert len(capsys.readouterr().out.split()) == 3 + 7
 
 
 # resistor strings
@@ -144,16 +165,23 @@ def test_string_needs_the_reference_segment():
 
 # the benches' own restore block reads one body back
 
-def test_bench_restore_reads_back(tmp_path):
-    log = run_deck("tc_readback.sp", tmp_path, "run.sp")
+READ_BACK = re.compile(r"restore_tc: tc1 (\S+) tc2 (\S+) dtemp (\S+); (\S+) reads back tc1 (\S+) tc2 (\S+) dtemp (\S+)")
+
+
+def check_read_back(log):
     assert not re.search(r"(?m)^Error", log), log[-2000:]
-    echo = re.search(r"restore_tc: tc1 (\S+) tc2 (\S+); (\S+) reads back tc1 (\S+) tc2 (\S+)", log)
+    echo = READ_BACK.search(log)
     assert echo, log[-2000:]
     assert float(echo[1]) == pytest.approx(KIT_TC1, rel=1e-4)
     assert float(echo[2]) == pytest.approx(KIT_TC2, rel=1e-4)
-    assert echo[3].startswith("b.x") and echo[3].endswith(".brbody")
-    assert (float(echo[4]), float(echo[5])) == (float(echo[1]), float(echo[2]))
+    assert float(echo[3]) == 2.0
+    assert echo[4].startswith("b.x") and echo[4].endswith(".brbody")
+    assert (float(echo[5]), float(echo[6]), float(echo[7])) == (float(echo[1]), float(echo[2]), float(echo[3]))
     assert re.search(r"hb_bodies = 2\.0", log)
+
+
+def test_bench_restore_reads_back(tmp_path):
+    check_read_back(run_deck("tc_readback.sp", tmp_path, "run.sp"))
 
 
 def test_bench_restore_fails_on_a_value_that_did_not_take(tmp_path):
@@ -167,3 +195,45 @@ def test_bench_restore_fails_on_a_value_that_did_not_take(tmp_path):
     log = done.stdout + done.stderr
     assert re.search(r"reads back tc1 \S+ tc2 0\b", log), log[-2000:]
     assert re.search(r"(?m)^Error", log)
+
+
+@pytest.mark.parametrize("lost", ["  alter $hb_body dtemp = $hb_dtemp\n", "set hb_dtemp = $hb_tc[3]\n"])
+def test_bench_restore_fails_without_its_reference(tmp_path, lost):
+    inc = (ROOT / "benches/restore_tc.inc").read_text()
+    assert lost in inc
+    deck = (ROOT / "tests/cases/tc_readback.sp").read_text()
+    deck = deck.replace(".include $ROOT/benches/restore_tc.inc", inc.replace(lost, "")).replace("$ROOT", str(ROOT))
+    (tmp_path / "run.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert re.search(r"(?m)^Error", done.stdout + done.stderr)
+
+
+# a checkout whose path holds capitals: ngspice lowercases .control lines, setcs keeps the path
+
+def caps_tree(tmp_path):
+    tree = tmp_path / "CapsCheck" / "HopBias"
+    (tree / "tools").mkdir(parents=True)
+    (tree / "benches").mkdir()
+    for name in ("tools/restore_tc.py", "benches/restore_tc.inc"):
+        (tree / name).write_text((ROOT / name).read_text())
+    assert not Path(str(tree).lower()).exists()
+    return tree
+
+
+def test_bench_restore_under_a_path_with_capitals(tmp_path):
+    tree = caps_tree(tmp_path)
+    (tmp_path / "run").mkdir()
+    check_read_back(run_deck("tc_readback.sp", tmp_path / "run", "run.sp", root=tree))
+
+
+def test_bench_restore_with_root_as_a_variable(tmp_path):
+    # make block writes `set ROOT = ...` and leaves the include's $ROOT to ngspice
+    tree = tmp_path / "tree"
+    (tree / "tools").mkdir(parents=True)
+    (tree / "tools/restore_tc.py").write_text((ROOT / "tools/restore_tc.py").read_text())
+    deck = (ROOT / "tests/cases/tc_readback.sp").read_text()
+    deck = deck.replace(".include $ROOT/benches/restore_tc.inc",
+                        f".control\nset ROOT = {tree}\n.endc\n.include {ROOT}/benches/restore_tc.inc")
+    (tmp_path / "run.sp").write_text(deck.replace("$ROOT", str(ROOT)))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    check_read_back(done.stdout + done.stderr)

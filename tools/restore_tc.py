@@ -8,15 +8,21 @@ ngspice turns the kit's res_xhigh_po body into a B-source (b.<path>.brbody) and 
 body's temperature coefficient. A deck writes `listing e` to a file and runs
 
     listing e > hb_listing.txt
-    set hb_tc = ( `python3 $ROOT/tools/restore_tc.py hb_listing.txt run.sp` )
+    setcs hb_restore = $ROOT/tools/restore_tc.py
+    set hb_tc = ( `python3 $hb_restore hb_listing.txt run.sp` )
     foreach hb_cmd ...   (see benches/restore_tc.inc)
 
 The script reads the expanded listing for the bodies and the deck (or its header) for the
-kit's resistor corner, and prints one word list: tc1, tc2, then every body's name. Every
+kit's resistor corner, and prints one word list: tc1, tc2, dtemp, then every body's name. Every
 body must come with its two heads and every head pair with its body, so a listing that lost
 some lines is refused. When it finds no body, no corner, a body without its heads, or cannot
 read a file, it prints a name that ngspice cannot alter, so the run stops with an error
 instead of going on at a flat resistor.
+
+The kit states the body's TC about tnom = 25 C. A B-source takes its TC about 27 C whatever
+the circuit's tnom (ngspice's ASRCload uses 300.15 K), so its factor is
+1 + tc1*d + tc2*d^2 with d = T + dtemp - 27; dtemp = 27 - 25 makes d = T - 25 exactly, at
+every temperature, where tc1 and tc2 refitted about 27 C could not move the 25 C level.
 
 The same listing gives the resistor strings of the core: `string_units` walks a series string
 of segments from one net to another and returns its resistance in units of a reference
@@ -32,6 +38,9 @@ from pathlib import Path
 TC1_OFFSET = -1.47e-3
 TC1_SLOPE = -5e-7
 TC2 = 2.7e-6
+KIT_TNOM = 25.0            # C, the body model's tnom
+ASRC_TNOM = 27.0           # C, the B-source's fixed TC reference
+DTEMP = ASRC_TNOM - KIT_TNOM
 
 BODY = re.compile(r"^\s*(?:\d+\s*:\s*)?(b\.\S+\.brbody)\s", re.M | re.I)
 SEGMENT_BODY = re.compile(r"^\s*(?:\d+\s*:\s*)?b\.(\S+)\.brbody\s+(\S+)\s+(\S+)(.*)$", re.M | re.I)
@@ -168,19 +177,19 @@ def words(listing, decks):
     names = bodies(Path(listing).read_text(errors="replace"))
     rs = sheet_resistance(resistor_files([deck_text(deck) for deck in decks]))
     tc1, tc2 = coefficients(rs)
-    return [f"{tc1:.6e}", f"{tc2:.6e}", *names]
+    return [f"{tc1:.6e}", f"{tc2:.6e}", f"{DTEMP:.6e}", *names]
 
 
 def main(argv):
     if len(argv) < 3:
-        print(f"{FAIL_NAME} 0 {FAIL_NAME}")
+        print(f"0 0 0 {FAIL_NAME}")
         print("Error: usage: restore_tc.py LISTING DECK|SECTION [...]", file=sys.stderr)
         return 2
     try:
         print(" ".join(words(argv[1], argv[2:])))
         return 0
     except (RestoreError, OSError) as error:
-        print(f"0 0 {FAIL_NAME}")
+        print(f"0 0 0 {FAIL_NAME}")
         print(f"Error: restore_tc: {error}", file=sys.stderr)
         return 1
 
