@@ -131,18 +131,25 @@ def sum_control(rows, vdd_fit):
     return "\n".join(lines + [".endc"])
 
 
-def run_sum(folder, header, netlist, core_rows, vdd_fit):
-    text = trim_bench.body("model/sum.sp") + "\n" + trim_bench.code_params(FIT_CODE) + sum_control(core_rows, vdd_fit)
-    place, _ = trim_bench.run(folder, header, netlist, text, "sum")
-    rows = read_table(place / "sum.txt", ("temp", "vdd", "case", "ip", "ic", "isum", "imean"))
+def sum_rows(path, core_rows):
+    """The sum run's table: three cases a core point, each with its legs and master carrying current."""
+    rows = read_table(path, ("temp", "vdd", "case", "ip", "ic", "isum", "imean"))
     if len(rows) != len(core_rows) * len(fit.SUM_CASES):
         raise BenchError(f"the sum run gave {len(rows)} points for {len(core_rows) * len(fit.SUM_CASES)}")
     for row in rows:
+        if row["case"] not in range(len(fit.SUM_CASES)):
+            raise BenchError(f"the sum run names a case {row['case']:g}")
         row["case"] = fit.SUM_CASES[int(row["case"])]
         for name in ("isum", "imean"):
             if not row[name] > 1e-9:
                 raise BenchError(f"the sum run read {name} = {row[name]:g} A: the legs or the master are off")
     return rows
+
+
+def run_sum(folder, header, netlist, core_rows, vdd_fit):
+    text = trim_bench.body("model/sum.sp") + "\n" + trim_bench.code_params(FIT_CODE) + sum_control(core_rows, vdd_fit)
+    place, _ = trim_bench.run(folder, header, netlist, text, "sum")
+    return sum_rows(place / "sum.txt", core_rows)
 
 
 # ---- mismatch ----------------------------------------------------------------------
@@ -201,7 +208,48 @@ def run_mismatch(folder, header, netlist, model):
     return sigmas, coefficients
 
 
-# ---- comparison --------------------------------------------------------------------
+# ---- prediction and comparison ------------------------------------------------------
+
+def predict(model, code, temps, supplies):
+    """The model's mean output (nA) with the code set, at each temperature and its supply.
+
+    supplies is one supply for every temperature, or one a temperature.
+    """
+    temps = np.asarray(temps, dtype=float)
+    supplies = np.asarray(supplies, dtype=float)
+    if temps.ndim != 1 or temps.size == 0 or supplies.ndim > 1 or supplies.size not in (1, temps.size):
+        raise BenchError("a prediction needs temperatures and one supply, or one supply a temperature")
+    values = 1e9 * np.asarray(model.iout(code, temps, np.broadcast_to(supplies, temps.shape)), dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError("the model predicts no positive mean")
+    return values
+
+
+def model_figures(model, code, vdd):
+    """The model's prediction over COMPARE_TEMPS on the corner's supply, and its figures.
+
+    The code table and the trim are at 27 C and 1.8 V, as production trims;
+    the temperature sweep is on the corner's supply; the line figure spans
+    1.62 to 1.98 V at 27 C.
+    """
+    table = model.code_table(circuit.FIT_TEMP, 1.8) * 1e9
+    predicted = predict(model, code, COMPARE_TEMPS, vdd)
+    low, mid, high = predict(model, code, [circuit.FIT_TEMP] * 3, [1.62, 1.8, 1.98])
+    middle = (table[7] + table[8]) / 2
+    figures = {
+        "code": code,
+        "kp": float(model.kp(circuit.FIT_TEMP, vdd, model.vdd_fit)),
+        "vgs5_mv": 1e3 * float(model.vgs5(circuit.FIT_TEMP, vdd, model.vdd_fit)),
+        "ptat_share_pct": 100 * float(model.ptat_share()),
+        "untrimmed_na": float(table[FIT_CODE]),
+        "trimmed_27_na": float(mid),
+        "reach_lo_pct": 100 * (1 - table[0] / middle),
+        "reach_hi_pct": 100 * (table[15] / middle - 1),
+        "tc_ppm": circuit.box_tc_ppm(COMPARE_TEMPS, predicted),
+        "line_pct_v": 100 * (high - low) / (0.36 * mid),
+    }
+    return predicted, figures
+
 
 def compare(model_na, circuit_na):
     model_na, circuit_na = np.asarray(model_na, dtype=float), np.asarray(circuit_na, dtype=float)
@@ -258,9 +306,9 @@ def model_dict(model):
 def main():
     folder, header, netlist, vdd = environment()
     model, record = characterise(folder, header, netlist, vdd)
-    table = model.code_table() * 1e9
+    table = model.code_table(circuit.FIT_TEMP, 1.8) * 1e9
     code = circuit.choose_code(table, TARGET_NA)
-    predicted = np.array([float(model.iout(code, temp, vdd)) for temp in COMPARE_TEMPS]) * 1e9
+    predicted, own = model_figures(model, code, vdd)
 
     temps, simulated, lines = trim_bench.temperature_means(folder, header, netlist, code)
     if [float(temp) for temp in temps] != [float(temp) for temp in COMPARE_TEMPS]:
@@ -271,7 +319,7 @@ def main():
     spread = mismatch.figures(sigmas, model, code)
 
     print("\n".join(lines))
-    print(f"* model: IP {1e9 * float(model.ip(27, vdd)):.2f} nA, IC {1e9 * float(model.ic(27, vdd)):.2f} nA at 27 C;"
+    print(f"* model: IP {1e9 * float(model.ip(circuit.FIT_TEMP, vdd)):.2f} nA, IC {1e9 * float(model.ic(circuit.FIT_TEMP, vdd)):.2f} nA at 27 C;"
           f" RP {record['strings']['rp_segments']} and RC {record['strings']['rc_segments']} segments, sheet {record['sheet_ohm']:g} ohm/sq")
     print(f"* fit residuals: kp {record['residuals']['kp']:.2e}, VGS5 {1e3 * record['residuals']['vgs5']:.3f} mV,"
           f" sum cases {100 * record['residuals']['sum_cases']:.3f}%; resistor TC against the kit's {record['resistor_tc_error']:.2e}")
@@ -283,21 +331,7 @@ def main():
         scale = 1e3 if unit == "mV.um" else 100
         print(f"* Pelgrom {name}: {scale * value:.3f} {unit} (sigma of one copy {scale * sigmas[name]:.4g})")
 
-    figures = {
-        "err_pct": err,
-        "code": code,
-        "kp": float(model.kp(27, vdd, vdd)),
-        "vgs5_mv": 1e3 * float(model.vgs5(27, vdd, vdd)),
-        "ptat_share_pct": 100 * float(model.ptat_share()),
-        "untrimmed_na": table[FIT_CODE],
-        "trimmed_27_na": float(model.iout(code, 27, 1.8)) * 1e9,
-        "reach_lo_pct": 100 * (1 - table[0] / ((table[7] + table[8]) / 2)),
-        "reach_hi_pct": 100 * (table[15] / ((table[7] + table[8]) / 2) - 1),
-        "tc_ppm": circuit.box_tc_ppm(COMPARE_TEMPS, predicted),
-        "line_pct_v": 100 * (float(model.iout(code, 27, 1.98)) - float(model.iout(code, 27, 1.62)))
-        / (0.36 * float(model.iout(code, 27, 1.8))),
-        **spread,
-    }
+    figures = {"err_pct": err, **own, **spread}
     result = {"model": model_dict(model), "record": record, "sigmas": sigmas, "pelgrom": coefficients,
               "figures": figures, "compare": {"temps": list(COMPARE_TEMPS), "model_na": list(predicted),
                                               "circuit_na": [float(value) for value in simulated]}}

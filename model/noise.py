@@ -18,8 +18,10 @@ by hand:
     S_body(f) = 4 k T / R * |H(f)|^2
 
 with R = V/I of the body at the working point (chord value; the body's
-voltage coefficient is under 0.1% at these drops) and H the transfer from a
-current across the body to the output current. The kit gives the bodies no
+voltage coefficient is under 0.1% at these drops), T the run's temperature
+and H the transfer from a current across the body to the output current. I is
+read in the body's first head: a B-source's own current (@b...[i]) leaves out
+the TC factor that the restore puts on it. The kit gives the bodies no
 flicker noise, so none is added. The output is i(vm0), the current in output
 0's load diode, read by a noiseless CCVS of 1 V per A.
 
@@ -158,6 +160,40 @@ def body_densities(temp_c, resistances, transfers):
             for name in resistances}
 
 
+def spectrum_figures(freq, mos_heads, temp_c, resistances, transfers):
+    """The output's figures from .noise's density (MOS and heads) and the bodies.
+
+    total = .noise + sum of 4kT/R * |H|^2 over the bodies, T the run's own
+    temperature. Densities in A^2/Hz, spot values in pA/rtHz, band rms in pA.
+    """
+    freq, mos_heads = _checked(freq, mos_heads)
+    per_body = body_densities(temp_c, resistances, transfers)
+    if not per_body or any(np.shape(density) != freq.shape for density in per_body.values()):
+        raise NoiseError("every body needs a transfer on the spectrum's frequencies")
+    bodies = np.sum(list(per_body.values()), axis=0)
+    total = mos_heads + bodies
+
+    def rms_pa(density):
+        return 1e12 * math.sqrt(band_integral(freq, density))
+
+    return {
+        "temp_c": temp_c,
+        "band_hz": BAND_HZ,
+        "freq_hz": freq,
+        "total": total,
+        "mos_heads": mos_heads,
+        "bodies": bodies,
+        "density_10hz_pa": 1e12 * math.sqrt(density_at(freq, total, REPORT_HZ[0])),
+        "density_1khz_pa": 1e12 * math.sqrt(density_at(freq, total, REPORT_HZ[1])),
+        "rms_pa": rms_pa(total),
+        "rms_mos_heads_pa": rms_pa(mos_heads),
+        "rms_bodies_pa": rms_pa(bodies),
+        "largest_bodies": [(name, rms_pa(per_body[name])) for name, _ in
+                           largest({name: band_integral(freq, density) for name, density in per_body.items()})],
+        "resistances": resistances,
+    }
+
+
 def largest(contributions, count=LARGEST):
     """The count largest (name, value) pairs, largest first."""
     ranked = sorted(contributions.items(), key=lambda item: (-item[1], item[0]))
@@ -268,6 +304,17 @@ def check_generators(generators, listing, bodies):
     return flicker, thermal
 
 
+def head_current(state, prefix, segment):
+    """Current through a body from its first net to its second, read in the head on the first."""
+    top = segment["body"][0]
+    for end in ("1", "2"):
+        first, second = segment["heads"][end]
+        if top in (first, second):
+            amps = measure.state_value(state, f"i(@r.{prefix}.rend{end}[i])")
+            return amps if second == top else -amps
+    raise NoiseError(f"no head of {prefix} meets its body at {top}")
+
+
 def body_resistances(state, segments):
     """R = V/I of every body at the working point, by body name.
 
@@ -279,7 +326,7 @@ def body_resistances(state, segments):
         name = f"b.{prefix}.brbody"
         top, bottom = segment["body"]
         volts = measure.state_value(state, f"v({top})") - measure.state_value(state, f"v({bottom})")
-        amps = measure.state_value(state, f"i(@{name}[i])")
+        amps = head_current(state, prefix, segment)
         if volts == 0 and amps == 0:
             idle.append(name)
             continue
@@ -313,8 +360,8 @@ def transfer_text(segments):
     for k, prefix in enumerate(names, 1):
         top, bottom = segments[prefix]["body"]
         lines.append(f"{INJECTOR}{k} {top} {bottom} dc 0 ac 0")
-    lines += [".save all" + "".join(f" @b.{prefix}.brbody[i]" for prefix in names[k:k + 8])
-              for k in range(0, len(names), 8)]
+    heads = [f"@r.{prefix}.rend{end}[i]" for prefix in names for end in ("1", "2")]
+    lines += [".save all" + "".join(f" {head}" for head in heads[k:k + 8]) for k in range(0, len(heads), 8)]
     lines += [".control", "* transfers: output 0 only, the supply's ac back to 0",
               "delete all", f"save {OUTPUT}", "alter @vdd[acmag] = 0"]
     for k, prefix in enumerate(names, 1):
@@ -380,35 +427,15 @@ def output_noise(folder, header_text, netlist_path, code):
     except measure.MeasureError as error:
         raise NoiseError(str(error)) from None
     transfers = {name: read_transfer(place / f"hb_h_{k}.txt", freq) for k, name in enumerate(bodies, 1)}
-    per_body = body_densities(temp, resistances, transfers)
-    from_bodies = np.sum(list(per_body.values()), axis=0)
-    total = ngspice + from_bodies
-
-    def rms_pa(density):
-        return 1e12 * math.sqrt(band_integral(freq, density))
-
     others = {name[len("onoise_total."):]: value for name, value in generators.items()
               if re.match(r"onoise_total\.m\..*\.(1overf|id)$", name) or re.match(r"onoise_total_r\..*_thermal$", name)}
     return {
         "basis": BASIS,
         "code": code,
-        "temp_c": temp,
-        "band_hz": BAND_HZ,
-        "freq_hz": freq,
-        "total": total,
-        "mos_heads": ngspice,
-        "bodies": from_bodies,
-        "density_10hz_pa": 1e12 * math.sqrt(density_at(freq, total, REPORT_HZ[0])),
-        "density_1khz_pa": 1e12 * math.sqrt(density_at(freq, total, REPORT_HZ[1])),
-        "rms_pa": rms_pa(total),
-        "rms_mos_heads_pa": rms_pa(ngspice),
-        "rms_bodies_pa": rms_pa(from_bodies),
+        **spectrum_figures(freq, ngspice, temp, resistances, transfers),
         "mos_flicker_pa": 1e12 * math.sqrt(flicker),
         "mos_thermal_pa": 1e12 * math.sqrt(thermal),
-        "largest_bodies": [(name, rms_pa(per_body[name])) for name, _ in
-                           largest({name: band_integral(freq, density) for name, density in per_body.items()})],
         "largest_generators": [(name, 1e12 * math.sqrt(value)) for name, value in largest(others)],
-        "resistances": resistances,
         "state": state_lines,
     }
 

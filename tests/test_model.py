@@ -232,6 +232,82 @@ def test_ip_sigma_from_the_pair_offset():
     assert mismatch.figures(quiet, model, 8)["sigma_ip_pct"] == pytest.approx(expect, rel=1e-6)
 
 
+UT27 = 1.380649e-23 * 300.15 / 1.602176634e-19
+
+
+def quiet(**changes):
+    """Every group's sigma zero but those named."""
+    return {name: 0.0 for name in mismatch.GROUPS} | changes
+
+
+def shared_model(share):
+    """flat_model with RP set so that the PTAT rail carries the given share: IP/20 = share/(1-share) * IC/12."""
+    ip = share / (1 - share) * 20 / 12 * (0.3 / 4.4e6)
+    model = flat_model(rp27=math.log(8) * UT27 / ip)
+    assert model.ptat_share() == pytest.approx(share, rel=1e-9)
+    return model
+
+
+@pytest.mark.parametrize("share, expect", [(0.25, 0.65670), (0.75, 0.93875)])
+def test_mean_sigma_weights_each_rail_by_its_share(share, expect):
+    # resistor segments alone: IP moves by sr/sqrt(6), IC by sr/sqrt(15), each weighted by its share
+    # 0.03 * sqrt(0.25^2/6 + 0.75^2/15) = 0.0065670; 0.03 * sqrt(0.75^2/6 + 0.25^2/15) = 0.0093875
+    figures = mismatch.figures(quiet(res_segment=0.03), shared_model(share), 8)
+    assert figures["sigma_mean_pct"] == pytest.approx(expect, rel=1e-4)
+    assert figures["sigma_ip_pct"] == pytest.approx(100 * 0.03 / math.sqrt(6), rel=1e-9)
+    assert figures["sigma_ic_pct"] == pytest.approx(100 * 0.03 / math.sqrt(15), rel=1e-9)
+
+
+@pytest.mark.parametrize("core, mn5", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_ip_and_ic_sigmas_from_their_offsets_in_both_orders(core, mn5):
+    # IP: dVT of MN1 against 8 units of MN2 over kp*UT; IC: dVT of 4 units of MN5 over VGS5
+    model = shared_model(0.25)
+    ip = core * math.sqrt(1 + 1 / 8) / (math.log(8) * UT27)
+    ic = mn5 / math.sqrt(4) / 0.3
+    figures = mismatch.figures(quiet(nfet_core=core, nfet_mn5=mn5), model, 8)
+    assert figures["sigma_ip_pct"] == pytest.approx(100 * ip, rel=1e-6)
+    assert figures["sigma_ic_pct"] == pytest.approx(100 * ic, rel=1e-6)
+    assert figures["sigma_mean_pct"] == pytest.approx(100 * math.hypot(0.25 * ip, 0.75 * ic), rel=1e-6)
+
+
+def test_ip_and_ic_sigmas_known_numbers():
+    figures = mismatch.figures(quiet(nfet_core=2e-3, nfet_mn5=1e-3), shared_model(0.25), 8)
+    # 2 mV * 1.06066 / (2.07944 * 25.8650 mV) = 3.9442%; 1 mV / 2 / 0.3 V = 0.16667%
+    assert figures["sigma_ip_pct"] == pytest.approx(3.9442, rel=1e-4)
+    assert figures["sigma_ic_pct"] == pytest.approx(0.16667, rel=1e-4)
+
+
+@pytest.mark.parametrize("ptat, ctat", [(0.04, 0.0), (0.0, 0.04)])
+def test_leg_sigmas_by_rail(ptat, ctat):
+    model = shared_model(0.25)
+    figures = mismatch.figures(quiet(pfet_unit_ptat=ptat, pfet_unit_ctat=ctat), model, 8)
+    if ctat:
+        # CTAT legs alone: 12 diode units against 35 leg units, weighted by 0.75
+        assert figures["sigma_mean_pct"] == pytest.approx(100 * 0.75 * 0.04 * math.sqrt(1 / 12 + 1 / 35), rel=1e-9)
+        assert figures["sigma_ip_pct"] == 0 and figures["sigma_ic_pct"] == 0
+    else:
+        # PTAT units also mirror IP (MP1:MP2, 2/20 over kp) and IC (MP5:MP2, n*UT/VGS5)
+        ip = 0.04 * math.sqrt(2 / 20) / math.log(8)
+        ic = 1.3 * 0.04 * math.sqrt(1 / 10 + 1 / 20) * UT27 / 0.3
+        legs = 0.04 * math.sqrt(1 / 20 + 1 / 35)
+        assert figures["sigma_ip_pct"] == pytest.approx(100 * ip, rel=1e-6)
+        assert figures["sigma_ic_pct"] == pytest.approx(100 * ic, rel=1e-6)
+        assert figures["sigma_mean_pct"] == pytest.approx(100 * math.hypot(0.25 * math.hypot(ip, legs), 0.75 * ic), rel=1e-6)
+
+
+def test_distribution_sigma_known_answer():
+    figures = mismatch.figures(quiet(nfet_dist=0.012), shared_model(0.25), 8)
+    assert figures["sigma_out_pct"] == pytest.approx(1.2, rel=1e-9)
+    assert figures["sigma_mean_pct"] == pytest.approx(1.2 * math.sqrt(1 / 4 + 1 / 16), rel=1e-9)
+
+
+@pytest.mark.parametrize("code, units", [(8, 35), (0, 27), (15, 42)])
+def test_trimmed_sigma_is_a_uniform_half_step(code, units):
+    # one step is 1/units of the mean; a uniform error over a step has sigma step/sqrt(12)
+    assert mismatch.figures(sigmas(), flat_model(), code)["sigma_trimmed_pct"] == pytest.approx(100 / units / math.sqrt(12))
+    assert mismatch.figures(sigmas(), flat_model(), 8)["sigma_trimmed_pct"] == pytest.approx(0.824786, rel=1e-6)
+
+
 def test_figures_need_every_group():
     values = sigmas()
     del values["nfet_mn5"]
@@ -246,6 +322,12 @@ def test_compare_in_both_orders():
     assert bench.compare([100, 98], [100, 100]) == pytest.approx(2.0)
     with pytest.raises(bench.BenchError):
         bench.compare([100], [100, 100])
+
+
+@pytest.mark.parametrize("circuit_na", [[100, 0], [100, -100], []])
+def test_compare_refuses_a_dead_circuit(circuit_na):
+    with pytest.raises(bench.BenchError):
+        bench.compare([100, 100][:len(circuit_na)], circuit_na)
 
 
 def test_read_table(tmp_path):
@@ -274,6 +356,91 @@ def test_mismatch_header_turns_the_switch_on():
     assert ".param MC_MM_SWITCH=1" in text and ".option seed=7 gmin=1e-15" in text
     with pytest.raises(bench.BenchError):
         bench.mismatch_header(header.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"))
+
+
+# ---- prediction --------------------------------------------------------------------------
+
+def sloped_model(vdd_fit):
+    """Flat resistors; kp, VGS5 and the output gain move with supply."""
+    return flat_model(kp=circuit.Linear(math.log(8), v1=0.5), vgs5=circuit.Linear(0.3, v1=0.05),
+                      gain_d=circuit.Linear(1.0, v1=0.1), vdd_fit=vdd_fit)
+
+
+def hand_na(code, temp, vdd, vdd_fit):
+    """The circuit equations written out: IOUT = gD * 2/4 * (27 + code) * (IP/20 + IC/12)."""
+    dv = vdd - vdd_fit
+    ip = (math.log(8) + 0.5 * dv) * 1.380649e-23 * (temp + 273.15) / 1.602176634e-19 / 1.8e6
+    ic = (0.3 + 0.05 * dv) / 4.4e6
+    return 1e9 * (1.0 + 0.1 * dv) * 0.5 * (27 + code) * (ip / 20 + ic / 12)
+
+
+def test_predict_follows_each_supply():
+    model = sloped_model(1.8)
+    values = bench.predict(model, 8, [0, 70], [1.62, 1.98])
+    assert values == pytest.approx([hand_na(8, 0, 1.62, 1.8), hand_na(8, 70, 1.98, 1.8)], rel=1e-12)
+    assert bench.predict(model, 5, [0, 70], 1.62) == pytest.approx([hand_na(5, 0, 1.62, 1.8), hand_na(5, 70, 1.62, 1.8)], rel=1e-12)
+    assert values[0] < 0.97 * hand_na(8, 0, 1.8, 1.8)     # the slope is there to be seen
+
+
+@pytest.mark.parametrize("temps, supplies", [([], 1.8), ([0, 70], [1.62, 1.8, 1.98]), ([[0, 70]], 1.8)])
+def test_predict_refuses_unlike_points(temps, supplies):
+    with pytest.raises(bench.BenchError):
+        bench.predict(sloped_model(1.8), 8, temps, supplies)
+
+
+def test_predict_refuses_a_dead_model():
+    with pytest.raises(bench.BenchError):
+        bench.predict(flat_model(kp=circuit.Linear(0.0), vgs5=circuit.Linear(0.0)), 8, [27], 1.8)
+
+
+@pytest.mark.parametrize("vdd", [1.62, 1.98])
+def test_model_figures_on_the_corners_supply(vdd):
+    model = sloped_model(vdd)                       # fitted on the corner's supply, as the bench does
+    predicted, figures = bench.model_figures(model, 6, vdd)
+    expect = [hand_na(6, temp, vdd, vdd) for temp in bench.COMPARE_TEMPS]
+    assert predicted == pytest.approx(expect, rel=1e-12)
+    assert figures["tc_ppm"] == pytest.approx(1e6 * (max(expect) - min(expect)) / (np.mean(expect) * 70), rel=1e-9)
+    low, mid, high = (hand_na(6, 27, supply, vdd) for supply in (1.62, 1.8, 1.98))
+    assert figures["trimmed_27_na"] == pytest.approx(mid, rel=1e-12)
+    assert figures["line_pct_v"] == pytest.approx(100 * (high - low) / (0.36 * mid), rel=1e-9)
+    assert figures["untrimmed_na"] == pytest.approx(hand_na(8, 27, 1.8, vdd), rel=1e-12)
+    assert figures["reach_lo_pct"] == pytest.approx(100 * (1 - 27 / 34.5), rel=1e-9)
+    assert figures["reach_hi_pct"] == pytest.approx(100 * (42 / 34.5 - 1), rel=1e-9)
+    assert figures["kp"] == pytest.approx(math.log(8)) and figures["vgs5_mv"] == pytest.approx(300.0)
+    assert figures["code"] == 6
+
+
+# ---- the sum run's table ----------------------------------------------------------------
+
+def write_sum(path, rows):
+    path.write_text("temp vdd case ip ic isum imean\n" + "".join(" ".join(f"{value:g}" for value in row) + "\n" for row in rows))
+
+
+SUM_ROWS = [(27, 1.8, case, 30e-9, 67e-9, 2e-7, 1e-7) for case in range(3)]
+
+
+def test_sum_rows_name_their_cases(tmp_path):
+    write_sum(tmp_path / "sum.txt", SUM_ROWS)
+    rows = bench.sum_rows(tmp_path / "sum.txt", [{"temp": 27}])
+    assert [row["case"] for row in rows] == list(fit.SUM_CASES)
+    assert rows[2]["isum"] == pytest.approx(2e-7)
+
+
+@pytest.mark.parametrize("column, value", [(5, 0.0), (6, 0.0), (5, -2e-7), (6, 5e-10), (2, 3)])
+def test_sum_rows_refuse_a_dead_leg_or_master(tmp_path, column, value):
+    rows = [list(row) for row in SUM_ROWS]
+    rows[1][column] = value
+    write_sum(tmp_path / "sum.txt", rows)
+    with pytest.raises(bench.BenchError):
+        bench.sum_rows(tmp_path / "sum.txt", [{"temp": 27}])
+
+
+def test_sum_rows_refuse_a_lost_row_or_file(tmp_path):
+    write_sum(tmp_path / "sum.txt", SUM_ROWS[:2])
+    with pytest.raises(bench.BenchError):
+        bench.sum_rows(tmp_path / "sum.txt", [{"temp": 27}])
+    with pytest.raises(bench.BenchError):
+        bench.sum_rows(tmp_path / "absent.txt", [{"temp": 27}])
 
 
 def test_points_cover_temperature_and_supply():

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import noise  # noqa: E402
 from model.noise import NoiseError  # noqa: E402
+import measure  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SHORT = noise.grid(1.0, 10.0)                 # the grid of the case files
@@ -80,22 +81,95 @@ def state(**values):
     return {name: ("voltage" if name.startswith("v(") else "current", np.array([value])) for name, value in values.items()}
 
 
-SEGMENTS = {"x1.x0": {"body": ("x1.x0.t1", "x1.x0.t2"), "nominal": 4e5},
-            "x2.x0": {"body": ("x2.x0.t1", "x2.x0.t2"), "nominal": 8e5}}
+SEGMENTS = {"x1.x0": {"body": ("x1.x0.t1", "x1.x0.t2"), "nominal": 4e5,
+                      "heads": {"1": ("a", "x1.x0.t1"), "2": ("x1.x0.t2", "b")}},
+            "x2.x0": {"body": ("x2.x0.t1", "x2.x0.t2"), "nominal": 8e5,
+                      "heads": {"1": ("0", "x2.x0.t1"), "2": ("x2.x0.t2", "0")}}}
+
+
+def working(amps_x1, amps_x2=0.0):
+    return state(**{"v(x1.x0.t1)": 0.05, "v(x1.x0.t2)": 0.04, "i(@r.x1.x0.rend1[i])": amps_x1,
+                    "v(x2.x0.t1)": 0.0, "v(x2.x0.t2)": 0.0, "i(@r.x2.x0.rend1[i])": amps_x2})
 
 
 def test_body_resistance_from_its_working_point():
-    found = noise.body_resistances(state(**{"v(x1.x0.t1)": 0.05, "v(x1.x0.t2)": 0.04, "i(@b.x1.x0.brbody[i])": 2.5e-8,
-                                            "v(x2.x0.t1)": 0.0, "v(x2.x0.t2)": 0.0, "i(@b.x2.x0.brbody[i])": 0.0}), SEGMENTS)
+    found = noise.body_resistances(working(2.5e-8), SEGMENTS)
     assert found["b.x1.x0.brbody"] == near(4e5)
     assert found["b.x2.x0.brbody"] == near(8e5)          # idle: nominal, scaled as x1
+
+
+def test_body_resistance_from_a_head_listed_the_other_way():
+    segments = {"x1.x0": dict(SEGMENTS["x1.x0"], heads={"1": ("x1.x0.t1", "a"), "2": ("x1.x0.t2", "b")}),
+                "x2.x0": SEGMENTS["x2.x0"]}
+    assert noise.body_resistances(working(-2.5e-8), segments)["b.x1.x0.brbody"] == near(4e5)
+    with pytest.raises(NoiseError):
+        noise.body_resistances(working(2.5e-8), segments)
+
+
+def test_body_resistance_is_not_read_from_the_b_source():
+    # the B-source's own current leaves out the restored TC factor
+    lost = {name: value for name, value in working(2.5e-8).items() if "@r.x1" not in name}
+    lost["i(@b.x1.x0.brbody[i])"] = ("current", np.array([2.5e-8]))
+    with pytest.raises(measure.MeasureError):
+        noise.body_resistances(lost, SEGMENTS)
 
 
 @pytest.mark.parametrize("amps", [2.5e-6, -2.5e-8, 0.0])
 def test_body_resistance_off_its_listing_value_fails(amps):
     with pytest.raises(NoiseError):
-        noise.body_resistances(state(**{"v(x1.x0.t1)": 0.05, "v(x1.x0.t2)": 0.04, "i(@b.x1.x0.brbody[i])": amps,
-                                        "v(x2.x0.t1)": 0.0, "v(x2.x0.t2)": 0.0, "i(@b.x2.x0.brbody[i])": 0.0}), SEGMENTS)
+        noise.body_resistances(working(amps), SEGMENTS)
+
+
+def test_transfer_deck_saves_each_head_current():
+    text = noise.transfer_text(SEGMENTS)
+    saved = " ".join(line for line in text.splitlines() if line.startswith(".save"))
+    for prefix in SEGMENTS:
+        assert f"@r.{prefix}.rend1[i]" in saved and f"@r.{prefix}.rend2[i]" in saved
+    assert "@b." not in saved
+
+
+# ---- the total: .noise plus the bodies ------------------------------------------------
+
+# 4kT at 70 C = 4 * 1.380649e-23 * 343.15 = 1.8950788174e-20 J
+# body a: 1 Mohm, |H| = 0.5: 4.7376970435e-27; b: 250 kohm, |H| = 2: 3.0321261078e-25;
+# c: 2 Mohm, |H| = 1: 9.4753940870e-27 A^2/Hz; together 3.1742570191e-25
+BODIES_70C = 3.1742570191e-25
+HEADS = 1e-25
+
+
+def flat_spectrum(temp=70.0):
+    freq = noise.grid()
+    ones = np.ones_like(freq)
+    return noise.spectrum_figures(freq, HEADS * ones, temp, {"a": 1e6, "b": 2.5e5, "c": 2e6},
+                                  {"a": 0.5j * ones, "b": -2.0 * ones, "c": (0.6 + 0.8j) * ones})
+
+
+def test_total_is_heads_plus_bodies_at_the_runs_temperature():
+    figures = flat_spectrum()
+    band = noise.BAND_HZ[1] - noise.BAND_HZ[0]
+    assert figures["bodies"][0] == near(BODIES_70C, rel=1e-8)
+    assert figures["total"][0] == near(HEADS + BODIES_70C, rel=1e-8)
+    assert figures["density_10hz_pa"] == near(1e12 * math.sqrt(HEADS + BODIES_70C), rel=1e-8)
+    assert figures["density_1khz_pa"] == near(1e12 * math.sqrt(HEADS + BODIES_70C), rel=1e-8)
+    assert figures["rms_pa"] == near(1e12 * math.sqrt((HEADS + BODIES_70C) * band), rel=1e-8)
+    assert figures["rms_mos_heads_pa"] == near(1e12 * math.sqrt(HEADS * band), rel=1e-8)
+    assert figures["rms_bodies_pa"] == near(1e12 * math.sqrt(BODIES_70C * band), rel=1e-8)
+    assert [name for name, _ in figures["largest_bodies"]] == ["b", "c", "a"]
+
+
+def test_total_follows_the_runs_temperature():
+    cold = flat_spectrum(0.0)
+    assert cold["bodies"][0] == near(BODIES_70C * 273.15 / 343.15, rel=1e-8)
+    assert cold["total"][0] == near(HEADS + BODIES_70C * 273.15 / 343.15, rel=1e-8)
+    assert cold["temp_c"] == 0.0
+
+
+def test_total_needs_a_transfer_on_its_grid():
+    freq = noise.grid()
+    with pytest.raises(NoiseError):
+        noise.spectrum_figures(freq, HEADS * np.ones_like(freq), 27.0, {"a": 1e6}, {"a": np.ones(3)})
+    with pytest.raises(NoiseError):
+        noise.spectrum_figures(freq, HEADS * np.ones_like(freq), 27.0, {}, {})
 
 
 # ---- ranking ----------------------------------------------------------------------

@@ -135,6 +135,14 @@ def test_partial_core_listing_fails(tmp_path, capsys):
     assert len(capsys.readouterr().out.split()) == 3 + 7
 
 
+def test_segments_keep_their_heads_in_listed_order():
+    found = restore_tc.segments(LISTING)
+    assert found["xtop.xcore.xr1.x0"]["heads"] == {"1": ("xtop.xcore.a", "xtop.xcore.xr1.x0.t1"),
+                                                   "2": ("xtop.xcore.xr1.x0.t2", "xtop.xcore.b")}
+    assert found["xtop.xcore.xr2.x0"]["heads"]["2"] == ("xtop.xcore.xr2.x0.t2", "0")
+    assert found["xtop.xcore.xr2.x0"]["body"] == ("xtop.xcore.xr2.x0.t1", "xtop.xcore.xr2.x0.t2")
+
+
 # resistor strings
 
 def test_string_units_known_counts():

@@ -68,7 +68,8 @@ def bodies(listing_text):
 # ---- segments and strings ------------------------------------------------------
 
 def segments(listing_text):
-    """Each res_xhigh_po segment of the listing: its two outer nets and its nominal body value.
+    """Each res_xhigh_po segment of the listing: its body's nets, its two outer nets, its heads'
+    nets in their listed order, and its nominal body value.
 
     Every body needs its two heads (r.*.rend1, rend2) and every head its body: a listing
     that lost lines fails here.
@@ -95,6 +96,7 @@ def segments(listing_text):
                 raise RestoreError(f"head rend{end} of {prefix} does not join its body to one outer net")
             ends.append(outer[0])
         segment["ends"] = tuple(ends)
+        segment["heads"] = dict(heads[prefix])
     return found
 
 

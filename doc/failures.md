@@ -48,3 +48,4 @@ from schematic simulation in ngspice 45 with the kit's models unless an entry sa
 | F34 | model | The first wake-up overshoot read 13 times final at tt, 151 us after release. | The peak was taken over the whole wake run, which goes on to the later PD pulses and their releases. | The window ends at the next PD edge (model/page.py); 5.6 times at tt. |
 | F35 | model | The kit's `mc` section, tried for the process part of the Monte Carlo, moved a pfet diode's VGS by 0.04 mV and a res_xhigh_po segment not at all from seed to seed. | Its process draws are nearly empty in this kit and ngspice. | Process drawn as three deviates with the kit's corners at three sigma, the model's parameters interpolated between its fits at the corners (model/records.py). |
 | F36 | benches | make block did not stop when restore_tc.inc failed in a hand-run block bench (hb_bodies read -1), and hb_sum_trim lost the vectors it made after its first operating point. | $ROOT was filled in the netlist lines only, not for the .control lines of restore_tc.inc; vectors made in an analysis plot are gone after the next analysis. | The run deck sets ROOT as an ngspice variable and the Makefile fails on any ngspice error; the vectors are made before any analysis. |
+| F37 | model | The output noise took each res_xhigh_po body's resistance as its voltage over the B-source's own current, which leaves out the restored TC: away from the TC's reference every body's 4kT/R was off by the TC factor, about 7% high at 0 C and 10% low at 70 C, a few tenths of a percent of the band noise (estimated from the TC factor, not simulated). | ngspice reports a B-source's current (@b...[i]) before it applies tc1 and tc2, which act only where it loads the matrix. | The current is read in the body's head (@r...rend1[i]), which carries it; tests/test_model_noise.py refuses a resistance read from the B-source. |
