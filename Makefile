@@ -68,7 +68,7 @@ block: netlist
 	@mkdir -p $(BLOCK_RUN)
 	{ head -n 1 benches/blocks/$(B).sp; \
 	  echo ".lib $(KIT_LIB) $(SECTION)"; echo ".temp $(TEMP)"; echo ".param vdd=$(VDD)"; \
-	  printf '.control\nset ROOT = $(CURDIR)\n.endc\n'; \
+	  printf '.control\nsetcs ROOT = $(CURDIR)\n.endc\n'; \
 	  tail -n +2 benches/blocks/$(B).sp | sed 's|\$$ROOT|$(CURDIR)|g'; } > $(BLOCK_RUN)/run.sp
 	cd $(BLOCK_RUN) && { ngspice -b run.sp > run.log 2>&1; status=$$?; cat run.log; \
 	    if [ $$status -ne 0 ] || grep -qE '$(NG_ERROR)' run.log; then echo "make block: $(B) failed at $(SECTION), $(VDD) V, $(TEMP) C ($(BLOCK_RUN)/run.log)" >&2; exit 1; fi; }
