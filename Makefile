@@ -31,9 +31,12 @@ build/layout/%.gds: layout/%.tcl layout/place.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
 	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
 
-# every crossing of process with the passives' corners, outside CI; table into doc/
+# every crossing of process with the passives' corners, outside CI: signoff run on each
+# configuration of signoff/crossings/ in turn, JOBS processes each, on a committed tree;
+# then doc/crossings.md and signoff/crossings.toml from the runs' reports
+JOBS       ?= 6
 crossings: netlist layout
-	python3 tools/crossings.py
+	python3 tools/crossings.py run -j $(JOBS)
 
 sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
-# test_crossings.py  crossing table, worst points, configuration
+# test_crossings.py  crossing configurations and reading signoff's reports
 # ---------------------------------------------------------------------------
+import json
+import shutil
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -13,9 +16,15 @@ import crossings  # noqa: E402
 from crossings import CrossingsError  # noqa: E402
 
 HEADER = "row,where,value,unit,netlist\n"
-TRIMMED = next(row for row in crossings.ROWS if row["name"] == "cross_mean_trimmed")
-STEP = next(row for row in crossings.ROWS if row["name"] == "cross_trim_step")
-TWO_POINTS = [(1.62, 20.0), (1.98, 70.0)]
+TABLE_HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+
+
+def parsed(text):
+    return tomllib.loads(text)
+
+
+def source_rows(path=crossings.SOURCE_CONFIG):
+    return {row["name"]: row for row in crossings.load_config(path).get("spec", [])}
 
 
 def values_file(tmp_path, lines, name="values.csv"):
@@ -24,38 +33,225 @@ def values_file(tmp_path, lines, name="values.csv"):
     return path
 
 
-def trimmed(first, second, crossing="sf_rhigh"):
-    return [f"cross_mean_trimmed,{crossing} temp=20 vdd=1.62,{first},nA,schematic",
-            f"cross_mean_trimmed,{crossing} temp=70 vdd=1.98,{second},nA,schematic"]
+def report_file(folder, verdict="OPEN", items=(("cross_function", "fail"), ("cross_wake", "pass"))):
+    folder.mkdir(parents=True, exist_ok=True)
+    report = {"verdict": verdict, "not_run": [],
+              "checks": {"lock": {"status": "n/a"}, "spec": {"status": "pass" if verdict == "PASS" else "fail", "notes": ["mismatch was not simulated"],
+                                                               "items": [{"name": n, "status": s} for n, s in items]}}}
+    (folder / "report.json").write_text(json.dumps(report))
+    return folder
 
 
-def one_wide_crossing(tmp_path, wide, first, second):
-    """Trimmed means of every crossing: two points at the wide one, one point of 99 nA elsewhere."""
-    by_crossing = {}
-    for name, _, _ in crossings.CROSSINGS:
-        lines = trimmed(first, second, name) if name == wide else trimmed(99.0, 99.0, name)[:1]
-        by_crossing[name] = crossings.read_values(values_file(tmp_path, lines, f"{name}.csv"))
-    return by_crossing
+# ---- typed configurations -------------------------------------------------------------
+
+def test_committed_configs_are_what_the_sources_type_out():
+    assert crossings.stale_configs() == []
 
 
-# values.csv
+def test_macro_rows_copy_the_sign_off_limits():
+    rows = {row["name"]: row for row in parsed(crossings.macro_text()[1])["spec"]}
+    source = source_rows()
+    for name, source_name, _ in crossings.ROWS:
+        for key in ("figure", "min", "max", "unit"):
+            assert rows[name].get(key) == source[source_name].get(key), (name, key)
+    assert (rows["cross_mean_trimmed"]["min"], rows["cross_mean_trimmed"]["max"]) == (95, 105)
+    assert (rows["cross_function"]["min"], rows["cross_function"]["max"]) == (85, 125)
+    assert rows["cross_trim_step"]["max"] == 3 and rows["cross_stability"]["min"] == 45
 
-def test_read_values_known(tmp_path):
-    found = crossings.read_values(values_file(tmp_path, trimmed(96.5, 104.25)))
-    assert [entry["value"] for entry in found] == [96.5, 104.25]
-    assert found[0]["corner"] == "sf_rhigh"
-    assert found[0]["point"] == {"temp": 20.0, "vdd": 1.62}
-    assert found[1]["netlist"] == "schematic"
+
+def test_macro_points_and_corners():
+    config = parsed(crossings.macro_text()[1])
+    rows = {row["name"]: row for row in config["spec"]}
+    assert rows["cross_mean_trimmed"]["at"] == {"vdd": [1.62, 1.98], "temp": [0, 10, 20, 27, 35, 45, 55, 62, 70]}
+    assert rows["cross_function"]["at"] == {"vdd": [1.62, 1.98], "temp": [0, 27, 70]}
+    assert rows["cross_trim_low"]["at"] == {"vdd": 1.8, "temp": 27}
+    assert rows["cross_wake"]["at"] == {"vdd": [1.62, 1.98], "temp": [0, 70]}
+    assert rows["cross_beta_gain"]["at"] == {"vdd": [1.62, 1.8, 1.98], "temp": [0, 27, 70]}
+    assert all("corners" not in row for row in config["spec"])
+    corners = {corner["name"]: corner for corner in config["corner"]}
+    assert len(corners) == 12 and "tt" not in corners
+    assert corners["ss_rhigh"]["res"] == corners["ss_rhigh"]["cap"] == "high"
+    assert corners["fs_rlow"]["process"] == "fs" and corners["fs_rlow"]["res"] == "low"
+    assert "res" not in corners["sf_rtyp"] and "cap" not in corners["sf_rtyp"]
+    assert config["name"] == "crossings_macro" and "include" not in config
+
+
+def test_macro_copies_cells_benches_and_settings():
+    config = parsed(crossings.macro_text()[1])
+    source = crossings.load_config(crossings.SOURCE_CONFIG)
+    assert config["spice"] == source["spice"] and config["library"] == source["library"]
+    assert config["cell"] == source["cell"]
+    benches = {bench["name"]: bench for bench in source["bench"]}
+    assert {bench["name"] for bench in config["bench"]} == {"trim", "func", "trimsweep", "wake", "startup", "stab"}
+    assert all(bench == benches[bench["name"]] for bench in config["bench"])
+
+
+def test_block_row_restricted_to_corners_stays_and_is_printed_at_the_crossings():
+    config = parsed(crossings.block_text("hb_core")[1])
+    rows = {row["name"]: row for row in config["spec"]}
+    assert rows["core_supply"] == source_rows(Path("signoff/hb_core.toml"))["core_supply"]
+    shown = rows["core_supply_crossings"]
+    assert shown["stretch"] is True and "corners" not in shown and shown["max"] == 150
+    assert shown["at"] == {"vdd": [1.62, 1.98], "temp": [0, 70]}
+    assert [corner["name"] for corner in config["corner"]][:2] == ["tt", "ss_rlow"]
+    assert len(config["corner"]) == 13 and config["name"] == "crossings_hb_core"
+
+
+def test_block_row_with_its_own_point_keeps_it():
+    rows = {row["name"]: row for row in parsed(crossings.block_text("hb_sum")[1])["spec"]}
+    assert rows["trim_step"]["at"] == {"temp": 27, "vdd": 1.8}
+    assert rows["leg_ratio_flat"]["at"] == {"vdd": 1.8}
+    rows = {row["name"]: row for row in parsed(crossings.block_text("hb_pd")[1])["spec"]}
+    assert rows["kick_length"]["at"] == {"vdd": [1.62, 1.98], "temp": [0, 70]}
+    assert (rows["kick_length"]["min"], rows["kick_length"]["max"]) == (5, 12)
+
+
+def test_configs_say_they_are_generated_and_stay_out_of_the_ci_glob():
+    names = set()
+    for path, text in crossings.typed_configs():
+        assert path.parent == Path("signoff/crossings")
+        assert "Generated by tools/crossings.py" in text.splitlines()[3]
+        names.add(parsed(text)["name"])
+    assert len(names) == 5 and not names & {"hopbias", "crossings", *crossings.DRAWN}
+
+
+def copy_sources(tmp_path):
+    for path in ["signoff/hopbias.toml", "signoff/hopbias.limits.toml", *(f"signoff/{b}.toml" for b in crossings.DRAWN)]:
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / path, tmp_path / path)
+
+
+def test_missing_source_row_fails(tmp_path):
+    copy_sources(tmp_path)
+    path = tmp_path / "signoff/hopbias.toml"
+    path.write_text(path.read_text().replace('name = "beta_loop_gain"', 'name = "beta_gain_renamed"'))
+    with pytest.raises(CrossingsError, match="beta_loop_gain"):
+        crossings.macro_text(tmp_path)
+
+
+def test_missing_source_config_fails(tmp_path):
+    copy_sources(tmp_path)
+    (tmp_path / "signoff/hb_pd.toml").unlink()
+    with pytest.raises(CrossingsError):
+        crossings.block_text("hb_pd", tmp_path)
+
+
+def test_changed_source_makes_a_config_stale(tmp_path):
+    copy_sources(tmp_path)
+    crossings.write_configs(tmp_path)
+    assert crossings.stale_configs(tmp_path) == []
+    path = tmp_path / "signoff/hb_pd.toml"
+    path.write_text(path.read_text().replace("max    = 12", "max    = 11"))
+    assert crossings.stale_configs(tmp_path) == ["signoff/crossings/hb_pd.toml"]
+
+
+# ---- the tree ---------------------------------------------------------------------------
+
+def git_tree(tmp_path):
+    copy_sources(tmp_path)
+    crossings.write_configs(tmp_path)
+    for args in (["init", "-q"], ["add", "-A"], ["-c", "user.name=t", "-c", "user.email=t@t", "commit", "-qm", "t"]):
+        subprocess.run(["git", *args], cwd=tmp_path, check=True, capture_output=True)
+    return tmp_path
+
+
+def test_tree_state_names_commit_and_changes(tmp_path):
+    root = git_tree(tmp_path)
+    commit, changed = crossings.tree_state(root)
+    assert len(commit) >= 7 and changed == []
+    (root / "signoff/hb_pd.toml").write_text("# edited\n")
+    (root / "notes.txt").write_text("x\n")
+    assert sorted(crossings.tree_state(root)[1]) == ["notes.txt", "signoff/hb_pd.toml"]
+
+
+def test_run_refuses_a_dirty_tree(tmp_path):
+    root = git_tree(tmp_path)
+    (root / "notes.txt").write_text("x\n")
+    with pytest.raises(CrossingsError, match="uncommitted"):
+        crossings.run_all(1, root=root)
+
+
+def test_run_refuses_stale_configs(tmp_path):
+    root = git_tree(tmp_path)
+    (root / "signoff/crossings/hb_pd.toml").write_text("# edited\n")
+    with pytest.raises(CrossingsError, match="differ"):
+        crossings.run_all(1, root=root)
+
+
+# ---- reports ----------------------------------------------------------------------------
+
+def test_read_report_known(tmp_path):
+    report = crossings.read_report(report_file(tmp_path / "run"))
+    assert report["verdict"] == "OPEN"
+    assert report["checks"] == {"lock": "n/a", "spec": "fail"}
+    assert report["notes"] == ["mismatch was not simulated"]
+
+
+@pytest.mark.parametrize("text", ["", "{", "[]", '{"verdict": "PASS"}', '{"verdict": "", "checks": {"spec": {"items": []}}}',
+                                  '{"verdict": "PASS", "checks": {"spec": {"items": [{"status": "pass"}]}}}'])
+def test_garbled_report_fails(tmp_path, text):
+    (tmp_path / "report.json").write_text(text)
+    with pytest.raises(CrossingsError):
+        crossings.read_report(tmp_path)
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(CrossingsError):
+        crossings.read_report(tmp_path)
+
+
+TWO_ROWS = [{"name": "cross_a", "about": "First row"}, {"name": "cross_b", "about": "Second row"}]
+TABLE_BODY = ("| First row | at least 95 | 96.5 | nA | sf_rhigh temp=70 vdd=1.62 | 96.5 | 101 | met |\n"
+              "| Second row | at most 3 | 3.2 | % | fs_rlow temp=27 vdd=1.8 | 2.9 | 3.2 | missed |\n")
+
+
+def table_folder(tmp_path, text):
+    (tmp_path / "spec").mkdir(parents=True, exist_ok=True)
+    (tmp_path / "spec" / "table.md").write_text(text)
+    return tmp_path
+
+
+def test_read_table_known(tmp_path):
+    table = crossings.read_table(table_folder(tmp_path, TABLE_HEAD + TABLE_BODY), TWO_ROWS)
+    assert [line["name"] for line in table] == ["cross_a", "cross_b"]
+    assert table[0]["Worst"] == "96.5" and table[0]["Where"] == "sf_rhigh temp=70 vdd=1.62"
+    assert table[1]["Status"] == "missed" and table[1]["Limit"] == "at most 3"
+    lines = crossings.table_lines(table)
+    assert lines[2] == "| cross_a | at least 95 | 96.5 | nA | sf_rhigh temp=70 vdd=1.62 | 96.5 | 101 | met |"
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "row,where,value\ncross_mean_trimmed,sf_rhigh temp=20 vdd=1.62,96.5\n",
-    HEADER + "cross_mean_trimmed,sf_rhigh temp=20 vdd=1.62,ninety,nA,schematic\n",
-    HEADER + "cross_mean_trimmed,sf_rhigh temp=20 vdd=1.62,nan,nA,schematic\n",
-    HEADER + "cross_mean_trimmed,sf_rhigh temp=20 vdd=1.62,96.5,nA\n",
-    HEADER + "cross_mean_trimmed,sf_rhigh temp=twenty,96.5,nA,schematic\n",
-    HEADER + "cross_mean_trimmed,sf_rhigh temp=20 vdd=1.62,96.5,nA,guessed\n",
+    TABLE_BODY,
+    TABLE_HEAD.replace("Worst", "Best") + TABLE_BODY,
+    TABLE_HEAD + TABLE_BODY.splitlines(True)[0],
+    TABLE_HEAD + TABLE_BODY.replace("First row", "Another row"),
+    TABLE_HEAD + TABLE_BODY.replace("| met |", "|"),
+])
+def test_garbled_table_fails(tmp_path, text):
+    with pytest.raises(CrossingsError):
+        crossings.read_table(table_folder(tmp_path, text), TWO_ROWS)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(CrossingsError):
+        crossings.read_table(tmp_path, TWO_ROWS)
+
+
+def test_read_values_known(tmp_path):
+    found = crossings.read_values(values_file(tmp_path, ["cross_wake,sf_rhigh temp=0 vdd=1.62,35.09,us,layout"]))
+    assert found == [{"row": "cross_wake", "corner": "sf_rhigh", "point": {"temp": 0.0, "vdd": 1.62},
+                      "value": 35.09, "unit": "us"}]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "row,where,value\ncross_wake,sf_rhigh temp=0 vdd=1.62,35.09\n",
+    HEADER + "cross_wake,sf_rhigh temp=0 vdd=1.62,thirty,us,layout\n",
+    HEADER + "cross_wake,sf_rhigh temp=0 vdd=1.62,nan,us,layout\n",
+    HEADER + "cross_wake,sf_rhigh temp=0 vdd=1.62,35.09,us\n",
+    HEADER + "cross_wake,sf_rhigh temp=zero,35.09,us,layout\n",
+    HEADER + ",sf_rhigh temp=0 vdd=1.62,35.09,us,layout\n",
 ])
 def test_garbled_values_fail(tmp_path, text):
     path = tmp_path / "values.csv"
@@ -69,323 +265,194 @@ def test_missing_values_fail(tmp_path):
         crossings.read_values(tmp_path / "values.csv")
 
 
-# judging
-
-def test_margin_sign_and_side():
-    assert crossings.margin(TRIMMED, 96.0) == pytest.approx(1.0)
-    assert crossings.margin(TRIMMED, 104.0) == pytest.approx(1.0)
-    assert crossings.margin(TRIMMED, 93.0) == pytest.approx(-2.0)
-    assert crossings.margin(TRIMMED, 110.0) == pytest.approx(-5.0)
-    assert crossings.margin(STEP, 2.5) == pytest.approx(0.5)
-    assert crossings.margin(STEP, 3.75) == pytest.approx(-0.75)
+def two_points(first, second, crossing="sf_rhigh", row="cross_mean_trimmed"):
+    return [f"{row},{crossing} temp=0 vdd=1.62,{first},nA,layout", f"{row},{crossing} temp=70 vdd=1.98,{second},nA,layout"]
 
 
-@pytest.mark.parametrize("first, second, value, point", [
-    (94.0, 101.0, 94.0, (1.62, 20.0)),
-    (101.0, 94.0, 94.0, (1.98, 70.0)),
-    (99.0, 104.5, 104.5, (1.98, 70.0)),
-    (104.5, 99.0, 104.5, (1.62, 20.0)),
-])
-def test_judge_takes_least_margin_in_both_orders(tmp_path, first, second, value, point):
-    values = crossings.read_values(values_file(tmp_path, trimmed(first, second)))
-    line = crossings.judge(TRIMMED, "sf_rhigh", values, TWO_POINTS)
-    assert line["value"] == value
-    assert (line["vdd"], line["temp"]) == point
-    assert line["status"] == ("missed" if value < 95 else "met")
+@pytest.mark.parametrize("first, second", [(96.5, 101.25), (101.25, 96.5)])
+def test_extremes_in_both_orders(tmp_path, first, second):
+    values = crossings.read_values(values_file(tmp_path, two_points(first, second) + two_points(80.0, 120.0, "ss_rlow")))
+    least, greatest = crossings.extremes(values, "cross_mean_trimmed", "sf_rhigh")
+    assert (least["value"], greatest["value"]) == (96.5, 101.25)
+    low_point = {"temp": 0.0, "vdd": 1.62} if first < second else {"temp": 70.0, "vdd": 1.98}
+    assert least["point"] == low_point and greatest["point"] != low_point
 
 
-def test_judge_miss_and_met(tmp_path):
-    values = crossings.read_values(values_file(tmp_path, trimmed(81.2, 84.0) + trimmed(98.0, 103.0, "ss_rlow")))
-    missed = crossings.judge(TRIMMED, "sf_rhigh", values, TWO_POINTS)
-    met = crossings.judge(TRIMMED, "ss_rlow", values, TWO_POINTS)
-    assert missed["status"] == "missed" and missed["margin"] == pytest.approx(-13.8)
-    assert met["status"] == "met" and met["margin"] == pytest.approx(2.0)
-    assert (met["vdd"], met["temp"], met["value"]) == (1.98, 70.0, 103.0)
-
-
-def test_judge_point_without_value_is_a_miss(tmp_path):
-    values = crossings.read_values(values_file(tmp_path, trimmed(99.0, 100.0)[:1]))
-    line = crossings.judge(TRIMMED, "sf_rhigh", values, TWO_POINTS)
-    assert line["status"] == "missed"
-    assert "not measured at 1 of 2" in line["note"]
-
-
-def test_judge_no_value_is_a_miss(tmp_path):
-    values = crossings.read_values(values_file(tmp_path, []))
-    line = crossings.judge(TRIMMED, "sf_rhigh", values, TWO_POINTS)
-    assert line["status"] == "missed" and line["value"] is None
-
-
-def test_judge_refuses_another_unit(tmp_path):
-    path = values_file(tmp_path, ["cross_mean_trimmed,sf_rhigh temp=20 vdd=1.62,0.1,uA,schematic"])
+def test_extremes_without_value_fail(tmp_path):
+    values = crossings.read_values(values_file(tmp_path, two_points(96.5, 101.25)))
     with pytest.raises(CrossingsError):
-        crossings.judge(TRIMMED, "sf_rhigh", crossings.read_values(path), TWO_POINTS)
-
-
-# table
-
-def test_table_puts_misses_first_and_names_the_netlists(tmp_path):
-    values = crossings.read_values(values_file(tmp_path, trimmed(98.0, 103.0, "ss_rlow") + trimmed(81.2, 84.0)))
-    lines = [crossings.judge(TRIMMED, name, values, TWO_POINTS) for name in ("ss_rlow", "sf_rhigh")]
-    table = crossings.table_lines(TRIMMED, lines)
-    assert table[2].startswith("| sf_rhigh | 1.62 | 20 | 81.20 nA, extracted (hb_dist schematic) | at least 95, "
-                               "at most 105 nA | -13.80 | 81.20 to 84.00 | missed")
-    assert table[3].startswith("| ss_rlow | 1.98 | 70 | 103.00 nA, extracted (hb_dist schematic) |")
-    assert table[3].endswith("| 2.00 | 98.00 to 103.00 | met |")
-
-
-def test_collect_without_runs_misses_every_line(tmp_path, monkeypatch):
-    monkeypatch.setattr(crossings, "TREE", tmp_path)
-    judged = crossings.collect({})
-    assert len(judged["cross_mean_trimmed"]) == 12
-    assert all(line["status"] == "missed" and "not measured" in line["note"]
-               for lines in judged.values() for line in lines)
-
-
-def test_collect_reads_a_run(tmp_path, monkeypatch):
-    monkeypatch.setattr(crossings, "TREE", tmp_path)
-    folder = tmp_path / crossings.WORK / "runs" / "trimsweep" / "fs_rlow" / "spec"
-    folder.mkdir(parents=True)
-    values_file(folder, ["cross_trim_low,fs_rlow temp=27 vdd=1.8,21.95,%,schematic",
-                         "cross_trim_high,fs_rlow temp=27 vdd=1.8,21.95,%,schematic",
-                         "cross_trim_step,fs_rlow temp=27 vdd=1.8,3.79,%,schematic"])
-    judged = crossings.collect({})
-    line = next(line for line in judged["cross_trim_step"] if line["crossing"] == "fs_rlow")
-    assert line["status"] == "missed" and line["margin"] == pytest.approx(-0.79)
-    line = next(line for line in judged["cross_trim_low"] if line["crossing"] == "fs_rlow")
-    assert line["status"] == "met" and line["margin"] == pytest.approx(1.95)
-
-
-# worst points for signoff/crossings.toml
-
-def test_worst_corners_take_both_extremes_in_both_orders(tmp_path):
-    for first, second in ((96.0, 103.0), (103.0, 96.0)):
-        values = crossings.read_values(values_file(tmp_path, trimmed(first, second)))
-        least, greatest = crossings.extremes(TRIMMED, values, "sf_rhigh")
-        assert least[2] == 96.0 and greatest[2] == 103.0
-        assert least[:2] == ((1.62, 20.0) if first == 96.0 else (1.98, 70.0))
-
-
-def test_worst_corners_names_and_one_corner_where_extremes_coincide(tmp_path):
-    corners = crossings.worst_corners(one_wide_crossing(tmp_path, "sf_rhigh", 96.0, 103.0))
-    names = [corner["name"] for _, corner in corners]
-    assert len(names) == 13
-    assert names.index("sf_rhigh_1v98_70c") == names.index("sf_rhigh_1v62_20c") + 1
-    sf = dict(corners)["sf_rhigh"]
-    assert sf["process"] == "sf" and sf["res"] == "high" and sf["cap"] == "high"
-    typical = dict(corners)["ss_rtyp"]
-    assert "res" not in typical and (typical["vdd"], typical["temp"]) == (1.62, 20)
-
-
-# block decks
-
-DECK = """hb_sum trim sweep, tt 1.8 V 27 C
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include $ROOT/build/xschem/hb_core.spice
-.control
-set hb_tc = ( `python3 $ROOT/tools/restore_tc.py hb_listing.txt ss` )
-.endc
-"""
-
-
-def test_block_deck_moved_to_a_crossing():
-    text = crossings.point_block_deck(DECK, "sf_rhigh", "sf", "high")
-    assert ".lib" not in text
-    assert "parameters_fet_sf.spice" in text and "parameters_res_high.spice" in text
-    assert "rescap/res_high__cap_high.spice" in text and "parameters_res_nom" not in text
-    assert "hb_listing.txt run.sp` )" in text
-    assert text.splitlines()[0].startswith("* sf_rhigh")
-
-
-def test_block_deck_typical_passives():
-    text = crossings.point_block_deck(DECK, "fs_rtyp", "fs", "typ")
-    assert "parameters_fet_fs.spice" in text and "parameters_res_nom.spice" in text
-    assert "res_typical__cap_typical.spice" in text
-
-
-def test_block_deck_without_library_call_fails():
+        crossings.extremes(values, "cross_mean_trimmed", "fs_rlow")
     with pytest.raises(CrossingsError):
-        crossings.point_block_deck(DECK.replace(".lib", "* lib"), "sf_rhigh", "sf", "high")
-
-
-def test_block_deck_with_resistor_and_no_restore_fails():
-    deck = DECK.replace("hb_listing.txt ss", "hb_listing.txt")
-    with pytest.raises(CrossingsError):
-        crossings.point_block_deck(deck, "sf_rhigh", "sf", "high", with_resistor=True)
-    assert ".lib" not in crossings.point_block_deck(deck, "sf_rhigh", "sf", "high", with_resistor=False)
-
-
-def test_unknown_process_fails():
-    with pytest.raises(CrossingsError):
-        crossings.model_lines("nokit", "high")
+        crossings.extremes(values, "cross_wake", "sf_rhigh")
 
 
 def test_printed_figures():
-    log = "ip_na = 2.111570e+01\nvbpp_v = 7.0e-01\nwords = here\n  step_max_pct = 2.8356\n"
-    assert crossings.printed_figures(log) == {"ip_na": 21.1157, "vbpp_v": 0.7, "step_max_pct": 2.8356}
+    found = crossings.printed("* comment = 3\nip_na = 25.860\ncode = 15\nIC_NA=40.9\ncode = 14\nx = y\n")
+    assert found == {"ip_na": [25.86], "code": [15.0, 14.0], "ic_na": [40.9]}
 
 
-# signoff/crossings.toml against signoff/hopbias.toml and the specification's limits
+# ---- signoff/crossings.toml -------------------------------------------------------------------
 
-LOCKED_ROW = {"cross_mean_trimmed": "mean_trimmed", "cross_function": "function_corners",
-              "cross_trim_low": "trim_range_low", "cross_trim_high": "trim_range_high",
-              "cross_trim_step": "trim_step", "cross_wake": "wake", "cross_startup": "startup",
-              "cross_stability": "stability"}
-PROJECT_ROW = {"cross_beta_gain": "beta_loop_gain"}
-
-
-def test_project_configuration_copies_hopbias():
-    project = crossings.load_config(crossings.PROJECT_CONFIG)
-    source = crossings.load_config(crossings.SOURCE_CONFIG)
-    assert "include" not in tomllib.loads((ROOT / crossings.PROJECT_CONFIG).read_text())
-    assert (project["kind"], project["kit"]) == ("models", "sky130")
-    assert project["models"]["no_liberty"]
-    assert project["spice"] == source["spice"]
-    assert project["library"] == source["library"]
-    benches = {bench["name"]: bench for bench in source["bench"]}
-    assert {"func", "trim", "trimsweep", "wake", "startup"} <= {bench["name"] for bench in project["bench"]}
-    for bench in project["bench"]:
-        assert bench == benches[bench["name"]]
+def all_crossings(tmp_path, wide=("sf_rhigh", 96.5, 101.25), same_point=("fs_rlow",)):
+    lines = []
+    for name, _, _ in crossings.CROSSINGS:
+        if name == wide[0]:
+            lines += two_points(wide[1], wide[2], name)
+        elif name in same_point:
+            lines += two_points(99.0, 99.0, name)[:1]
+        else:
+            lines += two_points(98.0, 100.0, name)
+    return crossings.read_values(values_file(tmp_path, lines))
 
 
-def test_project_rows_hold_the_specification_limits():
-    project = crossings.load_config(crossings.PROJECT_CONFIG)
-    locked = {row["name"]: row for row in crossings.load_config(Path("signoff/hopbias.limits.toml"))["spec"]}
-    rows = {row["name"]: row for row in project["spec"]}
-    assert set(rows) == set(LOCKED_ROW) | set(PROJECT_ROW)
-    own = {row["name"]: row for row in crossings.load_config(crossings.SOURCE_CONFIG)["spec"]}
-    for name, own_name in PROJECT_ROW.items():
-        assert rows[name]["figure"] == own[own_name]["figure"] and rows[name]["max"] == own[own_name]["max"]
-    for name, locked_name in LOCKED_ROW.items():
-        assert rows[name]["figure"] == locked[locked_name]["figure"]
-        for bound in ("min", "max"):
-            assert rows[name].get(bound) == locked[locked_name].get(bound), (name, bound)
+@pytest.mark.parametrize("first, second, names", [
+    (96.5, 101.25, ["sf_rhigh_1v62_0c", "sf_rhigh_1v98_70c"]),
+    (101.25, 96.5, ["sf_rhigh_1v98_70c", "sf_rhigh_1v62_0c"]),
+])
+def test_worst_corners_least_first(tmp_path, first, second, names):
+    corners, least = crossings.worst_corners(all_crossings(tmp_path, ("sf_rhigh", first, second)))
+    assert least[crossings.CROSSINGS.index(("sf_rhigh", "sf", "high"))] == names[0]
+    assert len(least) == 12 and "fs_rlow_1v62_0c" in least
+    mine = [corner for corner in corners if corner["name"].startswith("sf_rhigh_")]
+    assert [corner["name"] for corner in mine] == names
+    assert mine[0]["process"] == "sf" and mine[0]["res"] == mine[0]["cap"] == "high"
+    assert [corner["name"] for corner in corners if corner["name"].startswith("fs_rlow_")] == ["fs_rlow_1v62_0c"]
+    assert len(corners) == 23
 
 
-def test_project_corners_are_crossings():
-    project = crossings.load_config(crossings.PROJECT_CONFIG)
-    seen = set()
-    for corner in project["corner"]:
-        crossing = "_".join(corner["name"].split("_")[:2])
-        process, passive = crossing.split("_r")
-        assert corner["process"] == process and corner.get("res", "typ") == passive
-        assert corner.get("cap", "typ") == passive
-        assert corner["vdd"] in crossings.SUPPLIES and corner["temp"] in crossings.TEMPS_FINE
-        seen.add(crossing)
-    assert seen == {name for name, _, _ in crossings.CROSSINGS}
+def test_project_config(tmp_path):
+    text = crossings.project_text(all_crossings(tmp_path), "abc1234")
+    assert "Generated by tools/crossings.py" in text and "abc1234" in text
+    config = parsed(text)
+    assert "name" not in config and config["kind"] == "models"
+    rows = {row["name"]: row for row in config["spec"]}
+    assert set(rows) == {name for name, _, _ in crossings.ROWS}
+    step = rows["cross_trim_step"]
+    assert step["at"] == {"vdd": 1.8, "temp": 27} and len(step["corners"]) == 12
+    assert all(name in {corner["name"] for corner in config["corner"]} for name in step["corners"])
+    assert "at" not in rows["cross_mean_trimmed"] and "corners" not in rows["cross_mean_trimmed"]
+    assert "at" not in rows["cross_wake"] and rows["cross_wake"]["corners"] == step["corners"]
+    assert "sf_rhigh_1v62_0c" in step["corners"] and "sf_rhigh_1v98_70c" not in step["corners"]
+    assert (rows["cross_function"]["min"], rows["cross_function"]["max"]) == (85, 125)
 
 
-def test_why_unmeasured_reads_the_summary(tmp_path):
-    log = tmp_path / "sim.log"
-    log.write_text("row cross_wake, not measured: 1 of 4 runs gave no value: at sf_rhigh temp=0 vdd=1.62, "
-                   "the post of bench wake exited with 1: Error: measure wake: reference mean 68.5 nA lies "
-                   "outside (85.0, 125.0) nA: not a working state; see post.log\n")
-    assert crossings.why_unmeasured(log, "cross_wake") == (
-        "; Error: measure wake: reference mean 68.5 nA lies outside (85.0, 125.0) nA: not a working state")
-    assert crossings.why_unmeasured(log, "cross_startup") == ""
-    assert crossings.why_unmeasured(tmp_path / "none.log", "cross_wake") == ""
+# ---- the table ---------------------------------------------------------------------------
+
+def record(changed=()):
+    configs = [{"file": "signoff/crossings/hb_pd.toml", "name": "crossings_hb_pd", "exit": 0, "seconds": 90.0}]
+    return {"commit": "abc1234", "changed": list(changed), "jobs": 2, "configs": configs,
+            "started": "2026-12-24T08:00:00+00:00", "seconds": 90.0}
 
 
-def test_collect_marks_benches_left_out(tmp_path, monkeypatch):
-    monkeypatch.setattr(crossings, "TREE", tmp_path)
-    judged = crossings.collect({"benches": ["trim"]})
-    assert all(line["status"] == "not run" for line in judged["cross_wake"])
-    assert all(line["status"] == "missed" for line in judged["cross_mean_trimmed"])
+def test_run_words_name_commit_and_changes():
+    assert "commit abc1234 (clean)" in crossings.run_words(record())
+    assert "1.5 min" in crossings.run_words(record())
+    dirty = crossings.run_words(record(["benches/wake.sp"]))
+    assert "uncommitted changes to benches/wake.sp" in dirty and "no commit reproduces" in dirty
 
 
-def test_worst_corner_comes_first_and_serves_the_other_rows(tmp_path):
-    corners = crossings.worst_corners(one_wide_crossing(tmp_path, "fs_rlow", 99.0, 104.5))
-    names = [corner["name"] for _, corner in corners]
-    assert names.index("fs_rlow_1v98_70c") + 1 == names.index("fs_rlow_1v62_20c")
-    rows = {row["name"]: row for row in crossings.project_rows(corners)}
-    for name in ("cross_function", "cross_wake", "cross_startup", "cross_trim_step"):
-        assert "fs_rlow_1v98_70c" in rows[name]["corners"] and "fs_rlow_1v62_20c" not in rows[name]["corners"]
-        assert len(rows[name]["corners"]) == 12
-    assert "corners" not in rows["cross_mean_trimmed"]
+def test_config_lines_copy_verdict_and_failed_checks(tmp_path):
+    report = crossings.read_report(report_file(tmp_path / "run", verdict="FAIL"))
+    lines = crossings.config_lines(record(), {"crossings_hb_pd": report})
+    assert lines[2] == "| signoff/crossings/hb_pd.toml | crossings_hb_pd | SIGNOFF FAIL | spec fail | 1.5 |"
+    missing = crossings.config_lines(record(), {"crossings_hb_pd": CrossingsError("report.json is missing")})
+    assert "no report: report.json is missing" in missing[2]
 
 
-# drawn blocks at the crossings, through their own configurations
-
-def test_block_rows_sweep_and_keep_their_own_point():
-    config = {"spec": [{"name": "a", "figure": "x.a", "max": 10, "unit": "nA", "corners": ["tt"], "reason": "r"},
-                       {"name": "b", "figure": "x.b", "min": 1, "unit": "%", "at": {"temp": 27, "vdd": 1.8}}]}
-    rows = {row["name"]: row for row in crossings.block_rows(config)}
-    assert rows["a"]["at"] == crossings.BLOCK_SWEEP and "corners" not in rows["a"] and "reason" not in rows["a"]
-    assert rows["b"]["at"] == {"temp": 27, "vdd": 1.8}
-    assert crossings.block_point_words(rows["a"]) == [(1.62, 0.0), (1.62, 70.0), (1.98, 0.0), (1.98, 70.0)]
-    assert crossings.block_point_words(rows["b"]) == [(1.8, 27.0)]
 
 
-def test_block_configurations_hold_every_crossing_and_the_layout():
-    for block, source in crossings.BLOCK_CONFIGS.items():
-        text, config = crossings.block_config_text(block, source)
-        written = tomllib.loads(text)
-        assert written["library"] == config["library"] and "layout" in written["library"]
-        assert {corner["name"] for corner in written["corner"]} == {name for name, _, _ in crossings.CROSSINGS}
-        assert [bench["name"] for bench in written["bench"]] == [bench["name"] for bench in config["bench"]]
-        assert {row["name"] for row in written["spec"]} == {row["name"] for row in config["spec"]}
+def stab_and_trim(folder, crossing, ip, ic, iout, codes=(5,)):
+    stab = folder / "spec" / "stab" / f"{crossing}_temp_27_vdd_1.8"
+    stab.mkdir(parents=True)
+    (stab / "post.log").write_text(f"* working state: IP {ip} nA, segment 538.2 kohm\nip_na = {ip}\nic_na = {ic}\n"
+                                   f"iout_na = {iout}\npm_deg = 71.0\n")
+    for number, code in enumerate(codes):
+        trim = folder / "spec" / "trim" / f"{crossing}_temp_{number}_vdd_1.62"
+        trim.mkdir(parents=True)
+        (trim / "command.log").write_text(f"* code means: 1 2\ncode = {code}\nimean_na = 99.0\n")
 
 
-def test_layout_values_read_as_extracted(tmp_path):
-    path = values_file(tmp_path, ["injector_release,sf_rhigh temp=0 vdd=1.62,0.64,nA,layout"])
-    assert crossings.read_values(path)[0]["netlist"] == "extracted"
+def test_spread_known(tmp_path):
+    for number, (name, _, _) in enumerate(crossings.CROSSINGS):
+        stab_and_trim(tmp_path, name, 30.0, 60.0, 80.0 + number, (number, number))
+    problems = []
+    lines = crossings.spread_lines(tmp_path, problems)
+    assert problems == []
+    assert lines[2] == "| ss_rlow | 538.2 | 30.00 | 60.00 | 2.000 | 80.00 | 0 |"
+    assert "80.00 nA (ss_rlow) to 91.00 nA (fs_rhigh), 1.137:1" in lines[-1]
 
 
-def test_project_configuration_simulates_the_drawn_blocks_extracted():
-    project = crossings.load_config(crossings.PROJECT_CONFIG)
-    source = crossings.load_config(crossings.SOURCE_CONFIG)
-    assert project["cell"] == source["cell"]
-    assert {cell["name"] for cell in project["cell"]} == {"hb_core", "hb_start", "hb_sum", "hb_pd"}
-
-
-def test_block_row_of_typical_only_is_shown_not_judged(tmp_path, monkeypatch):
-    config = {"spec": [{"name": "a", "figure": "x.a", "max": 10, "unit": "nA", "corners": ["tt"], "reason": "r"}]}
-    row = crossings.block_rows(config)[0]
-    assert row["shown_only"] == ["tt"]
-    text = crossings.toml_table("[[spec]]", {k: v for k, v in row.items() if k != "shown_only"})
-    assert not any("shown_only" in line for line in text)
-
-
-def test_spread_point_and_trim_code(tmp_path, monkeypatch):
-    monkeypatch.setattr(crossings, "TREE", tmp_path)
-    folder = tmp_path / crossings.WORK / "runs" / "stab" / "sf_rhigh" / "spec" / "stab" / "sf_rhigh_temp_27_vdd_1.8"
-    folder.mkdir(parents=True)
-    (folder / "post.log").write_text("* hb_state.raw: nodes 0.000 to 1.800 V, IP 24.10 nA over 6 segments, IC 40.20 "
-                                     "nA over 15, outputs 80.00 nA, segment 612.5 kohm\nip_na = 24.100\n"
-                                     "ic_na = 40.200\niout_na = 80.000\n")
-    assert crossings.spread_point("sf_rhigh") == {"ip_na": 24.1, "ic_na": 40.2, "iout_na": 80.0,
-                                                  "segment_kohm": 612.5}
-    trim = tmp_path / crossings.WORK / "runs" / "trim" / "sf_rhigh"
-    trim.mkdir(parents=True)
-    (trim / "sim.log").write_text("trim sf_rhigh temp=0 vdd=1.62: code=15, imean_na=96\n"
-                                  "trim sf_rhigh temp=70 vdd=1.98: code=15, imean_na=95\n")
-    assert crossings.trim_code("sf_rhigh") == 15
-    (trim / "sim.log").write_text("trim sf_rhigh temp=0 vdd=1.62: code=15\ntrim sf_rhigh temp=70 vdd=1.98: code=14\n")
+def test_spread_fails_on_two_codes_or_a_missing_log(tmp_path):
+    for name, _, _ in crossings.CROSSINGS:
+        stab_and_trim(tmp_path, name, 30.0, 60.0, 100.0, (5, 6) if name == "ff_rtyp" else (5,))
+    with pytest.raises(CrossingsError, match="ff_rtyp"):
+        crossings.spread_point(tmp_path, "ff_rtyp")
+    shutil.rmtree(tmp_path / "spec" / "stab" / "ss_rlow_temp_27_vdd_1.8")
     with pytest.raises(CrossingsError):
-        crossings.trim_code("sf_rhigh")
-    (folder / "post.log").write_text("ip_na = 24.100\n")
+        crossings.spread_point(tmp_path, "ss_rlow")
+    problems = []
+    lines = crossings.spread_lines(tmp_path, problems)
+    assert len(problems) == 2
+    assert "| ss_rlow | no value |" in lines[2] and "| ff_rtyp | no value |" in lines[6]
+
+
+def fake_runs(root, verdicts, skip=()):
+    """Sources, typed configurations and a whole set of run folders, as signoff leaves them."""
+    copy_sources(root)
+    crossings.write_configs(root)
+    for (path, name), verdict in zip(crossings.config_names(root).items(), verdicts):
+        if name in skip:
+            continue
+        folder = root / crossings.SIGNOFF_DIR / name
+        rows = crossings.load_config(Path(path), root)["spec"]
+        report_file(folder, verdict, [(row["name"], "pass") for row in rows])
+        body = "".join(f"| {row['about']} | at most 1 | 0.5 | x | tt | 0.5 | 0.5 | met |\n" for row in rows)
+        table_folder(folder, TABLE_HEAD + body)
+        lines = []
+        for number, (crossing, _, _) in enumerate(crossings.CROSSINGS):
+            for row in rows:
+                lines += two_points(98.0 - number / 10, 100.0 + number / 10, crossing, row["name"])
+            if name == "crossings_macro":
+                stab_and_trim(folder, crossing, 30.0, 60.0, 100.0 + number)
+        values_file(folder / "spec", lines)
+    entries = [{"file": path, "name": name, "exit": 0, "seconds": 60.0}
+               for path, name in crossings.config_names(root).items()]
+    return {"commit": "abc1234", "changed": [], "jobs": 2, "configs": entries,
+            "started": "2026-12-24T08:00:00+00:00", "seconds": 300.0}
+
+
+def test_outputs_from_whole_runs(tmp_path):
+    (tmp_path / "doc").mkdir()
+    run = fake_runs(tmp_path, ["FAIL", "PASS", "PASS", "OPEN", "PASS"])
+    assert crossings.write_outputs(run, tmp_path) == []
+    text = (tmp_path / crossings.DOC).read_text()
+    assert "| signoff/crossings/macro.toml | crossings_macro | SIGNOFF FAIL | spec fail | 1.0 |" in text
+    assert "hb_sum (signoff/crossings/hb_sum.toml, run crossings_hb_sum): SIGNOFF OPEN" in text
+    assert "| ss_rlow | 98 nA | 1.62 V, 0 C | 100 nA | 1.98 V, 70 C |" in text
+    assert "| core_supply_crossings | at most 1 |" in text and "commit abc1234 (clean)" in text
+    corners = parsed((tmp_path / crossings.PROJECT_CONFIG).read_text())["corner"]
+    assert len(corners) == 24 and corners[0]["name"] == "ss_rlow_1v62_0c"
+
+
+def test_outputs_say_what_is_missing(tmp_path):
+    (tmp_path / "doc").mkdir()
+    run = fake_runs(tmp_path, ["FAIL", "PASS", "PASS", "OPEN", "PASS"], skip=("crossings_hb_start",))
+    problems = crossings.write_outputs(run, tmp_path)
+    assert problems and all("crossings_hb_start" in problem for problem in problems)
+    text = (tmp_path / crossings.DOC).read_text()
+    assert "| crossings_hb_start | no report:" in text and "No table:" in text
+    assert not (tmp_path / crossings.PROJECT_CONFIG).exists()
+
+
+def test_read_record_known_missing_or_garbled(tmp_path):
     with pytest.raises(CrossingsError):
-        crossings.spread_point("sf_rhigh")
-    with pytest.raises(CrossingsError):
-        crossings.spread_point("fs_rlow")
-
-
-def test_block_row_without_temperature_takes_the_corner_point():
-    assert crossings.block_point_words({"at": {"vdd": 1.8}}) == [(1.8, 27.0)]
-    assert crossings.block_point_words({"at": {"temp": [0, 70]}}) == [(1.8, 0.0), (1.8, 70.0)]
-
-
-def test_netlist_words_name_the_schematic_cells():
-    assert crossings.netlist_words("schematic") == "extracted (hb_dist schematic)"
-    assert crossings.netlist_words("extracted") == "extracted"
-
-
-def test_one_deck_block_bench_gets_its_point_and_the_crossing():
-    deck = "hb_dist outputs\n.include $ROOT/build/xschem/hb_dist.spice\nvdd VDD 0 {vdd}\n"
-    text = crossings.point_block_deck(crossings.block_deck_text(deck, "ff"), "fs_rlow", "fs", "low",
-                                      with_resistor=False)
-    assert ".temp 70" in text and ".param vdd=1.98" in text and "parameters_fet_fs.spice" in text
-    text = crossings.block_deck_text(deck, "ss")
-    assert ".temp 0" in text and ".param vdd=1.62" in text
-    with pytest.raises(CrossingsError):
-        crossings.block_deck_text(deck + ".temp 27\n", "ss")
+        crossings.read_record(tmp_path)
+    run = fake_runs(tmp_path, ["FAIL", "PASS", "PASS", "PASS", "PASS"])
+    (tmp_path / crossings.RUN_RECORD).parent.mkdir(parents=True)
+    (tmp_path / crossings.RUN_RECORD).write_text(json.dumps(run))
+    assert crossings.read_record(tmp_path) == run
+    for garbled in ({"commit": "abc1234"}, {**run, "configs": run["configs"][1:]},
+                    {**run, "configs": [{"name": "crossings_macro"}] + run["configs"][1:]}):
+        (tmp_path / crossings.RUN_RECORD).write_text(json.dumps(garbled))
+        with pytest.raises(CrossingsError):
+            crossings.read_record(tmp_path)

@@ -1,260 +1,79 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# crossings.py  process against passives corners: runs and table
+# crossings.py  crossing configurations, their runs and their table
 # ---------------------------------------------------------------------------
 """The corners that the specification's ranges allow beyond the three locked ones.
 
 Each MOS corner ss, ff, sf and fs is crossed with the passives (res and cap) low,
-typical and high: twelve crossings. The sign-off's own whole-circuit benches run at
-each of them through `signoff sim`, on a configuration written here from
-signoff/hopbias.toml (its [spice], [library] and [[bench]] entries, read, not
-retyped) with the twelve corners and the rows below. The figures are read back
-from the spec/values.csv that each run leaves. Each block's shortest bench of
-benches/blocks/ also runs once at each crossing, its kit library call replaced
-by the crossing's model files.
+typical and high: twelve crossings. Each becomes a corner of signoff configurations
+that `signoff run` judges whole: signoff/crossings/macro.toml (kind models, the
+benches, cells and settings of signoff/hopbias.toml, rows after the specification's)
+and one for each drawn block (kind analog, after signoff/hb_*.toml). Those files are
+typed out here from the source configurations. The table is copied from the runs'
+report.json and spec tables; nothing here judges a figure.
 
-    crossings.py                  run everything, write doc/crossings.md
-    crossings.py --table          rewrite doc/crossings.md from the last runs
-    crossings.py --config         write signoff/crossings.toml from the last runs
-    crossings.py --rev COMMIT     run an export of COMMIT, not the work tree
+    crossings.py configs           type out signoff/crossings/*.toml
+    crossings.py run [-j N]        signoff run on each, then the table and signoff/crossings.toml
+    crossings.py table             doc/crossings.md and signoff/crossings.toml from the last runs
+    crossings.py run --dirty       run a tree with uncommitted changes, and say so in the table
 
-Exits 1 when any row misses or gives no value, and 2 on a usage error.
+Exits 1 when a run or a report fails, 2 on a usage error.
 """
 
 import argparse
+import csv
 import datetime
 import json
-import os
 import re
 import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-WORK = Path("build/crossings")
 SOURCE_CONFIG = Path("signoff/hopbias.toml")
-SWEEP_CONFIG = WORK / "crossings_sweep.toml"
 PROJECT_CONFIG = Path("signoff/crossings.toml")
+CONFIG_DIR = Path("signoff/crossings")
+SIGNOFF_DIR = Path("build/signoff")
+RUN_RECORD = Path("build/crossings/run.json")
 DOC = Path("doc/crossings.md")
-RUN_RECORD = WORK / "run.json"
 MAX_JOBS = 6
-TREE = ROOT                # the tree simulated: the work tree, or an export of a commit (--rev)
-
-# ---- crossings ----------------------------------------------------------------
 
 PROCESSES = ("ss", "ff", "sf", "fs")
 PASSIVES = ("low", "typ", "high")
-SUPPLIES = (1.62, 1.98)
-TEMPS_FINE = (0, 10, 20, 27, 35, 45, 55, 62, 70)
-TEMPS_ENDS = (0, 27, 70)
-TEMPS_EDGE = (0, 70)
-TRIM_POINT = {"vdd": 1.8, "temp": 27}
-KIT_LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-
-
-def crossing_name(process, passive):
-    return f"{process}_r{passive}"
-
-
-CROSSINGS = [(crossing_name(p, r), p, r) for p in PROCESSES for r in PASSIVES]
-
-
-def corner_entry(name, process, passive, vdd=1.8, temp=27):
-    entry = {"name": name, "process": process, "vdd": vdd, "temp": temp}
-    if passive != "typ":
-        entry["res"] = passive
-        entry["cap"] = passive
-    return entry
-
+CROSSINGS = [(f"{process}_r{passive}", process, passive) for process in PROCESSES for passive in PASSIVES]
+ENDS = [1.62, 1.98]
+TEMPS_FINE = [0, 10, 20, 27, 35, 45, 55, 62, 70]
 
 # ---- rows -----------------------------------------------------------------------
-# sweep: the points of the baseline run; fixed: a point that the specification names
+# each crossing row is a row of signoff/hopbias.toml (limits, figure, unit, words) at these points
 
 ROWS = [
-    {"name": "cross_mean_trimmed", "figure": "trim.imean_na", "min": 95, "max": 105, "unit": "nA",
-     "sweep": {"vdd": list(SUPPLIES), "temp": list(TEMPS_FINE)},
-     "about": "Mean of the eight outputs after trim (code chosen at 27 C and 1.8 V), at a crossing of process with the passives' corner"},
-    {"name": "cross_function", "figure": "func.imean_na", "min": 85, "max": 125, "unit": "nA",
-     "sweep": {"vdd": list(SUPPLIES), "temp": list(TEMPS_ENDS)},
-     "about": "Whole circuit at trim code 8, untrimmed: mean of the eight outputs lies where any trim that meets the trim rows reaches 100 nA, at a crossing"},
-    {"name": "cross_trim_low", "figure": "trimsweep.range_lo_pct", "min": 20, "unit": "%",
-     "fixed": TRIM_POINT,
-     "about": "Trim reach of code 0 below the mid-scale output, at 27 C and 1.8 V, at a crossing"},
-    {"name": "cross_trim_high", "figure": "trimsweep.range_hi_pct", "min": 20, "unit": "%",
-     "fixed": TRIM_POINT,
-     "about": "Trim reach of code 15 above the mid-scale output, at 27 C and 1.8 V, at a crossing"},
-    {"name": "cross_trim_step", "figure": "trimsweep.step_max_pct", "max": 3, "unit": "%",
-     "fixed": TRIM_POINT,
-     "about": "Largest step between neighbouring codes, as a share of the mid-scale output, at 27 C and 1.8 V, at a crossing"},
-    {"name": "cross_wake", "figure": "wake.twake_us", "max": 50, "unit": "us",
-     "sweep": {"vdd": list(SUPPLIES), "temp": list(TEMPS_EDGE)},
-     "about": "Wake-up from power-down release until every output is within 2% of its final value, at a crossing"},
-    {"name": "cross_startup", "figure": "startup.err_pct", "max": 2, "unit": "%",
-     "sweep": {"vdd": list(SUPPLIES), "temp": list(TEMPS_EDGE)},
-     "about": "Start-up from all nodes at zero with 1 us and 1 ms supply ramps, worst output's distance from its final value, at a crossing"},
-    {"name": "cross_stability", "figure": "stab.pm_deg", "min": 45, "unit": "deg",
-     "sweep": {"vdd": [SUPPLIES[0], TRIM_POINT["vdd"], SUPPLIES[1]], "temp": list(TEMPS_ENDS)},
-     "about": "Smallest phase margin among the circuit's feedback loops, at a crossing"},
-    {"name": "cross_beta_gain", "figure": "stab.beta_gain", "max": 1, "unit": "",
-     "sweep": {"vdd": [SUPPLIES[0], TRIM_POINT["vdd"], SUPPLIES[1]], "temp": list(TEMPS_ENDS)},
-     "about": "Beta-multiplier's positive loop gain at its working point, below 1 so that the working point holds, at a crossing"},
+    ("cross_mean_trimmed", "mean_trimmed", {"vdd": ENDS, "temp": TEMPS_FINE}),
+    ("cross_function", "function_corners", {"vdd": ENDS, "temp": [0, 27, 70]}),
+    ("cross_trim_low", "trim_range_low", {"vdd": 1.8, "temp": 27}),
+    ("cross_trim_high", "trim_range_high", {"vdd": 1.8, "temp": 27}),
+    ("cross_trim_step", "trim_step", {"vdd": 1.8, "temp": 27}),
+    ("cross_wake", "wake", {"vdd": ENDS, "temp": [0, 70]}),
+    ("cross_startup", "startup", {"vdd": ENDS, "temp": [0, 70]}),
+    ("cross_stability", "stability", {"vdd": [1.62, 1.8, 1.98], "temp": [0, 27, 70]}),
+    ("cross_beta_gain", "beta_loop_gain", {"vdd": [1.62, 1.8, 1.98], "temp": [0, 27, 70]}),
 ]
+BLOCK_AT = {"vdd": ENDS, "temp": [0, 70]}
+DRAWN = ("hb_core", "hb_start", "hb_sum", "hb_pd")
 
-# longest first, so that three processes finish together
+# bench order of the typed configurations
 BENCH_ORDER = ("trim", "wake", "startup", "func", "trimsweep", "stab")
-
-
-def row_bench(row):
-    return row["figure"].split(".", 1)[0]
-
-
-def row_points(row):
-    """Every (vdd, temp) at which the baseline judges the row."""
-    at = row.get("sweep") or {key: [value] for key, value in row["fixed"].items()}
-    return [(float(v), float(t)) for v in at["vdd"] for t in at["temp"]]
-
-
-# ---- block benches ----------------------------------------------------------------
-# The drawn blocks' benches are those of their analog configurations (signoff/hb_*.toml):
-# they run extracted through `signoff sim` on a copy of that configuration with the twelve
-# crossings as corners, each row at both supply ends and at 0 and 70 C (a row that names its
-# own point keeps it). hb_dist, not drawn, runs its schematic bench of benches/blocks at the
-# slow-and-cold point (1.62 V, 0 C) for ss and sf, and the fast-and-hot one (1.98 V, 70 C) for
-# ff and fs; the crossing sets process and passives.
-
-BLOCK_CONFIGS = {
-    "hb_core": Path("signoff/hb_core.toml"),
-    "hb_start": Path("signoff/hb_start.toml"),
-    "hb_sum": Path("signoff/hb_sum.toml"),
-    "hb_pd": Path("signoff/hb_pd.toml"),
-}
-BLOCK_DECKS = {
-    "hb_dist": "hb_dist_out",
-}
-BLOCK_FIGURES = {
-    "hb_dist": ("imean_na", "drop_0p25_pct", "vds_out0"),
-}
-BLOCK_SWEEP = {"vdd": list(SUPPLIES), "temp": list(TEMPS_EDGE)}
-NGSPICE_ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                           r"is not a valid .* line, ignored|Unable to open input file|no such vector|"
-                           r"error_no_res_xhigh_po_tc_restored")
-PRINTED = re.compile(r"(?m)^\s*([A-Za-z_][\w.\[\]()]*)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$")
+NO_LIBERTY = ("the macro is an analog bias generator; its [[spec]] rows judge the transistors "
+              "at the crossings of process with the passives' corners, and no Liberty view describes it")
 
 
 class CrossingsError(Exception):
     pass
 
 
-BLOCK_POINTS = {"ss": (1.62, 0), "ff": (1.98, 70)}
-
-
-def block_variant(process):
-    return "ss" if process in ("ss", "sf") else "ff"
-
-
-def block_deck_text(text, variant):
-    """A one-corner block bench as `make block` writes it: title, kit section, point, ROOT, the rest."""
-    lines = text.splitlines()
-    if not lines or any(re.match(r"(?i)\s*\.(lib|temp)\b|\s*\.param\s+vdd\b", line) for line in lines):
-        raise CrossingsError("a block bench must leave models, temperature and supply to its header")
-    vdd, temp = BLOCK_POINTS[variant]
-    header = [f".lib {KIT_LIBRARY} {variant}", f".temp {temp:g}", f".param vdd={vdd:g}",
-              ".control", f"set ROOT = {TREE}", ".endc"]
-    return "\n".join([lines[0], *header, *lines[1:]]) + "\n"
-
-
-def model_lines(process, passive):
-    """The kit library's section for the process, with the passives' files of the crossing."""
-    library = Path(os.path.expandvars(KIT_LIBRARY))
-    text = library.read_text(errors="replace")
-    match = re.search(rf"(?ims)^\.lib\s+{process}\s*$(.*?)^\.endl", text)
-    if not match:
-        raise CrossingsError(f"no section {process} in {library}")
-    level = {"low": "low", "typ": "nom", "high": "high"}[passive]
-    pair = {"low": "res_low__cap_low", "typ": "res_typical__cap_typical", "high": "res_high__cap_high"}[passive]
-    lines = []
-    for line in match[1].splitlines():
-        found = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
-        if not found:
-            if line.strip() and not line.lstrip().startswith("*"):
-                lines.append(line.strip())
-            continue
-        name = found[1]
-        name = re.sub(r"parameters_res_nom", f"parameters_res_{level}", name)
-        name = re.sub(r"parameters_cap_nom", f"parameters_cap_{level}", name)
-        name = re.sub(r"res_typical__cap_typical", pair, name)
-        path = library.parent / name
-        if not path.is_file():
-            raise CrossingsError(f"kit file {path} is missing")
-        lines.append(f".include {path}")
-    if not any("parameters_res_" in line for line in lines):
-        raise CrossingsError(f"section {process} of {library} names no resistor corner")
-    return lines
-
-
-def point_block_deck(text, crossing, process, passive, with_resistor=True):
-    """A block deck moved to a crossing: kit call replaced, resistor TC read from the deck itself."""
-    lines = text.replace("$ROOT", str(TREE)).splitlines()
-    calls = [i for i, line in enumerate(lines) if re.match(r"\s*\.lib\s+\S*sky130\.lib\.spice\s+\w+\s*$", line, re.I)]
-    if len(calls) != 1:
-        raise CrossingsError(f"expected one call of the kit library, found {len(calls)}")
-    restore = [i for i, line in enumerate(lines) if re.search(r"restore_tc\.py\s+\S+\s+\w+\s*`", line)]
-    if len(restore) > 1 or (not restore and with_resistor):
-        raise CrossingsError(f"expected one restore_tc.py call with a kit section, found {len(restore)}")
-    for index in restore:
-        lines[index] = re.sub(r"(restore_tc\.py\s+\S+\s+)\w+(\s*`)", r"\1run.sp\2", lines[index])
-    lines[calls[0]:calls[0] + 1] = model_lines(process, passive)
-    lines[0] = f"* {crossing}: process {process}, res and cap {passive}; supply and temperature the bench's own"
-    return "\n".join(lines) + "\n"
-
-
-def includes_resistor(text):
-    """Whether a cell netlist that the deck includes holds a res_xhigh_po, whose TC must be restored."""
-    for name in re.findall(r"(?im)^\s*\.include\s+['\"]?(\S+?)['\"]?\s*$", text.replace("$ROOT", str(TREE))):
-        path = Path(os.path.expandvars(name))
-        if path.is_file() and "res_xhigh_po" in path.read_text(errors="replace"):
-            return True
-    return False
-
-
-def printed_figures(log):
-    return {name.lower(): float(value) for name, value in PRINTED.findall(log)}
-
-
-def run_block(crossing, process, passive, block):
-    variant = block_variant(process)
-    deck_name = f"{BLOCK_DECKS[block]}_{variant}"
-    result = {"crossing": crossing, "block": block, "deck": deck_name, "figures": {}, "error": None}
-    source = TREE / "benches" / "blocks" / f"{BLOCK_DECKS[block]}.sp"
-    folder = TREE / WORK / "blocks" / crossing / deck_name
-    started = time.monotonic()
-    try:
-        if not source.is_file():
-            raise CrossingsError(f"benches/blocks/{BLOCK_DECKS[block]}.sp is missing")
-        folder.mkdir(parents=True, exist_ok=True)
-        text = block_deck_text(source.read_text(), variant)
-        (folder / "run.sp").write_text(point_block_deck(text, crossing, process, passive, includes_resistor(text)))
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=1200, stdin=subprocess.DEVNULL)
-        log = done.stdout + done.stderr
-        (folder / "run.log").write_text(log)
-        first = NGSPICE_ERROR.search(log)
-        if done.returncode != 0 or first:
-            raise CrossingsError(f"ngspice: {first[0].strip() if first else f'exit {done.returncode}'}")
-        figures = printed_figures(log)
-        result["figures"] = {name: figures[name] for name in BLOCK_FIGURES[block] if name in figures}
-        if not result["figures"]:
-            raise CrossingsError("the bench printed none of its main figures")
-    except (CrossingsError, OSError, subprocess.TimeoutExpired) as error:
-        result["error"] = str(error)
-    result["seconds"] = round(time.monotonic() - started, 1)
-    return result
-
-
-# ---- configurations ------------------------------------------------------------------
+# ---- source configurations ------------------------------------------------------------
 
 def load_config(path, root=ROOT):
     """A configuration with its includes merged, as signoff reads it (includes add up)."""
@@ -272,7 +91,7 @@ def load_config(path, root=ROOT):
 
 
 def add_up(merged, data):
-    """Lists append and tables merge, as signoff adds included files up."""
+    """Lists append and tables merge."""
     for key, value in data.items():
         if isinstance(value, list) and key in merged:
             merged[key] = merged[key] + value
@@ -283,12 +102,13 @@ def add_up(merged, data):
 
 
 def copied_parts(source=SOURCE_CONFIG, benches=None, root=ROOT):
-    """[spice], [library] and the [[bench]] entries of the source configuration."""
+    """A source configuration, merged, and its [[bench]] entries named in benches (default: the rows')."""
     config = load_config(source, root)
     for key in ("kind", "kit", "spice", "library", "bench"):
         if key not in config:
             raise CrossingsError(f"{source} has no {key}")
-    wanted = benches or sorted({row_bench(row) for row in ROWS})
+    rows = {row["name"]: row for row in config.get("spec", [])}
+    wanted = benches or sorted({rows[name]["figure"].split(".")[0] for _, name, _ in ROWS if name in rows})
     entries = [bench for bench in config["bench"] if bench["name"] in wanted]
     missing = set(wanted) - {bench["name"] for bench in entries}
     if missing:
@@ -297,14 +117,7 @@ def copied_parts(source=SOURCE_CONFIG, benches=None, root=ROOT):
     return config, entries
 
 
-def block_parts(source, root=ROOT):
-    """An analog configuration's [spice], [library], benches and rows."""
-    config = load_config(source, root)
-    for key in ("kind", "kit", "spice", "library", "bench", "spec"):
-        if key not in config:
-            raise CrossingsError(f"{source} has no {key}")
-    return config
-
+# ---- typing out ---------------------------------------------------------------------
 
 def toml_value(value):
     if isinstance(value, bool):
@@ -325,21 +138,27 @@ def toml_table(header, entries):
     return [header] + [f"{key:<{width}} = {toml_value(value)}" for key, value in entries.items()] + [""]
 
 
-NO_LIBERTY = ("the macro is an analog bias generator; its [[spec]] rows judge the transistors "
-              "at the crossings of process with the passives' corners, and no Liberty view describes it")
+def corner_entry(name, process, passive, vdd=1.8, temp=27):
+    entry = {"name": name, "process": process, "vdd": vdd, "temp": temp}
+    if passive != "typ":
+        entry["res"] = passive
+        entry["cap"] = passive
+    return entry
 
 
-def config_text(title, corners, rows, source=SOURCE_CONFIG, root=ROOT):
-    config, benches = copied_parts(source, root=root)
-    lines = ["# " + "-" * 76, f"# {title}", "# " + "-" * 76,
-             f"# Typed out by tools/crossings.py; [spice], [library], [[cell]] and [[bench]] as in {source}.", "",
-             f"kind = {toml_value(config['kind'])}", f"kit = {toml_value(config['kit'])}", ""]
-    lines += toml_table("[models]", {"no_liberty": NO_LIBERTY})
+def config_text(path, name, words, source, config, benches, corners, rows, models=True, note=None,
+                origin="`python3 tools/crossings.py configs` types it out again"):
+    lines = ["# " + "-" * 76, f"# {path.name}  {words}", "# " + "-" * 76,
+             f"# Generated by tools/crossings.py from {source}; edit that, not this file ({origin}).", ""]
+    lines += [f"kind = {toml_value(config['kind'])}", f"kit  = {toml_value(config['kit'])}"]
+    lines += [f"name = {toml_value(name)}", ""] if name else [""]
+    if models:
+        lines += toml_table("[models]", {"no_liberty": NO_LIBERTY})
     lines += toml_table("[spice]", config["spice"])
     lines += toml_table("[library]", config["library"])
     for cell in config.get("cell", []):
         lines += toml_table("[[cell]]", cell)
-    lines += ["# ---- corners " + "-" * 63, ""]
+    lines += ["# ---- corners " + "-" * 63, ""] + ([f"# {note}", ""] if note else [])
     for corner in corners:
         lines += toml_table("[[corner]]", corner)
     lines += ["# ---- benches " + "-" * 63, ""]
@@ -351,686 +170,501 @@ def config_text(title, corners, rows, source=SOURCE_CONFIG, root=ROOT):
     return "\n".join(lines).rstrip() + "\n"
 
 
-def block_rows(config):
-    """A block configuration's rows at both supply ends and 0 and 70 C; a row with its own point keeps it."""
+def crossing_rows(config, source, points=None):
+    """The crossing rows: each source row's limits, figure and words, at the crossing's points."""
+    found = {row["name"]: row for row in config.get("spec", [])}
+    rows = []
+    for name, source_name, at in ROWS:
+        if source_name not in found:
+            raise CrossingsError(f"{source} has no row {source_name}")
+        row = found[source_name]
+        entry = {"name": name, "figure": row["figure"]}
+        entry.update({key: row[key] for key in ("min", "max", "unit", "stretch") if key in row})
+        if "min" not in row and "max" not in row:
+            raise CrossingsError(f"row {source_name} of {source} has no limit")
+        entry.update(points(name, at) if points else {"at": at})
+        entry["about"] = f"{row.get('about', source_name)}; at a crossing (row {source_name})"
+        rows.append(entry)
+    return rows
+
+
+def macro_text(root=ROOT):
+    path = CONFIG_DIR / "macro.toml"
+    config, benches = copied_parts(SOURCE_CONFIG, root=root)
+    corners = [corner_entry(name, process, passive) for name, process, passive in CROSSINGS]
+    return path, config_text(path, "crossings_macro", "the macro at the twelve crossings",
+                             SOURCE_CONFIG, config, benches, corners, crossing_rows(config, SOURCE_CONFIG))
+
+
+def block_text(block, root=ROOT):
+    """A drawn block's configuration at the crossings: its rows at both supply ends and 0 and 70 C.
+
+    A row with a point of its own keeps it. A row that its configuration judges at some corners
+    only is printed at the crossings and gates nothing (stretch).
+    """
+    source = Path(f"signoff/{block}.toml")
+    path = CONFIG_DIR / f"{block}.toml"
+    config = load_config(source, root)
+    for key in ("kind", "kit", "spice", "library", "bench", "spec"):
+        if key not in config:
+            raise CrossingsError(f"{source} has no {key}")
     rows = []
     for row in config["spec"]:
-        entry = {key: row[key] for key in ("name", "figure", "min", "max", "unit") if key in row}
-        entry["at"] = row.get("at") or BLOCK_SWEEP
-        entry["about"] = row.get("about", row["name"])
+        entry = {key: value for key, value in row.items() if key not in ("corners", "reason")}
+        entry["at"] = row.get("at", BLOCK_AT)
         if "corners" in row:
-            # judged at these corners only in its own configuration; shown here, not judged
-            entry["shown_only"] = row["corners"]
+            # as its source judges it, and printed at the crossings
+            rows.append(dict(row))
+            entry.update(name=f"{row['name']}_crossings", stretch=True, about=(
+                f"{row.get('about', row['name'])}; printed at the crossings, since {source} judges it at "
+                f"{', '.join(row['corners'])} only"))
         rows.append(entry)
-    return rows
+    corners = [corner_entry("tt", "tt", "typ")]
+    corners += [corner_entry(name, process, passive) for name, process, passive in CROSSINGS]
+    return path, config_text(path, f"crossings_{block}", f"{block} at the twelve crossings",
+                             source, config, config["bench"], corners, rows, models=False,
+                             note="typical first: kind analog needs one")
 
 
-def block_config_text(block, source):
-    config = block_parts(source, root=TREE)
-    corners = [corner_entry(name, process, passive) for name, process, passive in CROSSINGS]
-    lines = ["# " + "-" * 76, f"# {block} at every crossing, typed out by tools/crossings.py from {source}", "# " + "-" * 76,
-             "", f"kind = {toml_value(config['kind'])}", f"kit = {toml_value(config['kit'])}", ""]
-    lines += toml_table("[spice]", config["spice"])
-    lines += toml_table("[library]", config["library"])
-    for cell in config.get("cell", []):
-        lines += toml_table("[[cell]]", cell)
-    for corner in corners:
-        lines += toml_table("[[corner]]", corner)
-    for bench in config["bench"]:
-        lines += toml_table("[[bench]]", bench)
-    for row in block_rows(config):
-        lines += toml_table("[[spec]]", {key: value for key, value in row.items() if key != "shown_only"})
-    return "\n".join(lines).rstrip() + "\n", config
+def typed_configs(root=ROOT):
+    """(path, text) of every crossing configuration, macro first."""
+    return [macro_text(root)] + [block_text(block, root) for block in DRAWN]
 
 
-def block_sweep_path(block):
-    return WORK / f"block_{block}.toml"
+def write_configs(root=ROOT):
+    (root / CONFIG_DIR).mkdir(parents=True, exist_ok=True)
+    for path, text in typed_configs(root):
+        (root / path).write_text(text)
+    return [path for path, _ in typed_configs(root)]
 
 
-def write_block_configs():
-    for block, source in BLOCK_CONFIGS.items():
-        text, _ = block_config_text(block, source)
-        (TREE / block_sweep_path(block)).parent.mkdir(parents=True, exist_ok=True)
-        (TREE / block_sweep_path(block)).write_text(text)
+def stale_configs(root=ROOT):
+    """Crossing configurations whose file differs from what the sources type out now."""
+    return [str(path) for path, text in typed_configs(root)
+            if not (root / path).is_file() or (root / path).read_text() != text]
 
 
-def block_point_words(row):
-    """The (vdd, temp) points of a block row; a key the row leaves out is the corner's own (1.8 V, 27 C)."""
-    at = {"vdd": TRIM_POINT["vdd"], "temp": TRIM_POINT["temp"], **row["at"]}
-    return [(float(v), float(t)) for v in (at["vdd"] if isinstance(at["vdd"], list) else [at["vdd"]])
-            for t in (at["temp"] if isinstance(at["temp"], list) else [at["temp"]])]
+# ---- runs ------------------------------------------------------------------------------
+
+def config_names(root=ROOT):
+    """{file: configuration name} of the crossing configurations, macro first."""
+    names = {}
+    for path, _ in typed_configs(root):
+        names[str(path)] = load_config(path, root)["name"]
+    return names
 
 
-def run_block_config(crossing, block):
-    """One drawn block's configuration bench at one crossing, through signoff sim; its rows judged."""
-    source = BLOCK_CONFIGS[block]
-    out = WORK / "blocks" / block / crossing
-    result = {"crossing": crossing, "block": block, "deck": f"{source} (extracted)", "figures": {},
-              "rows": [], "error": None}
+def git(*args, root=ROOT):
+    done = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CrossingsError(f"git {' '.join(args)}: {done.stderr.strip()}")
+    return done.stdout
+
+
+def tree_state(root=ROOT):
+    """The commit checked out, and every path that differs from it (untracked files too)."""
+    changed = [line[3:] for line in git("status", "--porcelain", root=root).splitlines() if line.strip()]
+    return git("rev-parse", "--short", "HEAD", root=root).strip(), changed
+
+
+def run_all(jobs, dirty=False, root=ROOT):
+    """`signoff run` on each crossing configuration, one after another, each with jobs processes."""
+    stale = stale_configs(root)
+    if stale:
+        raise CrossingsError(f"{', '.join(stale)} differ from what their sources type out: "
+                             "run `python3 tools/crossings.py configs` and commit")
+    commit, changed = tree_state(root)
+    if changed and not dirty:
+        raise CrossingsError(f"the tree has uncommitted changes ({', '.join(changed[:5])}"
+                             f"{', ...' if len(changed) > 5 else ''}): commit them, or run with --dirty")
+    record = {"commit": commit, "changed": changed, "jobs": jobs, "configs": [],
+              "started": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")}
     started = time.monotonic()
+    for path, name in config_names(root).items():
+        log = root / RUN_RECORD.parent / f"{name}.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        print(f"crossings: signoff run {path} -j {jobs} ({(time.monotonic() - started) / 60:.1f} min)", flush=True)
+        begun = time.monotonic()
+        with open(log, "w") as handle:
+            done = subprocess.run(["signoff", "run", path, "-j", str(jobs)], cwd=root, stdout=handle,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        lines = log.read_text(errors="replace").strip().splitlines()
+        print(f"crossings: {lines[-1] if lines else 'no output'}", flush=True)
+        record["configs"].append({"file": path, "name": name, "exit": done.returncode,
+                                  "seconds": round(time.monotonic() - begun, 1)})
+    record["seconds"] = round(time.monotonic() - started, 1)
+    (root / RUN_RECORD).write_text(json.dumps(record, indent=1) + "\n")
+    return record
+
+
+def read_record(root=ROOT):
+    path = root / RUN_RECORD
     try:
-        config = block_parts(source, root=TREE)
-        benches = [bench["name"] for bench in config["bench"]]
-        command = ["signoff", "sim", str(block_sweep_path(block)), *benches, "--corner", crossing, "-j", "1",
-                   "--out", str(out)]
-        done = subprocess.run(command, cwd=TREE, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        (TREE / out).mkdir(parents=True, exist_ok=True)
-        (TREE / out / "sim.log").write_text(done.stdout + done.stderr)
-        values = read_values(TREE / out / "spec" / "values.csv")
-        for row in block_rows(config):
-            line = judge(row, crossing, values, block_point_words(row),
-                         corner_vdd=TRIM_POINT["vdd"], corner_temp=TRIM_POINT["temp"])
-            line["about"] = row["about"]
-            if "shown_only" in row and line["status"] == "missed" and line["value"] is not None \
-                    and line["measured"] == line["points"]:
-                line["status"] = "shown"
-                line["note"] = (f"over the limit, which its configuration judges at {', '.join(row['shown_only'])} "
-                                "only")
-            result["rows"].append(line)
-            if line["value"] is not None:
-                result["figures"][row["name"]] = line["value"]
-        missed = [line["row"] for line in result["rows"] if line["status"] not in ("met", "shown")]
-        if missed:
-            result["error"] = f"missed or not measured: {', '.join(missed)}"
-    except (CrossingsError, KeyError, ValueError, TypeError) as error:
-        result["error"] = f"{type(error).__name__}: {error}" if not isinstance(error, CrossingsError) else str(error)
-    result["seconds"] = round(time.monotonic() - started, 1)
-    return result
+        record = json.loads(path.read_text())
+        keys = [{"commit", "changed", "jobs", "started", "seconds", "configs"} - set(record)]
+        keys += [{"file", "name", "exit", "seconds"} - set(entry) for entry in record["configs"]]
+        if any(keys):
+            raise KeyError(", ".join(sorted(set().union(*keys))))
+        names = [entry["name"] for entry in record["configs"]]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CrossingsError(f"{path} is missing or garbled ({error}): run the crossings first") from None
+    if names != list(config_names(root).values()):
+        raise CrossingsError(f"{path} names the runs {', '.join(names)}, not the crossing configurations")
+    return record
 
 
-def sweep_rows():
-    rows = []
-    for row in ROWS:
-        entry = {key: row[key] for key in ("name", "figure", "min", "max", "unit") if key in row}
-        entry["at"] = row.get("sweep") or row["fixed"]
-        entry["about"] = row["about"]
-        rows.append(entry)
-    return rows
+# ---- signoff's tables ---------------------------------------------------------------------
+
+def read_report(folder):
+    """A run's report.json: its verdict, each check's status and the spec check's notes."""
+    path = Path(folder) / "report.json"
+    try:
+        report = json.loads(path.read_text())
+        verdict = report["verdict"]
+        checks = report["checks"]
+        spec = checks["spec"]
+        if any(not item["name"] or not item["status"] for item in spec["items"]):
+            raise ValueError("a row without name or status")
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CrossingsError(f"{path} is missing or garbled ({type(error).__name__}: {error})") from None
+    if not isinstance(verdict, str) or not verdict:
+        raise CrossingsError(f"{path} holds no verdict")
+    return {"verdict": verdict, "checks": {name: check.get("status") for name, check in checks.items()},
+            "notes": spec.get("notes", [])}
 
 
-def write_sweep_config():
-    corners = [corner_entry(name, process, passive) for name, process, passive in CROSSINGS]
-    text = config_text("crossings_sweep.toml  every crossing over supply and temperature",
-                       corners, sweep_rows(), root=TREE)
-    (TREE / SWEEP_CONFIG).parent.mkdir(parents=True, exist_ok=True)
-    (TREE / SWEEP_CONFIG).write_text(text)
+def read_table(folder, rows):
+    """spec/table.md of a run, each line with its row's name: rows are the configuration's, in order."""
+    path = Path(folder) / "spec" / "table.md"
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise CrossingsError(f"{path} is missing ({error})") from None
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")] if lines else []
+    if header != ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"] or \
+            not lines[1].startswith("|---"):
+        raise CrossingsError(f"{path}: not signoff's spec table")
+    body = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines[2:]]
+    if len(body) != len(rows) or any(len(cells) != 8 or cells[0] != row["about"] for cells, row in zip(body, rows)):
+        raise CrossingsError(f"{path}: its lines are not the configuration's rows")
+    return [dict(zip(["name"] + header[1:], [row["name"]] + cells[1:])) for cells, row in zip(body, rows)]
 
-
-# ---- values ------------------------------------------------------------------------
 
 WHERE = re.compile(r"^(\S+)((?:\s+\w+=[-+\d.eE]+)*)$")
 
 
 def read_values(path):
-    """Rows of a spec/values.csv: (row, corner, {vdd, temp}, value, unit, netlist)."""
+    """spec/values.csv of a run: (row, corner, point, value) for every simulated point."""
     path = Path(path)
-    if not path.is_file():
-        raise CrossingsError(f"{shown(path)} is missing")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].strip() != "row,where,value,unit,netlist":
-        raise CrossingsError(f"{shown(path)}: not a values.csv header")
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except OSError as error:
+        raise CrossingsError(f"{path} is missing ({error})") from None
+    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise CrossingsError(f"{path}: not a values.csv header")
     found = []
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
+    for number, fields in enumerate(lines[1:], 2):
+        if not fields:
             continue
-        fields = line.split(",")
-        if len(fields) != 5:
-            raise CrossingsError(f"{shown(path)}:{number}: expected 5 fields, found {len(fields)}")
-        row, where, value, unit, netlist = (field.strip() for field in fields)
-        match = WHERE.match(where)
-        if not row or not match:
-            raise CrossingsError(f"{shown(path)}:{number}: cannot read '{where}'")
-        point = {key: float(item) for key, item in re.findall(r"(\w+)=(\S+)", match[2])}
+        match = WHERE.match(fields[1].strip()) if len(fields) == 5 else None
         try:
-            number_value = float(value)
-        except ValueError:
-            raise CrossingsError(f"{shown(path)}:{number}: '{value}' is not a number") from None
-        if number_value != number_value:
-            raise CrossingsError(f"{shown(path)}:{number}: the value is not a number")
-        if netlist not in ("schematic", "extracted", "layout"):
-            raise CrossingsError(f"{shown(path)}:{number}: unknown netlist '{netlist}'")
-        netlist = "extracted" if netlist == "layout" else netlist   # an analog configuration's word
-        found.append({"row": row, "corner": match[1], "point": point, "value": number_value,
-                      "unit": unit, "netlist": netlist})
+            value = float(fields[2])
+        except (ValueError, IndexError):
+            value = float("nan")
+        if not match or not fields[0].strip() or value != value:
+            raise CrossingsError(f"{path}:{number}: cannot read {','.join(fields)!r}")
+        point = {key: float(item) for key, item in re.findall(r"(\w+)=(\S+)", match[2])}
+        found.append({"row": fields[0].strip(), "corner": match[1], "point": point, "value": value,
+                      "unit": fields[3].strip()})
     return found
 
 
-def shown(path):
-    try:
-        return Path(path).resolve().relative_to(ROOT)
-    except ValueError:
-        return path
-
-
-def margin(row, value):
-    """Distance inside the nearer limit; negative when the limit is missed."""
-    sides = []
-    if "min" in row:
-        sides.append(value - row["min"])
-    if "max" in row:
-        sides.append(row["max"] - value)
-    if not sides:
-        raise CrossingsError(f"row {row['name']} has no limit")
-    return min(sides)
-
-
-def limit_words(row):
-    words = []
-    if "min" in row:
-        words.append(f"at least {row['min']:g}")
-    if "max" in row:
-        words.append(f"at most {row['max']:g}")
-    return ", ".join(words)
-
-
-def judge(row, crossing, values, points, corner_vdd=None, corner_temp=None):
-    """One table line: the worst of the row's values at one crossing.
-
-    values are read_values() entries; points are the (vdd, temp) the run had to give.
-    A point with no value is a miss, reported as not measured.
-    """
-    mine = [entry for entry in values if entry["row"] == row["name"] and entry["corner"] == crossing]
-    got = {}
-    for entry in mine:
-        vdd = entry["point"].get("vdd", corner_vdd)
-        temp = entry["point"].get("temp", corner_temp)
-        if vdd is None or temp is None:
-            raise CrossingsError(f"{row['name']} at {crossing}: no supply or temperature in '{entry}'")
-        if entry["unit"] != row["unit"]:
-            raise CrossingsError(f"{row['name']} at {crossing}: unit {entry['unit']}, expected {row['unit']}")
-        got.setdefault((float(vdd), float(temp)), []).append(entry)
-    line = {"row": row["name"], "crossing": crossing, "limit": limit_words(row), "unit": row["unit"],
-            "points": len(points), "measured": 0}
-    missing = [point for point in points if point not in got]
-    if not got:
-        line.update(status="missed", note="not measured: no value", vdd=None, temp=None, value=None,
-                    margin=None, netlist=None)
-        return line
-    point, entry = min(((point, entry) for point, entries in got.items() for entry in entries),
-                       key=lambda pair: margin(row, pair[1]["value"]))
-    least = margin(row, entry["value"])
-    every = [item["value"] for entries in got.values() for item in entries]
-    line.update(measured=len([point for point in points if point in got]), value=entry["value"],
-                margin=least, vdd=point[0], temp=point[1], netlist=entry["netlist"],
-                spread=(min(every), max(every)))
-    if missing:
-        line.update(status="missed", note=f"not measured at {len(missing)} of {len(points)} points: "
-                    + ", ".join(f"{v:g} V {t:g} C" for v, t in missing))
-    else:
-        line.update(status="met" if least >= 0 else "missed", note="")
-    return line
-
-
-def extremes(row, values, crossing):
-    """Points of the least and the greatest value of a row at one crossing."""
-    mine = [entry for entry in values if entry["row"] == row["name"] and entry["corner"] == crossing]
+def extremes(values, row, corner):
+    """Least and greatest of a row's values at one corner, each with its point, as signoff gave them."""
+    mine = [entry for entry in values if entry["row"] == row and entry["corner"] == corner]
     if not mine:
-        raise CrossingsError(f"no value of {row['name']} at {crossing}")
-    least = min(mine, key=lambda entry: entry["value"])
-    greatest = max(mine, key=lambda entry: entry["value"])
-    return [(entry["point"]["vdd"], entry["point"]["temp"], entry["value"]) for entry in (least, greatest)]
+        raise CrossingsError(f"no value of {row} at {corner}")
+    return min(mine, key=lambda entry: entry["value"]), max(mine, key=lambda entry: entry["value"])
 
 
-# ---- table -------------------------------------------------------------------------
-
-def number(value, digits=2):
-    return "" if value is None else f"{value:.{digits}f}"
+PRINTED = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$")
 
 
-def netlist_words(word, config=None):
-    """signoff says 'schematic' when any cell has no layout; name the drawn cells that were extracted."""
-    if word != "schematic":
-        return word
-    config = config or load_config(SOURCE_CONFIG, TREE)
-    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
-    if not drawn:
-        return word
-    plain = [name for name in config["library"]["cells"] if name not in drawn]
-    return f"extracted ({', '.join(plain)} schematic)" if plain else "extracted"
+def printed(text):
+    """Figures a bench printed as "name = number"; a name printed twice keeps every value."""
+    found = {}
+    for name, value in PRINTED.findall(text):
+        found.setdefault(name.lower(), []).append(float(value))
+    return found
 
 
-def table_lines(row, lines):
-    ordered = sorted(lines, key=lambda line: (line["status"] == "met",
-                                              line["margin"] if line["margin"] is not None else -1e30))
-    config = load_config(SOURCE_CONFIG, TREE)
-    out = ["| crossing | supply (V) | temperature (C) | figure | limit | margin | all points | status |",
-           "|---|---|---|---|---|---|---|---|"]
-    for line in ordered:
-        figure = ("" if line["value"] is None
-                  else f"{line['value']:.2f} {row['unit']}, {netlist_words(line['netlist'], config)}")
-        status = line["status"] + (f" ({line['note']})" if line["note"] else "")
-        vdd = "" if line["vdd"] is None else f"{line['vdd']:g}"
-        temp = "" if line["temp"] is None else f"{line['temp']:g}"
-        spread = line.get("spread")
-        spread = "" if not spread else f"{spread[0]:.2f} to {spread[1]:.2f}"
-        out.append(f"| {line['crossing']} | {vdd} | {temp} | {figure} | {line['limit']} {row['unit']} | "
-                   f"{number(line['margin'])} | {spread} | {status} |")
+# ---- doc/crossings.md ---------------------------------------------------------------------
+
+def at_words(at):
+    vdd, temp = ([at[key]] if not isinstance(at[key], list) else at[key] for key in ("vdd", "temp"))
+    return f"{', '.join(f'{v:g}' for v in vdd)} V; {', '.join(f'{t:g}' for t in temp)} C"
+
+
+def point_words(entry):
+    point = entry["point"]
+    return ", ".join(f"{point[key]:g} {unit}" for key, unit in (("vdd", "V"), ("temp", "C")) if key in point)
+
+
+def table_lines(table):
+    out = ["| row | limit | worst | unit | where | least | greatest | status |", "|---|---|---|---|---|---|---|---|"]
+    out += [f"| {line['name']} | {line['Limit']} | {line['Worst']} | {line['Unit']} | {line['Where']} | "
+            f"{line['Least']} | {line['Greatest']} | {line['Status']} |" for line in table]
     return out
 
 
-def block_table(results):
-    """The drawn blocks' rows at each crossing (worst point), then hb_dist's printed figures."""
-    out = ["| block | row | crossing | supply (V) | temperature (C) | figure | limit | status |",
-           "|---|---|---|---|---|---|---|---|"]
-    lines = [(result, line) for result in results for line in result.get("rows", [])]
-    for result, line in sorted(lines, key=lambda pair: (pair[1]["status"] != "missed", pair[0]["block"],
-                                                         pair[1]["row"], pair[0]["crossing"])):
-        figure = "" if line["value"] is None else f"{line['value']:.4g} {line['unit']}, {line['netlist']}"
-        vdd = "" if line["vdd"] is None else f"{line['vdd']:g}"
-        temp = "" if line["temp"] is None else f"{line['temp']:g}"
-        status = line["status"] + (f" ({line['note']})" if line["note"] else "")
-        out.append(f"| {result['block']} | {line['row']} | {result['crossing']} | {vdd} | {temp} | {figure} | "
-                   f"{line['limit']} {line['unit']} | {status} |")
-    failed = [result for result in results if not result.get("rows") and result["error"]]
-    for result in failed:
-        out.append(f"| {result['block']} | | {result['crossing']} | | | | | failed: {result['error']} |")
-    plain = [result for result in results if result["block"] in BLOCK_DECKS]
-    if plain:
-        out += ["", "| crossing | deck | status | main figures |", "|---|---|---|---|"]
-        for result in sorted(plain, key=lambda item: (item["error"] is None, item["crossing"], item["block"])):
-            figures = ", ".join(f"{name} {value:.4g}" for name, value in result["figures"].items())
-            status = f"failed: {result['error']}" if result["error"] else "ran"
-            out.append(f"| {result['crossing']} | {result['deck']} | {status} | {figures} |")
+def run_words(record):
+    state = "clean" if not record["changed"] else (
+        f"with uncommitted changes to {', '.join(record['changed'])}, so no commit reproduces these figures")
+    return (f"Run: `make crossings` on commit {record['commit']} ({state}), started {record['started']}, "
+            f"`signoff run -j {record['jobs']}` on each configuration in turn, {record['seconds'] / 60:.1f} min "
+            "wall clock in all.")
+
+
+def config_lines(record, reports):
+    out = ["| configuration | run | verdict | checks that did not pass | wall clock (min) |", "|---|---|---|---|---|"]
+    for entry in record["configs"]:
+        report = reports[entry["name"]]
+        if isinstance(report, CrossingsError):
+            out.append(f"| {entry['file']} | {entry['name']} | no report: {report} | | {entry['seconds'] / 60:.1f} |")
+            continue
+        other = [f"{name} {status}" for name, status in report["checks"].items() if status not in ("pass", "n/a")]
+        out.append(f"| {entry['file']} | {entry['name']} | SIGNOFF {report['verdict']} | {', '.join(other)} | "
+                   f"{entry['seconds'] / 60:.1f} |")
     return out
 
 
-def document(judged, blocks, record):
-    misses = sum(line["status"] == "missed" for lines in judged.values() for line in lines)
-    left = sum(line["status"] == "not run" for lines in judged.values() for line in lines)
-    total = sum(len(lines) for lines in judged.values()) - left
-    out = ["<!-- Generated by tools/crossings.py (make crossings); edit the script, not this file. -->", "",
-           "# hopbias at the crossings of process with the passives' corners", "",
-           f"Run: `{record['command']}` on commit {record['commit']}{record['dirty']}, {record['date']}, "
-           f"{record['jobs']} signoff sim processes of one ngspice thread each, {record['wall_minutes']:.1f} min "
-           f"wall clock ({record['cpu_minutes']:.0f} min of simulation). Every figure is from ngspice with the "
-           "res_xhigh_po body TC restored; hb_core, hb_start, hb_sum and hb_pd simulate extracted from their "
-           "Magic layouts (capacitance only), hb_dist from its schematic, as in the sign-off."
-           + "".join(f" {', '.join(again['names'])} ran again with `python3 tools/crossings.py --again "
-                     f"{','.join(again['names'])}` on commit {again['commit']}{again['dirty']}, {again['date']}."
-                     for again in record.get("again", [])), "",
-           "## 1. Crossings", "",
-           "The kit's MOS corners ss, ff, sf and fs are each crossed with the passives (res and cap together) "
-           "at low, typical and high, which gives twelve crossings named PROCESS_rPASSIVES. The three locked "
-           "corners pair ss with res high and ff with res low only. The whole-circuit benches of the sign-off "
-           "run at every crossing through `signoff sim` at the points below, and each figure is read from the "
-           "spec/values.csv of its run.", "",
-           "| row | bench | points at each crossing |", "|---|---|---|"]
-    for row in ROWS:
-        at = row.get("sweep") or {key: [value] for key, value in row["fixed"].items()}
-        out.append(f"| {row['name']} | {row_bench(row)} | {', '.join(f'{v:g}' for v in at['vdd'])} V; "
-                   f"{', '.join(f'{t:g}' for t in at['temp'])} C |")
-    out += ["", f"Of {total} lines run, {misses} miss their limit or gave no value"
-            + (f", and {left} lines were not run" if left else "") + ". Each table lists every crossing "
-            "at the point of its least margin, the misses first. The margin is the distance inside the nearer "
-            "limit, negative where the limit is missed.", ""]
-    for number_, row in enumerate(ROWS, 1):
-        out += [f"## 2.{number_} {row['name']}", "", row["about"] + f", {limit_words(row)} {row['unit']}.", ""]
-        out += table_lines(row, judged[row["name"]]) + [""]
-    out += ["## 3. Block benches", "",
-            "Each drawn block's bench, the one of its analog configuration (signoff/hb_core.toml, hb_start.toml, "
-            "hb_sum.toml, hb_pd.toml), runs extracted at each crossing through `signoff sim`, its rows judged at "
-            "1.62 and 1.98 V and at 0 and 70 C (hb_sum's trim step at 27 C and 1.8 V, the point its row names). "
-            "hb_core's core_supply row is judged at typical only in its own configuration, since the budget it "
-            "divides is stated there; here it is shown against the same limit at every crossing. The first table "
-            "gives each row's worst point, the misses first. hb_dist, not drawn, runs its schematic bench "
-            "benches/blocks/hb_dist_out: its call of the kit library is replaced by the crossing's model files, "
-            "and it keeps its own supply and temperature, the slow-and-cold form (1.62 V, 0 C) for ss and sf and "
-            "the fast-and-hot form (1.98 V, 70 C) for ff and fs; it has no limits, so the second table says "
-            "whether it ran and lists its main printed figures.", ""]
-    out += block_table(blocks) if blocks else ["No block bench was run."]
-    out += ["", "## 4. Worst points", "",
-            "The trimmed mean's least and greatest values at each crossing lie at the points below. "
-            "They are the corners of signoff/crossings.toml (one where both lie at the same point), "
-            "which `tools/crossings.py --config` writes from these runs and CI runs whole.", "",
-            "| crossing | least (nA) | at | greatest (nA) | at |", "|---|---|---|---|---|"]
-    trim = next(row for row in ROWS if row["name"] == "cross_mean_trimmed")
+def crossing_lines(values, name, problems):
+    out = ["| crossing | least | at | greatest | at |", "|---|---|---|---|---|"]
     for crossing, _, _ in CROSSINGS:
         try:
-            values = read_values(TREE / WORK / "runs" / row_bench(trim) / crossing / "spec" / "values.csv")
-            (v1, t1, least), (v2, t2, greatest) = extremes(trim, values, crossing)
-            out.append(f"| {crossing} | {least:.2f} | {v1:g} V, {t1:g} C | {greatest:.2f} | {v2:g} V, {t2:g} C |")
+            least, greatest = extremes(values, name, crossing)
         except CrossingsError as error:
-            out.append(f"| {crossing} | | | | no value: {error} |")
-    out += ["", "## 5. Spread at 27 C and 1.8 V", "",
-            "The table below gives, at each crossing, the core's currents and the untrimmed output as the stab "
-            "bench reads them at its working point (27 C, 1.8 V, code 8), the resistance of one resistor "
-            "segment at that corner, and the code that the 27 C trim chose. doc/spread_budget.md accounts for "
-            "the spread.", ""]
-    out += spread_lines()
-    out += ["", "## 6. Notes", "",
-            "A point at which a bench gave no value counts as a miss, with signoff's reason beside it. "
-            "wake and startup run at the supply ends and at 0 and 70 C only, and func at 0, 27 and 70 C, to keep "
-            "the run near an hour; the trimmed mean takes the whole grid because its least value can lie between "
-            "the ends. The trim bench repeats its search at 27 C and 1.8 V for each point, as it does in the sign-off.", ""]
-    return "\n".join(out)
+            problems.append(str(error))
+            out.append(f"| {crossing} | no value | | | |")
+            continue
+        out.append(f"| {crossing} | {least['value']:.4g} {least['unit']} | {point_words(least)} | "
+                   f"{greatest['value']:.4g} {greatest['unit']} | {point_words(greatest)} |")
+    return out
 
 
-def spread_point(crossing):
-    """IP, IC, the code-8 output and the resistor segment at 27 C and 1.8 V, from the stab run's log."""
-    folder = TREE / WORK / "runs" / "stab" / crossing / "spec" / "stab"
-    log = folder / f"{crossing}_temp_27_vdd_1.8" / "post.log"
-    if not log.is_file():
-        raise CrossingsError(f"{shown(log)} is missing")
-    text = log.read_text(errors="replace")
-    figures = printed_figures(text)
-    segment = re.search(r"segment ([\d.]+) kohm", text)
-    if not segment or not all(name in figures for name in ("ip_na", "ic_na", "iout_na")):
-        raise CrossingsError(f"{shown(log)}: no IP, IC, output or segment")
-    return {"ip_na": figures["ip_na"], "ic_na": figures["ic_na"], "iout_na": figures["iout_na"],
-            "segment_kohm": float(segment[1])}
-
-
-def trim_code(crossing):
-    log = TREE / WORK / "runs" / "trim" / crossing / "sim.log"
-    codes = set(re.findall(r"code=(\d+)", log.read_text(errors="replace"))) if log.is_file() else set()
+def spread_point(folder, crossing):
+    """(segment, IP, IC, output, code) at 27 C and 1.8 V: the stab run's figures, the trim runs' code."""
+    log = Path(folder) / "spec" / "stab" / f"{crossing}_temp_27_vdd_1.8" / "post.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise CrossingsError(f"{log} is missing ({error})") from None
+    figures = printed(text)
+    segment = re.findall(r"segment ([\d.]+) kohm", text)
+    if len(segment) != 1 or any(len(figures.get(name, [])) != 1 for name in ("ip_na", "ic_na", "iout_na")):
+        raise CrossingsError(f"{log}: expected one IP, IC, output and segment")
+    codes = set()
+    for path in sorted((Path(folder) / "spec" / "trim").glob(f"{crossing}_temp_*/command.log")):
+        codes.update(printed(path.read_text(errors="replace")).get("code", []))
     if len(codes) != 1:
-        raise CrossingsError(f"{shown(log)}: expected one trim code, found {sorted(codes) or 'none'}")
-    return int(codes.pop())
+        raise CrossingsError(f"the trim runs at {crossing} printed {len(codes)} codes, expected one")
+    return (float(segment[0]), *(figures[name][0] for name in ("ip_na", "ic_na", "iout_na")), int(codes.pop()))
 
 
-def spread_lines():
+def spread_lines(folder, problems):
     out = ["| crossing | segment (kohm) | IP (nA) | IC (nA) | IC/IP | output at code 8 (nA) | trim code |",
            "|---|---|---|---|---|---|---|"]
     outputs = []
     for crossing, _, _ in CROSSINGS:
         try:
-            point = spread_point(crossing)
+            segment, ip, ic, iout, code = spread_point(folder, crossing)
         except CrossingsError as error:
-            out.append(f"| {crossing} | | | | | | no value: {error} |")
+            problems.append(str(error))
+            out.append(f"| {crossing} | no value | | | | | |")
             continue
-        try:
-            code = str(trim_code(crossing))
-        except CrossingsError as error:
-            code = f"no value: {error}"
-        outputs.append((point["iout_na"], crossing))
-        out.append(f"| {crossing} | {point['segment_kohm']:.1f} | {point['ip_na']:.2f} | {point['ic_na']:.2f} | "
-                   f"{point['ic_na'] / point['ip_na']:.3f} | {point['iout_na']:.2f} | {code} |")
-    if len(outputs) >= 2:
+        outputs.append((iout, crossing))
+        out.append(f"| {crossing} | {segment:.1f} | {ip:.2f} | {ic:.2f} | {ic / ip:.3f} | {iout:.2f} | {code} |")
+    if outputs:
         (low, low_at), (high, high_at) = min(outputs), max(outputs)
         out += ["", f"The untrimmed output spans {low:.2f} nA ({low_at}) to {high:.2f} nA ({high_at}), "
                 f"{high / low:.3f}:1, against the trim's reach of 42/27 = {42 / 27:.3f}:1 from code 0 to code 15."]
     return out
 
 
-# ---- runs --------------------------------------------------------------------------
-
-def git(*args):
-    done = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise CrossingsError(f"git {' '.join(args)}: {done.stderr.strip()}")
-    return done.stdout.strip()
-
-
-def git_state(rev=None):
-    """The commit simulated, and the uncommitted circuit files of the work tree when it is simulated."""
-    if rev:
-        return git("rev-parse", "--short", rev), " (an export of that commit)"
-    commit = git("rev-parse", "--short", "HEAD")
-    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no").splitlines()]
-    circuit = [name for name in changed if re.match(r"(xschem|spice|benches|tools|signoff)/", name)]
-    dirty = f" with uncommitted changes to {', '.join(circuit)}" if circuit else ""
-    return commit, dirty
-
-
-def export_tree(rev):
-    """The committed tree of REV in build/crossings/tree-COMMIT, its netlists built: a run that other edits cannot move."""
-    tree = ROOT / WORK / f"tree-{git('rev-parse', '--short', rev)}"
-    if tree.exists():
-        subprocess.run(["rm", "-rf", str(tree)], check=True)
-    tree.mkdir(parents=True)
-    archive = subprocess.run(["git", "archive", "--format=tar", git("rev-parse", rev)], cwd=ROOT,
-                             capture_output=True)
-    if archive.returncode != 0:
-        raise CrossingsError(f"git archive {rev}: {archive.stderr.decode(errors='replace').strip()}")
-    subprocess.run(["tar", "-x", "-C", str(tree)], input=archive.stdout, check=True)
-    built = subprocess.run(["make", "netlist"], cwd=tree, capture_output=True, text=True)
-    if built.returncode != 0:
-        raise CrossingsError(f"make netlist in the export of {rev} failed: {built.stderr.strip()[-400:]}")
-    return tree
-
-
-def sim_job(bench, crossing):
-    out = WORK / "runs" / bench / crossing
-    command = ["signoff", "sim", str(SWEEP_CONFIG), bench, "--corner", crossing, "-j", "1", "--out", str(out)]
-    started = time.monotonic()
-    done = subprocess.run(command, cwd=TREE, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (TREE / out).mkdir(parents=True, exist_ok=True)
-    (TREE / out / "sim.log").write_text(done.stdout + done.stderr)
-    return {"bench": bench, "crossing": crossing, "exit": done.returncode,
-            "seconds": round(time.monotonic() - started, 1)}
-
-
-def run_work(jobs, work):
-    """Runs ("sim", bench, crossing) and ("block", block, crossing) items, jobs at a time, with progress.
-
-    Returns (kind, result) pairs in the order they finished.
-    """
-    kinds = {name: (process, passive) for name, process, passive in CROSSINGS}
-    started, results = time.monotonic(), []
-
-    def one(item):
-        kind, what, crossing = item
-        if kind == "sim":
-            return kind, sim_job(what, crossing)
-        if what in BLOCK_CONFIGS:
-            return kind, run_block_config(crossing, what)
-        return kind, run_block(crossing, *kinds[crossing], what)
-
-    print(f"crossings: {len(work)} runs, {jobs} at a time, in {WORK}", flush=True)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for future in as_completed([pool.submit(one, item) for item in work]):
-            kind, result = future.result()
-            results.append((kind, result))
-            what = result.get("bench") or result.get("deck")
-            state = (f"exit {result['exit']}" if kind == "sim"
-                     else ("ran" if not result["error"] else f"failed: {result['error']}"))
-            print(f"[{len(results)}/{len(work)}] {what} at {result['crossing']}: {result['seconds']:.0f} s, {state} "
-                  f"({(time.monotonic() - started) / 60:.1f} min)", flush=True)
-    return results
-
-
-def run_all(jobs, crossings, benches, blocks, rev=None):
-    write_sweep_config()
-    write_block_configs()
-    work = [("sim", bench, crossing) for bench in BENCH_ORDER if bench in benches for crossing, _, _ in crossings]
-    work += [("block", block, crossing) for crossing, _, _ in crossings
-             for block in (*BLOCK_CONFIGS, *BLOCK_DECKS) if blocks]
-    started = time.monotonic()
-    results = run_work(jobs, work)
-    wall = time.monotonic() - started
-    commit, dirty = git_state(rev)
-    options = (f" --rev {rev}" if rev else "") + (" --no-blocks" if not blocks else "")
-    if tuple(benches) != BENCH_ORDER:
-        options += " --benches " + ",".join(benches)
-    command = f"python3 tools/crossings.py{options}" if options else "make crossings"
-    record = {"command": command, "commit": commit, "dirty": dirty, "tree": str(TREE.relative_to(ROOT)),
-              "benches": list(benches),
-              "date": datetime.date.today().isoformat(), "jobs": jobs, "wall_minutes": wall / 60,
-              "cpu_minutes": sum(result["seconds"] for _, result in results) / 60,
-              "sims": [result for kind, result in results if kind == "sim"],
-              "blocks": [result for kind, result in results if kind == "block"]}
-    (ROOT / RUN_RECORD).parent.mkdir(parents=True, exist_ok=True)
-    (ROOT / RUN_RECORD).write_text(json.dumps(record, indent=1))
-    print(f"crossings: {len(work)} runs in {wall / 60:.1f} min", flush=True)
-    return record
-
-
-def run_again(jobs, record, names):
-    """Some whole-circuit benches or block benches again at every crossing, into the last run's record."""
-    sims = [name for name in names if name in BENCH_ORDER]
-    blocks = [name for name in names if name in BLOCK_CONFIGS or name in BLOCK_DECKS]
-    unknown = set(names) - set(sims) - set(blocks)
-    if unknown:
-        raise CrossingsError(f"no bench or block named {', '.join(sorted(unknown))}")
-    if record["tree"] != ".":
-        raise CrossingsError("the last run simulated an export of a commit; rerun it whole")
-    write_sweep_config()
-    write_block_configs()
-    work = [("sim", bench, crossing) for bench in sims for crossing, _, _ in CROSSINGS]
-    work += [("block", block, crossing) for crossing, _, _ in CROSSINGS for block in blocks]
-    results = run_work(jobs, work)
-    commit, dirty = git_state()
-    record["sims"] = [sim for sim in record["sims"] if sim["bench"] not in sims]
-    record["sims"] += [result for kind, result in results if kind == "sim"]
-    record["blocks"] = [result for result in record["blocks"] if result["block"] not in blocks]
-    record["blocks"] += [result for kind, result in results if kind == "block"]
-    record["benches"] = [bench for bench in BENCH_ORDER if bench in record["benches"] or bench in sims]
-    record.setdefault("again", []).append({"names": names, "commit": commit, "dirty": dirty,
-                                           "date": datetime.date.today().isoformat()})
-    (ROOT / RUN_RECORD).write_text(json.dumps(record, indent=1))
-    print(f"crossings: {len(results)} runs again ({', '.join(names)})", flush=True)
-    return record
-
-
-def collect(record):
-    """Every row judged at every crossing, from the runs' values.csv files."""
-    judged = {row["name"]: [] for row in ROWS}
-    for row in ROWS:
-        bench = row_bench(row)
-        for crossing, _, _ in CROSSINGS:
-            path = TREE / WORK / "runs" / bench / crossing / "spec" / "values.csv"
-            if bench not in record.get("benches", BENCH_ORDER):
-                judged[row["name"]].append(
-                    {"row": row["name"], "crossing": crossing, "limit": limit_words(row), "unit": row["unit"],
-                     "status": "not run", "note": f"{bench} was left out of this run", "vdd": None, "temp": None,
-                     "value": None, "margin": None, "netlist": None})
-                continue
-            try:
-                values = read_values(path)
-                line = judge(row, crossing, values, row_points(row))
-                if line["status"] != "met" and line["measured"] < line["points"]:
-                    line["note"] += why_unmeasured(path.parents[1] / "sim.log", row["name"])
-            except CrossingsError as error:
-                line = {"row": row["name"], "crossing": crossing, "limit": limit_words(row), "unit": row["unit"],
-                        "status": "missed", "note": f"not measured: {error}", "vdd": None, "temp": None,
-                        "value": None, "margin": None, "netlist": None}
-            judged[row["name"]].append(line)
-    return judged
-
-
-def why_unmeasured(log, name):
-    """signoff's own reason for a row's missing values, from the run's printed summary."""
+def run_table(entry, report, root, problems):
+    """A configuration's rows as signoff's spec table gives them, or the reason there is none."""
     try:
-        text = Path(log).read_text(errors="replace")
-    except OSError:
-        return ""
-    match = re.search(rf"(?m)^row {re.escape(name)}, not measured: .*?(Error: [^;\n]*|$)", text)
-    return f"; {match[1].strip()}" if match and match[1] else ""
+        if isinstance(report, CrossingsError):
+            raise report
+        return table_lines(read_table(root / SIGNOFF_DIR / entry["name"], load_config(Path(entry["file"]), root)["spec"]))
+    except CrossingsError as error:
+        problems.append(str(error))
+        return [f"No table: {error}"]
 
 
-def read_record():
-    path = ROOT / RUN_RECORD
-    if not path.is_file():
-        raise CrossingsError(f"{RUN_RECORD} is missing: run the crossings first")
-    return json.loads(path.read_text())
+def document(record, root=ROOT):
+    """doc/crossings.md and the problems met, from the run record and the runs' report.json and spec tables."""
+    problems, reports = [], {}
+    for entry in record["configs"]:
+        try:
+            reports[entry["name"]] = read_report(root / SIGNOFF_DIR / entry["name"])
+        except CrossingsError as error:
+            problems.append(str(error))
+            reports[entry["name"]] = error
+    configs = {entry["name"]: entry for entry in record["configs"]}
+    out = ["<!-- Generated by tools/crossings.py (make crossings) from the reports of `signoff run`; "
+           "edit the script, not this file. -->", "",
+           "# hopbias at the crossings of process with the passives' corners", "", run_words(record), "",
+           "## 1. Configurations", "",
+           "The kit's MOS corners ss, ff, sf and fs are each crossed with the passives (res and cap together) "
+           "low, typical and high, which gives twelve corners named PROCESS_rPASSIVES; the three locked corners "
+           "pair ss with res high and ff with res low only. Each configuration below holds the twelve and is "
+           "judged whole by `signoff run`. tools/crossings.py types them out from the macro's and the drawn "
+           "blocks' own configurations (signoff/hopbias.toml, signoff/hb_*.toml): the same cells, benches and "
+           "simulator settings, and rows with the limits of the rows they copy. Verdicts, limits, worst points "
+           "and statuses below are copied from each run's report.json and spec tables in build/signoff/RUN, "
+           "and every figure is from ngspice with hb_core, hb_start, hb_sum and hb_pd extracted from their "
+           "layouts and hb_dist from its schematic, as in the sign-off; signoff words such a run \"on the "
+           "schematic\", since one cell has no layout. The table gives each configuration's verdict and wall "
+           "clock.", ""]
+    out += config_lines(record, reports)
+    out += ["", "The macro's rows are rows of its sign-off, judged at every crossing at the points below, the "
+            "trim code chosen at 27 C and 1.8 V as in the sign-off.", "",
+            "| row | row of the sign-off | points at each crossing |", "|---|---|---|"]
+    out += [f"| {name} | {source} | {at_words(at)} |" for name, source, at in ROWS]
+    out += ["", "Each drawn block's rows are judged at 1.62 and 1.98 V and at 0 and 70 C at typical and at every "
+            "crossing, since kind analog needs a typical corner. A row that names its own point keeps it; a row "
+            "that the block's own configuration judges at some corners only stays so, and a stretch copy of it "
+            "(NAME_crossings) is printed at every crossing and gates nothing.", "",
+            "## 2. The macro's rows", ""]
+    macro = configs["crossings_macro"]
+    folder = root / SIGNOFF_DIR / "crossings_macro"
+    values = None
+    out += ["The table of the run crossings_macro gives each row's worst point over the twelve crossings and "
+            "all its points, with its least and greatest values.", ""]
+    out += run_table(macro, reports["crossings_macro"], root, problems)
+    if not isinstance(reports["crossings_macro"], CrossingsError) and reports["crossings_macro"]["notes"]:
+        out += ["", "The run's notes on its rows: " + "; ".join(reports["crossings_macro"]["notes"]) + "."]
+    out += ["", "## 3. Each crossing", "",
+            "Each table gives a row's least and greatest values at each crossing and the points where they lie, "
+            "from the run's spec/values.csv; each row's status is the one of section 2. signoff/crossings.toml, "
+            "which CI runs, takes each crossing at the points of its trimmed mean's least and greatest values "
+            "(section 3.1), and tools/crossings.py writes it from this run.", ""]
+    try:
+        values = read_values(folder / "spec" / "values.csv")
+        for number, (name, _, _) in enumerate(ROWS, 1):
+            out += [f"### 3.{number} {name}", ""] + crossing_lines(values, name, problems) + [""]
+    except CrossingsError as error:
+        problems.append(str(error))
+        out += [f"No values: {error}", ""]
+    out += ["## 4. The drawn blocks", ""]
+    for block in DRAWN:
+        entry = configs[f"crossings_{block}"]
+        report = reports[entry["name"]]
+        if not isinstance(report, CrossingsError):
+            checks = ", ".join(f"{name} {status}" for name, status in report["checks"].items() if status != "n/a")
+            out += [f"{block} ({entry['file']}, run {entry['name']}): SIGNOFF {report['verdict']}; {checks}.", ""]
+        out += run_table(entry, report, root, problems) + [""]
+    out += ["## 5. Spread at 27 C and 1.8 V", "",
+            "The table gives, at each crossing, the core's currents and the untrimmed output as the stab bench "
+            "prints them at its working point (27 C, 1.8 V, code 8), the resistance of one resistor segment that "
+            "it prints beside them, and the code that the trim bench chose at 27 C and 1.8 V. "
+            "doc/spread_budget.md accounts for the spread.", ""]
+    out += spread_lines(folder, problems)
+    return "\n".join(out).rstrip() + "\n", problems
 
 
-# ---- signoff/crossings.toml ----------------------------------------------------------
-
-PROJECT_TITLE = "crossings.toml  process against passives, at each worst point"
-
+# ---- signoff/crossings.toml ------------------------------------------------------------------
 
 def point_name(crossing, vdd, temp):
     return f"{crossing}_{f'{vdd:g}'.replace('.', 'v')}_{temp:g}c"
 
 
-def worst_corners(values_by_crossing):
-    """(crossing, corner) at the least and the greatest trimmed mean of each crossing.
+def worst_corners(values):
+    """Each crossing at the points of its trimmed mean's least and greatest values (one where they meet).
 
-    The point of least margin comes first; where both extremes lie at one point, one corner.
+    Returns the corners and the names of those at the least values.
     """
-    row = next(row for row in ROWS if row["name"] == "cross_mean_trimmed")
-    corners = []
+    corners, least = [], []
     for crossing, process, passive in CROSSINGS:
-        points = []
-        ends = extremes(row, values_by_crossing[crossing], crossing)
-        for vdd, temp, _ in sorted(ends, key=lambda end: margin(row, end[2])):
-            if (vdd, temp) not in points:
-                points.append((vdd, temp))
-        for vdd, temp in points:
+        seen = []
+        for entry in extremes(values, "cross_mean_trimmed", crossing):
+            vdd, temp = entry["point"]["vdd"], entry["point"]["temp"]
             temp = int(temp) if temp == int(temp) else temp
-            corners.append((crossing, corner_entry(point_name(crossing, vdd, temp), process, passive, vdd, temp)))
-    return corners
+            if (vdd, temp) not in seen:
+                seen.append((vdd, temp))
+                corners.append(corner_entry(point_name(crossing, vdd, temp), process, passive, vdd, temp))
+        least.append(point_name(crossing, *seen[0]))
+    return corners, least
 
 
-def project_rows(corners):
-    worst = {}
-    for crossing, corner in corners:
-        worst.setdefault(crossing, corner["name"])
-    rows = []
-    for row in ROWS:
-        entry = {key: row[key] for key in ("name", "figure", "min", "max", "unit") if key in row}
-        if "fixed" in row:
-            entry["at"] = row["fixed"]
-            entry["corners"] = list(worst.values())
-            entry["reason"] = ("the specification states trim reach and step at 27 C and 1.8 V, so one "
-                               "corner of each crossing suffices")
-        elif row["name"] != "cross_mean_trimmed":
-            entry["corners"] = list(worst.values())
-            entry["reason"] = ("each crossing at the trimmed mean's point of least margin; its second "
-                               "corner, the other extreme, serves cross_mean_trimmed alone")
-        entry["about"] = row["about"]
-        rows.append(entry)
-    return rows
+def project_text(values, commit, root=ROOT):
+    """signoff/crossings.toml: the macro's crossing rows at the worst corners, each at the corner's own point.
+
+    The trimmed mean runs at every corner; the other rows at each crossing's least trimmed mean.
+    """
+    config, benches = copied_parts(SOURCE_CONFIG, root=root)
+    corners, least = worst_corners(values)
+
+    def points(name, at):
+        if name == "cross_mean_trimmed":
+            return {}
+        if not isinstance(at["vdd"], list):
+            return {"at": at, "corners": least, "reason": "the specification states trim reach and step at 27 C "
+                    "and 1.8 V, so one corner of each crossing suffices"}
+        return {"corners": least, "reason": "each crossing at the point of its trimmed mean's least value; the "
+                "point of its greatest value serves cross_mean_trimmed alone"}
+
+    return config_text(PROJECT_CONFIG, None, "process against passives, at each worst point", SOURCE_CONFIG,
+                       config, benches, corners, crossing_rows(config, SOURCE_CONFIG, points),
+                       origin=f"corners from the run of {CONFIG_DIR / 'macro.toml'} on commit {commit}, "
+                              "doc/crossings.md; `make crossings` writes it again")
 
 
-def write_project_config():
-    trim = next(row for row in ROWS if row["name"] == "cross_mean_trimmed")
-    values = {crossing: read_values(TREE / WORK / "runs" / row_bench(trim) / crossing / "spec" / "values.csv")
-              for crossing, _, _ in CROSSINGS}
-    corners = worst_corners(values)
-    text = config_text(PROJECT_TITLE, [corner for _, corner in corners], project_rows(corners))
-    (ROOT / PROJECT_CONFIG).write_text(text)
-    return [corner for _, corner in corners]
+# ---- entry -----------------------------------------------------------------------------------
 
+def write_outputs(record, root=ROOT):
+    """doc/crossings.md, and signoff/crossings.toml when every table was read; returns the problems met."""
+    text, problems = document(record, root)
+    (root / DOC).write_text(text)
+    print(f"crossings: wrote {DOC}")
+    if problems:
+        print(f"crossings: {PROJECT_CONFIG} left as it was, since the tables were not whole")
+        return problems
+    values = read_values(root / SIGNOFF_DIR / "crossings_macro" / "spec" / "values.csv")
+    (root / PROJECT_CONFIG).write_text(project_text(values, record["commit"], root))
+    print(f"crossings: wrote {PROJECT_CONFIG}")
+    return problems
 
-# ---- entry ---------------------------------------------------------------------------
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="crossings.py", description="process against passives corners")
-    parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"signoff sim processes at a time (1 to {MAX_JOBS})")
-    parser.add_argument("--table", action="store_true", help="rewrite doc/crossings.md from the last runs")
-    parser.add_argument("--config", action="store_true", help="write signoff/crossings.toml from the last runs")
-    parser.add_argument("--no-blocks", action="store_true", help="leave the block benches out")
-    parser.add_argument("--again", help="run these whole-circuit benches or blocks again (commas), into the last run's record")
-    parser.add_argument("--benches", default=",".join(BENCH_ORDER),
-                        help="whole-circuit benches to run, with commas; the rows of the others say 'not run'")
-    parser.add_argument("--rev", help="simulate this commit, exported into build/crossings/tree-COMMIT, not the work tree")
+    parser = argparse.ArgumentParser(prog="crossings.py", description="crossing configurations and their runs")
+    parser.add_argument("action", choices=("configs", "run", "table"))
+    parser.add_argument("-j", "--jobs", type=int, default=MAX_JOBS, help=f"processes of each run (1 to {MAX_JOBS})")
+    parser.add_argument("--dirty", action="store_true", help="run a tree with uncommitted changes")
     args = parser.parse_args(argv[1:])
-    global TREE
-    benches = tuple(bench for bench in BENCH_ORDER if bench in args.benches.split(","))
-    if set(args.benches.split(",")) - set(BENCH_ORDER) or not benches:
-        print(f"Error: --benches takes some of {','.join(BENCH_ORDER)}", file=sys.stderr)
-        return 2
     if not 1 <= args.jobs <= MAX_JOBS:
-        print(f"Error: --jobs must lie in 1 to {MAX_JOBS}", file=sys.stderr)
-        return 2
+        parser.error(f"--jobs must lie in 1 to {MAX_JOBS}")
     try:
-        if args.table or args.config or args.again:
-            record = read_record()
-            TREE = ROOT / record["tree"]
-        if args.config:
-            for corner in write_project_config():
-                print(f"corner {corner['name']}: {corner['vdd']} V, {corner['temp']} C")
-            print(f"wrote {PROJECT_CONFIG}")
+        if args.action == "configs":
+            for path in write_configs():
+                print(f"crossings: wrote {path}")
             return 0
-        if args.again:
+        if args.action == "run":
+            record = run_all(args.jobs, args.dirty)
+        else:
             record = read_record()
-            TREE = ROOT / record["tree"]
-            record = run_again(args.jobs, record, args.again.split(","))
-        elif not args.table:
-            TREE = export_tree(args.rev) if args.rev else ROOT
-            record = run_all(args.jobs, CROSSINGS, benches, not args.no_blocks, args.rev)
-        judged = collect(record)
-        (ROOT / DOC).write_text(document(judged, record["blocks"], record))
-        print(f"wrote {DOC}")
+        problems = write_outputs(record)
     except CrossingsError as error:
         print(f"Error: crossings: {error}", file=sys.stderr)
         return 1
-    misses = [line for lines in judged.values() for line in lines if line["status"] != "met"]
-    misses += [result for result in record["blocks"] if result["error"]]
-    print(f"crossings: {len(misses)} lines missed or gave no value")
-    return 1 if misses else 0
+    for problem in problems:
+        print(f"Error: crossings: {problem}", file=sys.stderr)
+    failed = [entry["name"] for entry in record["configs"] if entry["exit"] != 0]
+    if failed:
+        print(f"crossings: signoff run exited non-zero on {', '.join(failed)}", file=sys.stderr)
+    return 1 if failed or problems else 0
 
 
 if __name__ == "__main__":
