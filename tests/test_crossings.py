@@ -2,6 +2,7 @@
 # test_crossings.py  crossing configurations and reading signoff's reports
 # ---------------------------------------------------------------------------
 import json
+import os
 import shutil
 import subprocess
 import sys
@@ -456,3 +457,20 @@ def test_read_record_known_missing_or_garbled(tmp_path):
         (tmp_path / crossings.RUN_RECORD).write_text(json.dumps(garbled))
         with pytest.raises(CrossingsError):
             crossings.read_record(tmp_path)
+
+
+def test_run_calls_signoff_run_on_each_configuration(tmp_path, monkeypatch):
+    root = git_tree(tmp_path / "tree")
+    stub = tmp_path / "bin" / "signoff"
+    stub.parent.mkdir()
+    stub.write_text('#!/bin/sh\necho "$@" >> "$CALLS"\necho "SIGNOFF PASS $2"\n'
+                    'case "$2" in *macro*) exit 1 ;; esac\n')
+    stub.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stub.parent}:{os.environ['PATH']}")
+    monkeypatch.setenv("CALLS", str(tmp_path / "calls.txt"))
+    run = crossings.run_all(3, root=root)
+    files = list(crossings.config_names(root))
+    assert (tmp_path / "calls.txt").read_text().splitlines() == [f"run {path} -j 3" for path in files]
+    assert [entry["exit"] for entry in run["configs"]] == [1, 0, 0, 0, 0]
+    assert run["changed"] == [] and run["jobs"] == 3
+    assert crossings.read_record(root) == run

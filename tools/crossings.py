@@ -200,7 +200,7 @@ def block_text(block, root=ROOT):
     """A drawn block's configuration at the crossings: its rows at both supply ends and 0 and 70 C.
 
     A row with a point of its own keeps it. A row that its configuration judges at some corners
-    only is printed at the crossings and gates nothing (stretch).
+    only stays so, and a stretch copy of it, NAME_crossings, is printed at every corner.
     """
     source = Path(f"signoff/{block}.toml")
     path = CONFIG_DIR / f"{block}.toml"
