@@ -48,15 +48,15 @@ N 540 -300 520 -300 {}
 N 520 -300 520 300 {}
 N 520 300 540 300 {}
 N 580 0 680 0 {}
-C {lab_pin.sym} 680 0 0 1 {name=l2 lab=PDD}
-T {PDD driver,
+C {lab_pin.sym} 680 0 0 1 {name=l2 lab=PDF}
+T {PDF driver,
 L=1} 600 -270 0 0 0.2 0.2 {}
 T {rail switches, on in power-down} 820 -500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 850 -300 0 0 {name=MS1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 870 -400 870 -330 {}
 N 870 -330 870 -300 {}
 N 790 -300 830 -300 {}
-C {lab_pin.sym} 790 -300 0 0 {name=l3 lab=PDB}
+C {lab_pin.sym} 790 -300 0 0 {name=l3 lab=PDRB}
 N 870 -270 870 -200 {}
 C {lab_pin.sym} 870 -200 0 1 {name=l4 lab=VBPP}
 T {VBPP to VDD in PD} 890 -250 0 0 0.2 0.2 {}
@@ -64,7 +64,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MS2 L=1 W=1 nf=1 mult=1 ad="'
 N 1120 -400 1120 -330 {}
 N 1120 -330 1120 -300 {}
 N 1040 -300 1080 -300 {}
-C {lab_pin.sym} 1040 -300 0 0 {name=l5 lab=PDB}
+C {lab_pin.sym} 1040 -300 0 0 {name=l5 lab=PDRB}
 N 1120 -270 1120 -200 {}
 C {lab_pin.sym} 1120 -200 0 1 {name=l6 lab=VBPC}
 T {VBPC to VDD in PD} 1140 -250 0 0 0.2 0.2 {}
@@ -110,16 +110,14 @@ C {lab_pin.sym} 1900 -250 0 0 {name=l16 lab=TR1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1900 -210 0 0 {name=R2 L=215 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 1900 -180 1900 -160 {}
 C {lab_pin.sym} 1900 -170 0 0 {name=l17 lab=TR2}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1900 -130 0 0 {name=R3 L=215 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 1900 -100 1900 -80 {}
-C {lab_pin.sym} 1900 -90 0 0 {name=l18 lab=TR3}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1900 -50 0 0 {name=R4 L=215 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1900 -90 0 0 {name=l18 lab=TR2}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1900 -50 0 0 {name=R3 L=215 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 1880 -290 1820 -290 {}
 N 1880 -210 1820 -210 {}
-N 1880 -130 1820 -130 {}
 N 1880 -50 1820 -50 {}
 N 1820 -290 1820 400 {}
-T {timing R, 4 in series,
+T {timing R, 3 in series,
 fed from PDB: no PD current} 2040 -190 0 0 0.2 0.2 {}
 N 1900 -20 1900 60 {}
 N 1900 60 2540 60 {}
@@ -129,10 +127,10 @@ N 2030 200 2000 200 {}
 N 2000 200 2000 60 {}
 N 2070 170 2070 400 {}
 T {timing MOS capacitor} 2090 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=MR L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=MR L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2320 170 2320 60 {}
 N 2240 200 2280 200 {}
-C {lab_pin.sym} 2240 200 0 0 {name=l20 lab=PDD}
+C {lab_pin.sym} 2240 200 0 0 {name=l20 lab=PDF}
 N 2320 230 2320 400 {}
 N 2320 200 2320 230 {}
 T {strong reset from PD:
@@ -154,8 +152,6 @@ C {lab_pin.sym} 2700 160 0 1 {name=l23 lab=VSS}
 N 2620 190 2620 270 {}
 C {lab_pin.sym} 2620 250 0 0 {name=l24 lab=TN}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MT1 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 2620 330 2620 400 {}
-N 2620 300 2620 330 {}
 N 2580 -300 2540 -300 {}
 N 2580 -160 2540 -160 {}
 N 2580 160 2540 160 {}
@@ -415,3 +411,79 @@ C {lab_pin.sym} 3000 950 0 1 {name=l85 lab=VDD}
 T {kick switch} 2940 990 0 0 0.2 0.2 {}
 N 2920 980 2920 1060 {}
 C {lab_pin.sym} 2920 1060 0 1 {name=l86 lab=VBPC}
+N 2620 300 2700 300 {}
+C {lab_pin.sym} 2700 300 0 1 {name=l701 lab=VSS}
+N 2620 330 2620 350 {}
+C {lab_pin.sym} 2620 350 0 0 {name=l702 lab=TSN}
+N 3700 -400 4500 -400 {}
+C {lab_pin.sym} 3700 -400 0 0 {name=l703 lab=VDD}
+N 3700 400 4500 400 {}
+C {lab_pin.sym} 3700 400 0 0 {name=l704 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3760 250 0 0 {name=MTSN L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3780 220 3780 200 {}
+C {lab_pin.sym} 3780 200 0 1 {name=l705 lab=TSN}
+N 3780 280 3780 400 {}
+N 3740 250 3720 250 {}
+C {lab_pin.sym} 3720 250 0 0 {name=l706 lab=VDD}
+N 3780 250 3820 250 {}
+C {lab_pin.sym} 3820 250 0 1 {name=l707 lab=VSS}
+T {Schmitt starved: about 2 uA at most while T ramps} 3800 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3900 -200 0 0 {name=RDL L=215 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+N 3900 -230 3900 -260 {}
+C {lab_pin.sym} 3900 -260 0 1 {name=l708 lab=PDF}
+N 3880 -200 3860 -200 {}
+C {lab_pin.sym} 3860 -200 0 0 {name=l709 lab=VSS}
+N 3900 -170 3900 -70 {}
+N 3900 -70 3920 -70 {}
+C {lab_pin.sym} 3900 -120 0 0 {name=l710 lab=PDX}
+C {sky130_fd_pr/nfet_01v8.sym} 3940 -70 0 0 {name=MCX L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3960 -100 3960 400 {}
+T {rail PD asserted about 0.1 us after PD, released at once:} 3620 -340 0 0 0.2 0.2 {}
+T {a PD pulse too short to reset the timer never reaches the rails} 3620 -315 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 -300 0 0 {name=MRA1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4220 -300 0 0 {name=MRA2 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 100 0 0 {name=MRN1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 220 0 0 {name=MRN2 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 4120 -330 4120 -400 {}
+N 4240 -330 4240 -400 {}
+N 4120 -270 4120 0 {}
+N 4240 -270 4240 0 {}
+N 4120 0 4240 0 {}
+N 4120 0 4120 70 {}
+N 4120 130 4120 190 {}
+C {lab_pin.sym} 4120 160 0 1 {name=l712 lab=RN}
+N 4120 250 4120 400 {}
+N 4120 -300 4160 -300 {}
+C {lab_pin.sym} 4160 -300 0 1 {name=l713 lab=VDD}
+N 4240 -300 4280 -300 {}
+C {lab_pin.sym} 4280 -300 0 1 {name=l714 lab=VDD}
+N 4120 100 4160 100 {}
+C {lab_pin.sym} 4160 100 0 1 {name=l715 lab=VSS}
+N 4120 220 4160 220 {}
+C {lab_pin.sym} 4160 220 0 1 {name=l716 lab=VSS}
+N 4080 -300 4040 -300 {}
+C {lab_pin.sym} 4040 -300 0 0 {name=l717 lab=PDF}
+N 4080 100 4040 100 {}
+C {lab_pin.sym} 4040 100 0 0 {name=l718 lab=PDF}
+N 4200 -300 4200 -240 {}
+N 4200 -240 4000 -240 {}
+N 4000 -240 4000 220 {}
+N 4000 220 4080 220 {}
+C {lab_pin.sym} 4000 -100 0 0 {name=l719 lab=PDX}
+C {lab_pin.sym} 4240 -30 0 1 {name=l720 lab=PDRB}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -300 0 0 {name=MRIP L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 300 0 0 {name=MRIN L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 4420 -330 4420 -400 {}
+N 4420 330 4420 400 {}
+N 4420 -270 4420 270 {}
+N 4420 -300 4460 -300 {}
+C {lab_pin.sym} 4460 -300 0 1 {name=l721 lab=VDD}
+N 4420 300 4460 300 {}
+C {lab_pin.sym} 4460 300 0 1 {name=l722 lab=VSS}
+N 4380 -300 4360 -300 {}
+N 4360 -300 4360 300 {}
+N 4360 300 4380 300 {}
+N 4240 0 4360 0 {}
+N 4420 0 4480 0 {}
+C {lab_pin.sym} 4480 0 0 1 {name=l723 lab=PDD}
+T {rail PD driver} 4300 340 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {hb_start.sch  start-up: sense, release logic and injector on VBPP} 40 -780 0 0 0.4 0.4 {}
-T {Injects on VBPP while S is high; an MN1 copy on VBNP (MNS) pulls S low once MP1 really drives MN1} 40 -720 0 0 0.25 0.25 {}
+T {Injects on VBPP while S is high, through MNG until VBPP reaches its working level (MPD over the RD reference); an MN1 copy on VBNP (MNS) pulls S low once MP1 really drives MN1} 40 -720 0 0 0.25 0.25 {}
 T {S pull-up: MPA (VBPP copy, IP/16) is the designed current when running; MPF is an always-on fallback,} 40 -690 0 0 0.25 0.25 {}
 T {mirrored from a PDB-gated diode stack (MPR over MNR1 to MNR3): it only has to beat the sense copy's zero-state leakage} 40 -660 0 0 0.25 0.25 {}
 T {MCU couples S up with a VDD ramp; in power-down MPPD holds S at inject and MNIP, MNR4 cut all paths} 40 -630 0 0 0.25 0.25 {}
@@ -144,14 +144,100 @@ N 2000 -100 2040 -100 {}
 C {lab_pin.sym} 2000 -100 0 0 {name=l18 lab=INJ}
 N 2080 -100 2160 -100 {}
 C {lab_pin.sym} 2160 -100 0 1 {name=l19 lab=VSS}
-N 2080 -130 2080 -250 {}
+N 2080 -130 2080 -160 {}
+C {lab_pin.sym} 2080 -145 0 0 {name=l699 lab=NG}
+N 2080 -220 2080 -250 {}
 N 2080 -250 2260 -250 {}
 N 2080 -70 2080 0 {}
 C {lab_pin.sym} 2080 -35 0 0 {name=l20 lab=NI}
-T {injector, some uA} 2100 -160 0 0 0.2 0.2 {}
+T {injector switch} 2100 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2060 30 0 0 {name=MNIP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2000 30 2040 30 {}
 C {lab_pin.sym} 2000 30 0 0 {name=l21 lab=PDB}
 N 2080 60 2080 300 {}
 N 2080 30 2080 60 {}
 T {blocked in power-down} 2100 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 -190 0 0 {name=MNG L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2040 -190 2000 -190 {}
+C {lab_pin.sym} 2000 -190 0 0 {name=l601 lab=G}
+N 2080 -190 2160 -190 {}
+C {lab_pin.sym} 2160 -190 0 1 {name=l602 lab=VSS}
+T {clamp: off once VBPP is down to its working level} 2100 -215 0 0 0.2 0.2 {}
+N 2380 -400 2860 -400 {}
+C {lab_pin.sym} 2380 -400 0 0 {name=l603 lab=VDD}
+N 2380 300 2860 300 {}
+C {lab_pin.sym} 2380 300 0 0 {name=l604 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2420 -320 0 0 {name=MPD[1..4] L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2440 -350 2440 -400 {}
+N 2400 -320 2360 -320 {}
+C {lab_pin.sym} 2360 -320 0 0 {name=l605 lab=VBPP}
+N 2440 -320 2480 -320 {}
+C {lab_pin.sym} 2480 -320 0 1 {name=l606 lab=VDD}
+N 2440 -290 2440 -250 {}
+C {lab_pin.sym} 2440 -270 0 0 {name=l607 lab=D}
+T {VBPP detector: 4 x W20 L2 carries the reference} 2500 -370 0 0 0.2 0.2 {}
+T {(about 90 nA) at the working VSG of the core units} 2500 -345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2440 -220 0 0 {name=RD1 L=215 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+N 2420 -220 2400 -220 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2440 -140 0 0 {name=RD2 L=215 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+N 2420 -140 2400 -140 {}
+N 2440 -190 2440 -170 {}
+C {lab_pin.sym} 2440 -180 0 0 {name=l608 lab=DR1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2440 -60 0 0 {name=RD3 L=215 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+N 2420 -60 2400 -60 {}
+N 2440 -110 2440 -90 {}
+C {lab_pin.sym} 2440 -100 0 0 {name=l609 lab=DR2}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2440 20 0 0 {name=RD4 L=215 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+N 2420 20 2400 20 {}
+N 2440 -30 2440 -10 {}
+C {lab_pin.sym} 2440 -20 0 0 {name=l610 lab=DR3}
+N 2400 -220 2400 300 {}
+N 2440 50 2440 80 {}
+C {lab_pin.sym} 2440 65 0 0 {name=l611 lab=DR4}
+N 2440 80 2600 80 {}
+N 2600 80 2600 50 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2600 20 0 0 {name=RD5 L=215 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+N 2580 20 2560 20 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2600 -60 0 0 {name=RD6 L=215 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+N 2580 -60 2560 -60 {}
+N 2600 -30 2600 -10 {}
+C {lab_pin.sym} 2600 -20 0 1 {name=l612 lab=DR5}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2600 -140 0 0 {name=RD7 L=215 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+N 2580 -140 2560 -140 {}
+N 2600 -110 2600 -90 {}
+C {lab_pin.sym} 2600 -100 0 1 {name=l613 lab=DR6}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2600 -220 0 0 {name=RD8 L=215 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+N 2580 -220 2560 -220 {}
+N 2600 -190 2600 -170 {}
+C {lab_pin.sym} 2600 -180 0 1 {name=l614 lab=DR7}
+N 2560 -220 2560 300 {}
+T {reference: 8 x 215 um, about 10 Mohm} 2460 110 0 0 0.2 0.2 {}
+N 2600 -250 2600 -270 {}
+C {lab_pin.sym} 2600 -260 0 1 {name=l615 lab=DR8}
+C {sky130_fd_pr/nfet_01v8.sym} 2680 -300 0 0 {name=MNRS L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2700 -330 2700 -350 {}
+C {lab_pin.sym} 2700 -350 0 1 {name=l616 lab=DR8}
+N 2660 -300 2640 -300 {}
+C {lab_pin.sym} 2640 -300 0 0 {name=l617 lab=INJ}
+N 2700 -270 2700 -250 {}
+C {lab_pin.sym} 2700 -250 0 1 {name=l618 lab=VSS}
+N 2700 -300 2740 -300 {}
+C {lab_pin.sym} 2740 -300 0 1 {name=l619 lab=VSS}
+T {reference cut once released} 2720 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2780 -120 0 0 {name=MGP L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 0 0 0 {name=MGN L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2800 -150 2800 -400 {}
+N 2800 30 2800 300 {}
+N 2800 -90 2800 -30 {}
+N 2760 -120 2740 -120 {}
+N 2740 -120 2740 0 {}
+N 2740 0 2760 0 {}
+N 2740 -60 2700 -60 {}
+C {lab_pin.sym} 2700 -60 0 0 {name=l620 lab=D}
+N 2800 -60 2860 -60 {}
+C {lab_pin.sym} 2860 -60 0 1 {name=l621 lab=G}
+N 2800 -120 2840 -120 {}
+C {lab_pin.sym} 2840 -120 0 1 {name=l622 lab=VDD}
+N 2800 0 2840 0 {}
+C {lab_pin.sym} 2840 0 0 1 {name=l623 lab=VSS}
+T {L 4: draws only while injecting} 2820 60 0 0 0.2 0.2 {}
