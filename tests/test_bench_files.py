@@ -54,6 +54,11 @@ def figures(lines):
     return found
 
 
+def wake_figures(lines):
+    """The overshoot and charge lines of a wake bench, each once."""
+    return figures([line for line in lines if line.startswith(("overshoot = ", "charge_pc = "))])
+
+
 def comments(lines, start):
     return [line for line in lines if line.startswith(start)]
 
@@ -107,14 +112,30 @@ def wake_outputs(time):
     return outputs
 
 
+# Supply pin: 400 nA steady in the reference; after the first release a wake
+# surge of 2 uA decaying with 5 us, so 2 uA x 5 us x (1 - e^-10) = 9.99955 pC
+# in the first 50 us. A slower surge before the release must not count.
+STEADY, SURGE, SURGE_TAU = 400e-9, 2e-6, 5.0
+CHARGE_PC = 1e12 * SURGE * SURGE_TAU * 1e-6 * (1 - math.exp(-50 / SURGE_TAU))
+
+
+def supply_current(time):
+    t_us = 1e6 * time
+    after = np.clip(t_us - RELEASES[0], 0, None)
+    surge = np.where(t_us >= RELEASES[0], SURGE * np.exp(-after / SURGE_TAU), 5 * SURGE)
+    return -(STEADY + surge)
+
+
 def write_wake(folder, pd_scale=1.0):
     working_state(folder)
     ref_time = np.arange(0, 300.0001, 0.5) * 1e-6
-    wrdata(folder / "wake_ref.txt", {"time": ref_time, **reference_outputs(ref_time, 50e-6)})
+    wrdata(folder / "wake_ref.txt", {"time": ref_time, "i(vdd)": np.full_like(ref_time, -STEADY),
+                                     **reference_outputs(ref_time, 50e-6)})
     time = wake_time_grid()
     corners = np.array(PD_CORNERS)
     pd = pd_scale * np.interp(1e6 * time, corners[:, 0], corners[:, 1])
-    wrdata(folder / "wake.txt", {"time": time, "v(pd)": pd, "v(vdd)": np.full_like(time, VDD), **wake_outputs(time)})
+    wrdata(folder / "wake.txt", {"time": time, "v(pd)": pd, "v(vdd)": np.full_like(time, VDD),
+                                 "i(vdd)": supply_current(time), **wake_outputs(time)})
 
 
 def wake_cases(lines):
@@ -152,10 +173,12 @@ def test_wake_bench_takes_finals_from_the_last_50_us(tmp_path):
     write_wake(tmp_path)
     ref_time = np.arange(0, 300.0001, 0.5) * 1e-6
     for window in (25e-6, 100e-6):
-        wrdata(tmp_path / "wake_ref.txt", {"time": ref_time, **reference_outputs(ref_time, window)})
+        wrdata(tmp_path / "wake_ref.txt", {"time": ref_time, "i(vdd)": np.full_like(ref_time, -STEADY),
+                                               **reference_outputs(ref_time, window)})
         _, settled, times = wake_cases(measure.wake_bench(tmp_path))
         assert times[0] != pytest.approx(4.0 * math.log(50), abs=0.03)
-    wrdata(tmp_path / "wake_ref.txt", {"time": ref_time, **reference_outputs(ref_time, 50e-6)})
+    wrdata(tmp_path / "wake_ref.txt", {"time": ref_time, "i(vdd)": np.full_like(ref_time, -STEADY),
+                                       **reference_outputs(ref_time, 50e-6)})
     assert wake_cases(measure.wake_bench(tmp_path))[2][0] == pytest.approx(4.0 * math.log(50), abs=0.03)
 
 
@@ -175,6 +198,60 @@ def test_wake_bench_missing_or_garbled_input_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.wake_bench(tmp_path)
     assert measure.main(["measure.py", "wake", str(tmp_path)]) == 1
+
+
+def test_wake_bench_known_overshoot_and_charge(tmp_path):
+    # output 6 starts 50% over its final at the release of 260.5 us; every
+    # other output rises from zero, and the reference's last 50 us average
+    # exactly the finals
+    write_wake(tmp_path)
+    found = wake_figures(measure.wake_bench(tmp_path))
+    assert found["overshoot"] == pytest.approx(1.5, rel=1e-4)
+    assert found["charge_pc"] == pytest.approx(CHARGE_PC, rel=1e-3)
+
+
+def test_wake_bench_overshoot_is_the_largest_output_in_both_orders(tmp_path):
+    write_wake(tmp_path)
+    table = measure.read_wrdata(tmp_path / "wake.txt")
+    for first, second in ((1.3, 2.6), (2.6, 1.3)):
+        bumped = dict(table)
+        bumped["i(vm1)"] = table["i(vm1)"] + np.where(np.isclose(table["time"], 100e-6), first * FINALS[1], 0)
+        bumped["i(vm4)"] = table["i(vm4)"] + np.where(np.isclose(table["time"], 200e-6), second * FINALS[4], 0)
+        wrdata(tmp_path / "wake.txt", bumped)
+        assert wake_figures(measure.wake_bench(tmp_path))["overshoot"] == pytest.approx(1 + max(first, second), rel=1e-4)
+
+
+def test_wake_bench_charge_counts_only_after_the_first_release(tmp_path):
+    write_wake(tmp_path)
+    table = measure.read_wrdata(tmp_path / "wake.txt")
+    wrdata(tmp_path / "wake.txt", {**table, "i(vdd)": 2 * table["i(vdd)"] + STEADY})
+    assert wake_figures(measure.wake_bench(tmp_path))["charge_pc"] == pytest.approx(2 * CHARGE_PC, rel=1e-3)
+
+
+def test_wake_bench_charge_needs_its_supply_columns_and_window(tmp_path):
+    write_wake(tmp_path)
+    table = measure.read_wrdata(tmp_path / "wake.txt")
+    wrdata(tmp_path / "wake.txt", {k: v for k, v in table.items() if k != "i(vdd)"})
+    with pytest.raises(MeasureError):
+        measure.wake_bench(tmp_path)
+    write_wake(tmp_path)
+    reference = measure.read_wrdata(tmp_path / "wake_ref.txt")
+    wrdata(tmp_path / "wake_ref.txt", {k: v for k, v in reference.items() if k != "i(vdd)"})
+    with pytest.raises(MeasureError):
+        measure.wake_bench(tmp_path)
+    with pytest.raises(MeasureError):
+        measure.excess_charge(np.array([0.0, 40e-6]), np.array([1.0, 1.0]), 0.0, 10e-6, 50e-6)
+    assert measure.excess_charge(np.array([0.0, 100e-6]), np.array([3e-6, 3e-6]), 1e-6, 10e-6, 50e-6) == pytest.approx(1e-10)
+
+
+def test_wake_bench_must_start_in_power_down(tmp_path):
+    write_wake(tmp_path)
+    table = measure.read_wrdata(tmp_path / "wake.txt")
+    pd = table["v(pd)"].copy()
+    pd[table["time"] < 15e-6] = 0.0
+    wrdata(tmp_path / "wake.txt", {**table, "v(pd)": pd})
+    with pytest.raises(MeasureError):
+        measure.wake_bench(tmp_path)
 
 
 def test_wake_bench_without_a_long_low_fails(tmp_path):
@@ -219,7 +296,8 @@ def test_startup_bench_known_error(tmp_path):
     assert lines[0].startswith("* hb_state.raw: ")
     assert comments(lines, "* startup_1u") == ["* startup_1u.txt: error 1.500 %, injector released"]
     assert comments(lines, "* startup_1m") == ["* startup_1m.txt: error 2.500 %, injector released"]
-    assert figures(lines) == {"err_pct": pytest.approx(2.5, abs=1e-4)}
+    # the largest reading over its final: output 3 of the 1 us ramp, 1.5% high
+    assert figures(lines) == {"err_pct": pytest.approx(2.5, abs=1e-4), "overshoot": pytest.approx(1.015, abs=1e-6)}
 
 
 def test_startup_bench_worst_run_in_both_orders(tmp_path):
@@ -229,6 +307,12 @@ def test_startup_bench_worst_run_in_both_orders(tmp_path):
     assert figures(lines)["err_pct"] == pytest.approx(2.5, abs=1e-4)
     write_startup(tmp_path, errors_1u={6: +0.03}, errors_1m={1: +0.01})
     assert figures(measure.startup_bench(tmp_path))["err_pct"] == pytest.approx(3.0, abs=1e-4)
+
+
+def test_startup_bench_overshoot_in_both_orders(tmp_path):
+    for errors_1u, errors_1m in (({3: +0.9}, {5: +0.4}), ({3: +0.4}, {5: +0.9})):
+        write_startup(tmp_path, errors_1u=errors_1u, errors_1m=errors_1m)
+        assert figures(measure.startup_bench(tmp_path))["overshoot"] == pytest.approx(1.9, abs=1e-6)
 
 
 def test_startup_bench_injector_still_on_is_a_miss(tmp_path):

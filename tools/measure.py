@@ -31,6 +31,7 @@ import restore_tc  # noqa: E402
 
 BAND = 0.02                       # outputs within 2% of final
 MIN_WINDOW = 50e-6                # a release counts as a wake-up case when PD then stays low this long
+CHARGE_SPAN = 50e-6               # supply charge of a wake counted over this span after the release
 DESIGN_NA = {"iout": 100.0, "ip": 25.0, "ic": 40.0}   # output, PTAT and CTAT design currents at tt
 RAIL_MARGIN = 0.1                 # V beyond VSS or VDD that marks a false operating point
 CORE = "xtop.xcore"               # hb_core in the benches
@@ -293,6 +294,24 @@ def wake_times(time, pd, outputs, finals, threshold, min_window=MIN_WINDOW):
     return cases
 
 
+def peak_ratio(time, outputs, finals, start):
+    """Largest value of any output from `start` on, over that output's own final value."""
+    after = time >= start
+    if not np.any(after):
+        raise MeasureError(f"no samples after {1e6 * start:.2f} us")
+    return max(float(np.max(y[after])) / final for y, final in zip(outputs, finals))
+
+
+def excess_charge(time, current, steady, start, span):
+    """Charge that `current` carries beyond `steady` from `start` for `span`
+    seconds; the samples must cover the whole window."""
+    end = start + span
+    if time[0] > start or time[-1] < end:
+        raise MeasureError(f"the samples do not cover {1e6 * start:.2f} to {1e6 * end:.2f} us")
+    grid = np.union1d(time[(time > start) & (time < end)], [start, end])
+    return float(np.trapezoid(np.interp(grid, time, current) - steady, grid))
+
+
 def startup_error(reference, readings):
     """Largest distance of any reading from its output's reference, in percent."""
     if len(reference) != len(readings) or not reference:
@@ -387,22 +406,36 @@ def line_pct_per_volt(vdd_low, i_low, vdd_high, i_high):
 # ---- bench entries --------------------------------------------------------------------
 
 def wake_bench(folder):
+    """Each release's wake time; the largest output over its final value from the
+    first release on, every case included; and the supply charge beyond the
+    steady current over CHARGE_SPAN after the first release, which ends the
+    long power-down that the run starts in."""
     lines = working_state(folder)
     reference = read_wrdata(Path(folder) / "wake_ref.txt")
     time = column(reference, "time")
+    settled = time >= time[-1] - 50e-6
     finals = reference_finals(time, output_columns(reference), time[-1] - 50e-6, time[-1])
+    steady = -float(np.mean(column(reference, "i(vdd)")[settled]))
     table = read_wrdata(Path(folder) / "wake.txt")
     time, pd = column(table, "time"), column(table, "v(pd)")
     threshold = 0.5 * float(np.max(column(table, "v(vdd)")))
-    for release, seconds, settled in wake_times(time, pd, output_columns(table), finals, threshold):
-        note = "" if settled else ", not settled: the figure is the whole window"
+    outputs = output_columns(table)
+    for release, seconds, done in wake_times(time, pd, outputs, finals, threshold):
+        note = "" if done else ", not settled: the figure is the whole window"
         lines.append(f"* release at {1e6 * release:.2f} us{note}")
         lines.append(f"twake_us = {1e6 * seconds:.3f}")
+    if not pd[0] > threshold:
+        raise MeasureError("the run does not start in power-down")
+    first = edges(time, pd, threshold)[1][0]
+    charge = excess_charge(time, -column(table, "i(vdd)"), steady, first, CHARGE_SPAN)
+    lines.append(f"* steady supply current {1e9 * steady:.2f} nA; first release at {1e6 * first:.2f} us")
+    lines.append(f"overshoot = {peak_ratio(time, outputs, finals, first):.4f}")
+    lines.append(f"charge_pc = {1e12 * charge:.3f}")
     return lines
 
 
 def startup_bench(folder):
-    lines, worst = working_state(folder), 0.0
+    lines, worst, peak = working_state(folder), 0.0, 0.0
     reference = read_wrdata(Path(folder) / "startup_ref.txt")
     time = column(reference, "time")
     finals = reference_finals(time, output_columns(reference), time[-1] - 20e-6, time[-1])
@@ -414,7 +447,9 @@ def startup_bench(folder):
         released = float(column(table, "released")[-1]) > 0.5
         lines.append(f"* {name}: error {error:.3f} %, injector {'released' if released else 'still injecting'}")
         worst = max(worst, error if released else 100.0)
+        peak = max(peak, peak_ratio(time, output_columns(table), finals, float(time[0])))
     lines.append(f"err_pct = {worst:.4f}")
+    lines.append(f"overshoot = {peak:.4f}")
     return lines
 
 
