@@ -279,6 +279,10 @@ def ramp_run(path, end_us, step_us, errors, released=(0.0, 1.0)):
         trace = final * np.where(late, 1.0, 0.3)
         trace[-1] = final * (1 + errors.get(k, 0.0))
         columns[name] = trace
+    # the load capacitors' charge early in the run shows in the diode currents only
+    for k, name in enumerate(OUTPUTS):
+        columns[f"sink{k}"] = columns[name].copy()
+        columns[name] = columns[name] + np.where(time < 0.1 * time[-1], 30 * FINALS[k], 0.0)
     wrdata(path, columns)
 
 
@@ -313,6 +317,14 @@ def test_startup_bench_overshoot_in_both_orders(tmp_path):
     for errors_1u, errors_1m in (({3: +0.9}, {5: +0.4}), ({3: +0.4}, {5: +0.9})):
         write_startup(tmp_path, errors_1u=errors_1u, errors_1m=errors_1m)
         assert figures(measure.startup_bench(tmp_path))["overshoot"] == pytest.approx(1.9, abs=1e-6)
+
+
+def test_startup_bench_overshoot_needs_the_sink_columns(tmp_path):
+    write_startup(tmp_path)
+    table = measure.read_wrdata(tmp_path / "startup_1m.txt")
+    wrdata(tmp_path / "startup_1m.txt", {k: v for k, v in table.items() if k != "sink5"})
+    with pytest.raises(MeasureError):
+        measure.startup_bench(tmp_path)
 
 
 def test_startup_bench_injector_still_on_is_a_miss(tmp_path):

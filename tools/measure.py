@@ -447,7 +447,8 @@ def startup_bench(folder):
         released = float(column(table, "released")[-1]) > 0.5
         lines.append(f"* {name}: error {error:.3f} %, injector {'released' if released else 'still injecting'}")
         worst = max(worst, error if released else 100.0)
-        peak = max(peak, peak_ratio(time, output_columns(table), finals, float(time[0])))
+        sinks = [column(table, f"sink{k}") for k in range(len(finals))]
+        peak = max(peak, peak_ratio(time, sinks, finals, float(time[0])))
     lines.append(f"err_pct = {worst:.4f}")
     lines.append(f"overshoot = {peak:.4f}")
     return lines
