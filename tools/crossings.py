@@ -56,6 +56,7 @@ ROWS = [
     ("cross_trim_high", "trim_range_high", {"vdd": 1.8, "temp": 27}),
     ("cross_trim_step", "trim_step", {"vdd": 1.8, "temp": 27}),
     ("cross_wake", "wake", {"vdd": ENDS, "temp": [0, 70]}),
+    ("cross_wake_overshoot", "wake_overshoot", {"vdd": ENDS, "temp": [0, 70]}),
     ("cross_startup", "startup", {"vdd": ENDS, "temp": [0, 70]}),
     ("cross_stability", "stability", {"vdd": [1.62, 1.8, 1.98], "temp": [0, 27, 70]}),
     ("cross_beta_gain", "beta_loop_gain", {"vdd": [1.62, 1.8, 1.98], "temp": [0, 27, 70]}),
