@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work (R1 to R15), a second reading of the plan added S1 and S2,
-and the first circuit was reviewed on the schematic (V1 to V15). Each finding is listed once below
+the first circuit was reviewed on the schematic (V1 to V15), the drawn macro was reviewed with its
+four drawn blocks extracted (W1 to W9), and the plan of the sampled mode was reviewed before any of
+it was built (D1 to D5). Each finding is listed once below
 with its failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. "Sign-off run" means ``signoff run`` on the configuration named, as CI runs it; the
 figures of that run stand in README.md, section 2, and in doc/crossings.md for the crossings.
@@ -202,8 +204,109 @@ figures of that run stand in README.md, section 2, and in doc/crossings.md for t
      - stab and the working-state checks on the extracted core (sign-off run of hopbias.toml).
    * - V15
      - Outputs overshoot 24 to 64 times the design current for about a microsecond at start-up.
-     - no row
-     - Not limited: stated in doc/datasheet.md, section 7, with its run. With the 1 us ramp the mean
-       output peaks at 28 to 36 times its final value about 1 us after the ramp starts and stays
-       above twice final for 5 to 6 us; wake-up peaks at 2.4 to 11 times (extracted drawn blocks).
-     - startup and wake record runs at the three corners (``make model-records``, model/page.py).
+     - stretch
+     - Most of it was the bench, not the macro: a 1 us ramp charges each load's 2 pF through its own
+       diode at about 3.6 uA (failure F43). The start-up figure is now each output's sink current,
+       the load capacitor's current taken out; the bounded injector (W1) cut the wake's share. What
+       is left with the 1 us ramp is a peak of about 2.2 to 2.6 times final for about 2 us, 3 to
+       6 us after the ramp (schematic runs of hb_start and hb_pd), over the stretch limit of 2.
+     - startup bench, project row startup_overshoot (stretch, listed in signoff/pending while
+       unmet).
+   * - W1
+     - Every wake overdrives every rail: at ff_hot each output peaks at 11 times its final value and
+       the supply pin at 148 uA; the start-up injector pulls VBPP with no limit and every kick source
+       copies VBPP.
+     - binding (wake), new row
+     - The injector pulls VBPP through a clamp device MNG whose gate is driven from a VBPP detector:
+       four W 20 L 2 copies of the VBPP units against a reference of eight 215 um res_xhigh_po
+       segments (about 10 Mohm) turn MNG off once VBPP is down to about its working level, so the
+       kick acts at each rail's own level (R5). A series long device alone was tried first and
+       traded the overshoot for wake time (failure F38).
+     - wake bench, project rows wake_overshoot (at most 2) and wake_charge (stretch, at most 20 pC)
+       at the three corners and wake_overshoot at every crossing (signoff/crossings/macro.toml).
+   * - W2
+     - The one-shot's Schmitt trigger conducts through its slow RC input, 4.5 uA at ff_hot.
+     - budget
+     - MT1's source through a starving nfet (W 0.5 L 20, gate on VDD): about 2 uA at its peak at
+       ff_hot. Starving the pull-up too, or biasing the starver from VBNP, kept the timer node from
+       resetting or stretched the kick past 12 us (failures F40, F41).
+     - wake_charge; hb_pd's own row kick_length (5 to 12 us).
+   * - W3
+     - The mismatch row reads 1.82% against 2% from 30 samples; outputs of two units.
+     - binding (mismatch)
+     - Four units an output and eight in the master (W 1 L 20 each).
+     - mismatch row at tt and ss_cold; ``make mismatch-record`` runs 300 samples at tt and ss_cold
+       through signoff and writes doc/mismatch.md.
+   * - W4
+     - A PD pulse of 5 to 24 ns empties the rails but fires neither the one-shot nor the injector:
+       43 to 247 us outage.
+     - binding (wake)
+     - The rail switches (and hb_sum's header) take a rail PD whose assertion is delayed about
+       0.1 us by an RC (RDL, MCX) and a NAND, and whose release is immediate; the timer reset MR
+       (W 2 L 0.5) and the injector's sense act on the undelayed PD. A pulse too short to reset the
+       timer never reaches the rails, and any that does has armed the kick and the injector.
+     - wake bench with PD glitches of 5, 10, 15, 20 and 50 ns (1 ns edges, through 10 kohm) at every
+       corner and every crossing (row wake, and wake_overshoot).
+   * - W5
+     - The model bench's prediction and figures had no tests; 13 of 19 slips planted in model/
+       survived.
+     - test gap
+     - ``predict`` and ``model_figures`` in model/bench.py with tests on a model whose supply slope
+       is not zero; known answers for the mismatch sigmas (unequal shares, both orders) and the
+       noise total (heads plus bodies at the run's temperature); 29 slips planted one at a time in a
+       scratch copy, all caught.
+     - tests/test_model.py, tests/test_model_noise.py.
+   * - W6
+     - The body TC was restored about 27 C while the kit states tnom = 25 C: every body 0.49% high.
+     - accuracy
+     - ngspice applies a B-source's tc1 and tc2 about 27 C whatever tnom is; the restore sets each
+       body's dtemp to 2 K, so its TC acts about 25 C exactly. The model's resistor reference is
+       25 C, its fit and trim temperature stays 27 C.
+     - tests/test_restore_tc.py (a one-body deck read back at 0, 25, 27 and 70 C; the kit's card);
+       function and crossing rows rerun (README.md, doc/crossings.md).
+   * - W7
+     - tools/crossings.py judged rows itself, and doc/crossings.md came from an uncommitted tree.
+     - process
+     - The twelve crossings are signoff configurations in signoff/crossings/ (the macro, kind
+       models; each drawn block, kind analog), typed out from signoff/hopbias.toml and the block
+       configurations and run whole by ``signoff run`` from ``make crossings`` on a committed tree;
+       doc/crossings.md copies signoff's own tables and names the commit.
+     - ``make crossings`` (doc/crossings.md names its run); tests/test_crossings.py for the reading.
+   * - W8
+     - hb_core's VBPP and VBPC diode units had centroids four rows apart.
+     - matching
+     - The pfet array is point-symmetric: MP1, MP2, MP5 and MP6 in every row, the top four rows the
+       bottom four reflected, so all four groups share one centroid.
+     - The layout script prints every group's centroid; tests/test_layout_centroids.py holds them
+       within half a unit pitch and rejects the old pattern.
+   * - W9
+     - Every bench failed from a checkout path with capitals: ngspice lowercased the restore's path.
+     - portability
+     - benches/restore_tc.inc keeps the path with ``setcs``; ``make block`` sets ROOT the same way.
+     - tests/test_caps_checkout.py runs the main job (func) and the tc command bench from a copy
+       under CapsCheck/HopBias.
+   * - D1
+     - The hold's leakage is set by junctions; a switch at VGS = 0 with 0.6 V across leaks pA.
+     - sampled mode
+     - Open: the sampled mode is not built (signoff/pending, key sampled_mode).
+     - none yet.
+   * - D2
+     - The sequencer's reset is unpowered while reset; it powers up in any state.
+     - sampled mode
+     - Open: the sampled mode is not built.
+     - none yet.
+   * - D3
+     - The TRACK/SLEEP order rests on the state machine alone.
+     - sampled mode
+     - Open: the sampled mode is not built.
+     - none yet.
+   * - D4
+     - The clock costs about 0.85 nA a flip-flop at 32.768 kHz.
+     - sampled mode
+     - Open: the sampled mode is not built.
+     - none yet.
+   * - D5
+     - A held gate voltage does not follow temperature.
+     - sampled mode
+     - Open: the sampled mode is not built.
+     - none yet.

@@ -49,3 +49,18 @@ from schematic simulation in ngspice 45 with the kit's models unless an entry sa
 | F35 | model | The kit's `mc` section, tried for the process part of the Monte Carlo, moved a pfet diode's VGS by 0.04 mV and a res_xhigh_po segment not at all from seed to seed. | Its process draws are nearly empty in this kit and ngspice. | Process drawn as three deviates with the kit's corners at three sigma, the model's parameters interpolated between its fits at the corners (model/records.py). |
 | F36 | benches | make block did not stop when restore_tc.inc failed in a hand-run block bench (hb_bodies read -1), and hb_sum_trim lost the vectors it made after its first operating point. | $ROOT was filled in the netlist lines only, not for the .control lines of restore_tc.inc; vectors made in an analysis plot are gone after the next analysis. | The run deck sets ROOT as an ngspice variable and the Makefile fails on any ngspice error; the vectors are made before any analysis. |
 | F37 | model | The output noise took each res_xhigh_po body's resistance as its voltage over the B-source's own current, which leaves out the restored TC: away from the TC's reference every body's 4kT/R was off by the TC factor, about 7% high at 0 C and 10% low at 70 C, a few tenths of a percent of the band noise (estimated from the TC factor, not simulated). | ngspice reports a B-source's current (@b...[i]) before it applies tc1 and tc2, which act only where it loads the matrix. | The current is read in the body's head (@r...rend1[i]), which carries it; tests/test_model_noise.py refuses a resistance read from the B-source. |
+
+## 3. Bounded wake, and the review of the drawn macro
+
+Runs of this section are whole-circuit wake runs on the schematic of hb_start and hb_pd with hb_core
+and hb_sum extracted, at tt, ss_cold and ff_hot, with the PD glitches of the wake bench.
+
+| # | block | failure | cause | fix |
+|---|---|---|---|---|
+| F38 | hb_start | A long device in series with the injector (one to sixteen nfets of W 0.5 L 20 on INJ) bounded the overshoot only by slowing the wake: sixteen gave 2.4 to 3.4 times at 70 to 102 us, one gave 5 to 13 times at 35 us. | A current-limited injector slews VBPP past its working level before the sense on VBNP can release it; VBNP is even pushed below VSS by MN2's gate overlap while VBPP falls. | A clamp that stops the pull at VBPP's working level: a VBPP detector (four W 20 L 2 copies of the units) over a resistor reference drives MNG in series with MNI. |
+| F39 | hb_start | With the clamp device at L 2, VBPP still fell 150 mV below its working level within 0.5 us of release (overshoot 2.2 to 2.8 times). | The detector responds in about 0.1 us, and the unlimited injector moved VBPP faster than that. | MNG at L 8: VBPP slews slower than the detector follows; 1.05 times after a long power-down. |
+| F40 | hb_pd | Starving both halves of the one-shot's Schmitt trigger left the kick unfired at ss_cold after a 0.2 us PD pulse: the outputs overshot 2.4 times and woke in 83 us. | When MR resets the timing node in nanoseconds, the starved pull-up cannot lift ST, which the falling gates couple to -0.44 V; ST is still low when PD falls. | Only the pull-down (MT1) is starved: the crowbar flows through both halves, and the trigger must be fast only when the timer resets. |
+| F41 | hb_pd | A starving nfet on VBNP, or two of W 0.5 L 20 in series, stretched the kick to 12.4 to 14.9 us. | A weaker pull-down raises the trigger's upper threshold and slows ST's fall. | One W 0.5 L 20 starver and a timer of three segments instead of four: kick about 8 to 10 us. |
+| F42 | hb_pd | A PD glitch too short to reach the rails still fires the kick on a running macro, and the outputs dip by up to a quarter for about 10 us at tt (wake figures of 18 to 21 us for the glitches). | The kick's VBPC sinks and extra VBPC diodes do not balance exactly at the rails' own level, so a kick on settled rails moves them. | Left as it is: the glitch cases wake within the row, and arming on every pulse is what makes the pulses that do reach the rails safe (W4). |
+| F43 | benches | The start-up figure of the outputs' peak read 28 to 36 times final with the 1 us ramp. | The bench took each load diode's current, which also charges the load's 2 pF as VLD ramps: 2 pF at 1.8 V/us is 3.6 uA, whatever the macro does. | The startup bench writes each output's sink current, its capacitor's current (@clK[i]) taken out; 2.2 to 2.6 times remain (stretch row startup_overshoot). |
+| F44 | layout | The first interleaved hb_core pfet arrays left the VBPP and VBPC groups 25 to 33 nm apart. | The row builder lets two nets share a track when they lie 0.6 um or more apart, so a row and its reflected twin can get different track counts and one row pitch comes out short. | A pattern that keeps five tracks in every channel: a uniform row pitch of 6.79 um, centroids equal. |
