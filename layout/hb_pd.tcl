@@ -4,18 +4,22 @@
 # Run in build/layout: magic -dnull -noconsole -rcfile $MAGICRC hb_pd.tcl
 # (make layout). Picture: $PYTHON_EXE tools/layout_png.py hb_pd
 #
-# The one-shot's timing RC (R1 to R4, MC1, MC2) shares the top row, the
-# resistors side by side in one string with their heads facing the channel
-# below. Each VCN stack (MWSi, MWUi_0..3) is a row of its own, the extra
-# master units and their cascodes share one, the kick copies sit beside their
-# switches in the pfet row. MXD (W = 18 um) stands in the top row with its own
-# well and tap. No pair here needs matching.
+# The top row holds the timer's RC (R1 to R3, MC1, MC2) and the rail PD's
+# delay (RDL, MCX), resistors with their heads facing the channel below and
+# each capacitor beside a resistor's ring, which keeps its diffusion within
+# reach of a substrate tap; MXD (W = 18 um) ends it with its own well and tap.
+# The row's leading gap moves its straps off those that climb from the row
+# below at the same x: two nets reached from both sides there would short.
+# Each VCN stack (MWSi, MWUi_0..3) is a row of its own; the extra master
+# units, their cascodes and the Schmitt's starving MTSN share one; the rail
+# PD's NAND and inverter sit by the PD buffers, the kick copies beside their
+# switches in the pfet row. No pair here needs matching.
 source [file join [file dirname [info script]] place.tcl]
 
 set cell  hb_pd
 set ports {VDD VSS PD PDB PDD VBPP VBPC VBNP VCD VBN VCN}
 
-# timing resistors: 16-finger snakes, 13.24 um a finger, extract as l = 215
+# timer and delay resistors: 16-finger snakes, 13.24 um a finger, extract as l = 215
 set rl 13.24
 set rn 16
 
@@ -52,12 +56,16 @@ set rows [subst {
         {MUS3   nfet 0.42 0.5 VBN    KICK  UT3}
         {MUC3   nfet 1    2   UT3    VCN   UM3}
         {MUM3   nfet 1    20  UM3    VBN   VSS}
+        {MTSN   nfet 0.5  20  TSN    VDD   VSS}
     }}
     {up pfet {
         {MP1    pfet 2    1   VDD    PD    PDB}
-        {MP2    pfet 2    1   PDD    PDB   VDD}
-        {MS1    pfet 1    1   VDD    PDB   VBPP}
-        {MS2    pfet 1    1   VBPC   PDB   VDD}
+        {MP2    pfet 2    1   PDF    PDB   VDD}
+        {MRA1   pfet 1    1   VDD    PDF   PDRB}
+        {MRA2   pfet 1    1   PDRB   PDX   VDD}
+        {MRIP   pfet 2    1   VDD    PDRB  PDD}
+        {MS1    pfet 1    1   VDD    PDRB  VBPP}
+        {MS2    pfet 1    1   VBPC   PDRB  VDD}
         {MG4    pfet 1    1   VDD    PDB   KICKB}
         {MG3    pfet 1    1   KICKB  ST    VDD}
         {MG5    pfet 1    1   VDD    KICKB KICK}
@@ -90,13 +98,16 @@ set rows [subst {
     }}
     {up nfet {
         {MN1    nfet 1    1   VSS    PD    PDB}
-        {MN2    nfet 1    1   VSS    PDB   PDD}
+        {MN2    nfet 1    1   VSS    PDB   PDF}
+        {MRN1   nfet 1    1   PDRB   PDF   RN}
+        {MRN2   nfet 1    1   RN     PDX   VSS}
+        {MRIN   nfet 1    1   VSS    PDRB  PDD}
         {MS3    nfet 1    1   VBNP   PDD   VSS}
         {MS4    nfet 1    1   VSS    PDD   VCD}
         {MS5    nfet 1    1   VBN    PDD   VSS}
         {MS6    nfet 1    1   VSS    PDD   VCN}
-        {MR     nfet 1    1   T      PDD   VSS}
-        {MT1    nfet 0.42 4   VSS    T     TN}
+        {MR     nfet 2    0.5 T      PDF   VSS}
+        {MT1    nfet 0.42 4   TSN    T     TN}
         {MT2    nfet 0.42 4   TN     T     ST}
         {MT3    nfet 0.42 4   TN     ST    VDD}
         {MG2    nfet 1    1   VSS    PDB   GN}
@@ -117,12 +128,14 @@ set rows [subst {
         {MBM6   nfet 1    4   NBX6   NB    VSS}
     }}
     {down res {
+        {-      gap  1.8}
         {R1     res  $rl  $rn PDB    TR1}
         {R2     res  $rl  $rn TR1    TR2}
-        {R3     res  $rl  $rn TR2    TR3}
-        {R4     res  $rl  $rn TR3    T}
         {MC1    nfet 10   10  VSS    T     VSS}
+        {R3     res  $rl  $rn TR2    T}
         {MC2    nfet 10   10  VSS    T     VSS}
+        {RDL    res  $rl  $rn PDF    PDX}
+        {MCX    nfet 4    4   VSS    PDX   VSS}
         {MXD    pfet 18   1   XD     VBPC  VDD}
     }}
 }]

@@ -26,7 +26,7 @@ vpd  pds 0 pwl(0 {vdd} 20u {vdd} 20.02u 0
 +    244u 0 244.02u {vdd} 254u {vdd} 254.02u 0)
 rpd  pds pd 10k
 x1   vddp 0 pd pdb pdd vbpp vbpc vbnp vcd vbn vcn hb_pd
-xs   vdds 0 pdb vbpp vbpc vbnp vcd vbn vcn hb_pd_stand
+xs   vdds 0 pdb pdd vbpp vbpc vbnp vcd vbn vcn hb_pd_stand
 
 .control
 set num_threads=1
