@@ -1,14 +1,17 @@
 * pd: supply-pin current in power-down, two trim patterns, a decade tighter
 * ----------------------------------------------------------------------------
-* PD is high from the start. Trim codes 0000 and 1111 leave every trim
-* inverter output high and then low. Each pattern is read from a settled
-* transient, then again with gmin and abstol a decade tighter.
+* PD is high from the start and the supply ramps in 10 us from zero, where the
+* operating point is every node at zero: from an operating point at full
+* supply the clamp's reference string, which carries no current in power-down,
+* was found at -7 kV (ff_hot, extracted hb_start). Trim codes 0000 and 1111
+* leave every trim inverter output high and then low. Each pattern is read
+* from a settled transient, then again with gmin and abstol a decade tighter.
 
 .include hopbias_bench.inc
 .include trim_code.inc
 
-vdd  VDD 0 dc {vdd}
-vpd  PDS 0 dc {vdd}
+vdd  VDD 0 pwl(0 0 10u {vdd})
+vpd  PDS 0 pwl(0 0 10u {vdd})
 rpd  PDS PD 10k
 
 .control

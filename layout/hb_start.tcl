@@ -29,6 +29,7 @@ set rows [subst {
         {MNIP   nfet 0.42 1   VSS  PDB  NI}
         {MNI    nfet 0.42 2   NI   INJ  NG}
         {MNG    nfet 0.42 8   NG   G    VBPP}
+        {MNGR   nfet 0.42 1   VSS  SB   NG}
         {MGN    nfet 0.42 4   G    D    VSS}
         {MNRS   nfet 0.42 1   VSS  INJ  DR8}
         {MIN    nfet 0.42 1   INJ  SB   VSS}

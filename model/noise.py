@@ -315,11 +315,17 @@ def head_current(state, prefix, segment):
     raise NoiseError(f"no head of {prefix} meets its body at {top}")
 
 
+IDLE_VOLTS = 1e-9                 # V and A under which a body counts as idle
+IDLE_AMPS = 1e-18
+
+
 def body_resistances(state, segments):
     """R = V/I of every body at the working point, by body name.
 
-    A body with no voltage and no current (a dummy tied to VSS) takes its
-    listing value, scaled as the measured bodies are; it carries no signal.
+    A body with no voltage and no current (a dummy tied to VSS, or a string
+    that only carries current in another mode, such as the injector clamp's
+    reference or the rail PD's delay) takes its listing value, scaled as the
+    measured bodies are; it carries no signal.
     """
     measured, idle = {}, []
     for prefix, segment in segments.items():
@@ -327,7 +333,7 @@ def body_resistances(state, segments):
         top, bottom = segment["body"]
         volts = measure.state_value(state, f"v({top})") - measure.state_value(state, f"v({bottom})")
         amps = head_current(state, prefix, segment)
-        if volts == 0 and amps == 0:
+        if abs(volts) < IDLE_VOLTS and abs(amps) < IDLE_AMPS:
             idle.append(name)
             continue
         resistance = volts / amps if amps else math.inf

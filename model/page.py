@@ -58,6 +58,11 @@ def _mean(table):
     return np.mean([np.asarray(y) for y in measure.output_columns(table)], axis=0)
 
 
+def _mean_sink(table):
+    """Mean of the outputs' sink currents: each load diode's current less its capacitor's."""
+    return np.mean([measure.column(table, f"sink{k}") for k in range(8)], axis=0)
+
+
 # ---- figures of the waveform runs ---------------------------------------------------------
 
 def startup_figures(corner):
@@ -66,7 +71,7 @@ def startup_figures(corner):
     for ramp in ("1u", "1m"):
         table = _wave("startup", corner, f"startup_{ramp}.txt")
         time = measure.column(table, "time")
-        ratio, above, at = waveforms.overshoot(time, _mean(table), float(np.mean(finals)), 0.0)
+        ratio, above, at = waveforms.overshoot(time, _mean_sink(table), float(np.mean(finals)), 0.0)
         settle, settled = waveforms.recovery(time, measure.output_columns(table), finals, 0.0)
         out[ramp] = {"peak_ratio": ratio, "above_twice_us": 1e6 * above, "peak_us": 1e6 * at,
                      "settle_us": 1e6 * settle, "settled": settled}
@@ -289,7 +294,7 @@ def page_text(record, mc, figures, wave_run):
 
     lines += ["## 6. Start-up, wake-up, brown-out and compliance", "",
               "From the record benches at the locked corners (benches/startup.sp, wake.sp, brownout.sp, "
-              "compliance.sp). Overshoot is the peak of the mean output over its final value.", ""]
+              "compliance.sp). Overshoot is the peak of the mean output over its final value; at start-up the mean of the sink currents, each load capacitor's charging current taken out.", ""]
     lines += waveforms.figure_table(figures, LOCKED, waveforms.RECORD_ROWS + waveforms.COMPLIANCE_ROWS)
     lines += ["", "![Start-up and wake-up](img/startup_wake.png) ![Compliance](img/compliance.png)", ""]
     return "\n".join(lines)

@@ -93,10 +93,10 @@ def compliance(vout, iout, at):
 # (label, path into a corner's figures, format), shared by doc/model.md and the datasheet
 
 RECORD_ROWS = (
-    ("start-up, 1 us ramp: peak mean output (x final)", ("startup", "1u", "peak_ratio"), "{:.1f}"),
+    ("start-up, 1 us ramp: peak mean sink current (x final)", ("startup", "1u", "peak_ratio"), "{:.1f}"),
     ("start-up, 1 us ramp: time above twice final (us)", ("startup", "1u", "above_twice_us"), "{:.1f}"),
     ("start-up, 1 us ramp: every output within 2%, from the ramp's start (us)", ("startup", "1u", "settle_us"), "{:.1f}"),
-    ("start-up, 1 ms ramp: peak mean output (x final)", ("startup", "1m", "peak_ratio"), "{:.2f}"),
+    ("start-up, 1 ms ramp: peak mean sink current (x final)", ("startup", "1m", "peak_ratio"), "{:.2f}"),
     ("start-up, 1 ms ramp: every output within 2%, from the ramp's start (us)", ("startup", "1m", "settle_us"), "{:.0f}"),
     ("wake-up after a long power-down: peak (x final)", ("wake", "peak_ratio"), "{:.2f}"),
     ("wake-up: time above twice final (us)", ("wake", "above_twice_us"), "{:.1f}"),

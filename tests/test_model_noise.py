@@ -300,3 +300,15 @@ def test_code_out_of_range_fails_before_any_run(tmp_path):
     with pytest.raises(NoiseError):
         noise.output_noise(tmp_path, "", "cells.spice", 16)
     assert not any(tmp_path.iterdir())
+
+
+def test_body_with_a_rounding_voltage_and_no_current_is_idle():
+    # the rail PD's delay segment at the working point: 2.2e-22 V over 0 A
+    near_zero = dict(working(2.5e-8))
+    near_zero["v(x2.x0.t1)"] = ("voltage", np.array([2.22098e-22]))
+    assert noise.body_resistances(near_zero, SEGMENTS)["b.x2.x0.brbody"] == near(8e5)
+    for volts, amps in ((1e-3, 0.0), (0.0, 1e-12)):
+        off = dict(working(2.5e-8, amps))
+        off["v(x2.x0.t1)"] = ("voltage", np.array([volts]))
+        with pytest.raises(NoiseError):
+            noise.body_resistances(off, SEGMENTS)

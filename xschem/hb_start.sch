@@ -241,3 +241,13 @@ C {lab_pin.sym} 2840 -120 0 1 {name=l622 lab=VDD}
 N 2800 0 2840 0 {}
 C {lab_pin.sym} 2840 0 0 1 {name=l623 lab=VSS}
 T {L 4: draws only while injecting} 2820 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 60 0 0 {name=MNGR L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2240 30 2280 30 {}
+C {lab_pin.sym} 2280 30 0 1 {name=l801 lab=NG}
+N 2240 90 2280 90 {}
+C {lab_pin.sym} 2280 90 0 1 {name=l802 lab=VSS}
+N 2200 60 2160 60 {}
+C {lab_pin.sym} 2160 60 0 0 {name=l803 lab=SB}
+N 2240 60 2280 60 {}
+C {lab_pin.sym} 2280 60 0 1 {name=l804 lab=VSS}
+T {ties NG once released} 2170 110 0 0 0.2 0.2 {}

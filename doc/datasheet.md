@@ -13,9 +13,9 @@ hopbias sinks eight trimmed 100 nA currents for the comparators and LDO error am
 power-management chip. A subthreshold beta-multiplier makes a PTAT current (IP) and a VGS-over-R
 branch makes a CTAT current (IC), both on res_xhigh_po. A pfet mirror sums the two with unit
 counts that cancel the first-order temperature coefficient, the resistor's own drift included, and
-a 4-bit binary leg array in the same mirror trims the sum. A start-up injector brings the core up
-and lets go once it conducts, power-down switches clear every bias rail, and a wake-up kick
-precharges the rails on release. A cascoded long-channel nfet mirror distributes the sum to the
+a 4-bit binary leg array in the same mirror trims the sum. A start-up injector brings the core up,
+clamped so that it never pulls VBPP past its working level, and lets go once the core conducts;
+power-down switches clear every bias rail, and a wake-up kick precharges the rails on release. A cascoded long-channel nfet mirror distributes the sum to the
 eight outputs.
 
 ```
@@ -136,20 +136,33 @@ model gives its sigma as a share of one nominal step in the table of section 9 (
 
 PD = 1 turns the core, the sum, the distribution and the injector off and clears every bias rail
 (VBPP and VBPC to VDD; VBNP, VCD, VBN and VCN to VSS). The TRIM buffers sit behind a header that
-PD opens, so no code leaves a gate powered. On release, a one-shot kick precharges VCD from a VBPP
-copy, pulls VBPC towards its level and boosts the master and the VCN stack; the injector restarts
-the beta-multiplier if needed. Wake-up is the time from release until every output is within 2% of
-its final value; the wake bench takes it after a long power-down, after pulses of 0.2, 1 and 5 us,
-and after a release that PD interrupts during the kick. Power-down current and wake-up time stand
-in section 3; the wake-up overshoot stands in section 7.
+PD opens, so no code leaves a gate powered. The rail switches take PD about 0.1 us late and let go
+at once, while the kick's timer and the injector's sense take it at once: a PD pulse too short to
+reset the timer never reaches the rails, and any pulse that does reach them has armed the kick and
+the injector, so every PD pulse, glitches included, ends in a normal wake. On release, a one-shot
+kick precharges VCD from a VBPP copy, pulls VBPC towards its level and boosts the master and the
+VCN stack, while the injector pulls VBPP down to its working level and no further: a detector of
+four copies of the VBPP units over a resistor reference turns the injector's clamp device off
+there, so every kick source, which copies VBPP or VBPC, acts at its rail's own level.
+
+Wake-up is the time from release until every output is within 2% of its final value; the wake
+bench takes it after a long power-down, after pulses of 0.2, 1 and 5 us, after a release that PD
+interrupts during the kick, and after glitches of 5, 10, 15, 20 and 50 ns. The same bench gives
+the largest output over its final value in any of these cases (row wake_overshoot, at most 2) and
+the supply charge of the first 50 us after a long power-down beyond the steady current (row
+wake_charge, stretch, at most 20 pC); their figures stand in section 3. A glitch too short to reach
+the rails still fires the kick on a running macro, and the outputs dip by up to a quarter for
+about 10 us before they settle (failure F42 of doc/failures.md).
 
 ## 7. Start-up and recovery after a supply drop
 
-With all nodes at zero, the supply ramps in 1 us or in 1 ms; the injector pulls VBPP until the
-sense device, a copy of MN1 on VBNP, shows that the core conducts, and then lets go. Because the
-injector pulls VBPP with no limit, every PTAT leg opens fully for about a microsecond after a fast
-ramp, and the outputs overshoot (review V15). The overshoot, its duration, the wake-up overshoot
-and the recovery after a supply drop (review V12: the supply falls in 1 us to 0, 0.5 or 1.0 V,
+With all nodes at zero, the supply ramps in 1 us or in 1 ms; the injector pulls VBPP, no further
+than its working level, until the sense device, a copy of MN1 on VBNP, shows that the core
+conducts, and then lets go. Each output's start-up figure is its sink current, its load
+capacitor's charging current taken out (a 1 us ramp charges each load's 2 pF through its own
+diode at about 3.6 uA). With the 1 us ramp the outputs still overshoot about 2.2 to 2.6 times for
+about 2 us (review V15, stretch row startup_overshoot). The overshoot, its duration, the wake-up
+overshoot and the recovery after a supply drop (review V12: the supply falls in 1 us to 0, 0.5 or 1.0 V,
 holds 50 us and returns in 1 us) are given in the following table, from the record benches at the
 locked corners. A downstream LDO amplifier sees the start-up overshoot as a bias step; its loop
 should tolerate it, or hold its enable until the macro has settled.
@@ -225,8 +238,9 @@ section 4.
 
 hb_core, hb_start, hb_sum and hb_pd are drawn by one Magic Tcl script each (layout/), and pass DRC
 and LVS in their own sign-off configurations. hb_core has MN1 among the MN2 units with dummies in a
-substrate ring, RP and RC interleaved in one segment array with end dummies, and MP1 and MP2 in a
-checkerboard. hb_sum has its 90 unit pfets in six rows, the top three the bottom three turned
+substrate ring, RP and RC interleaved in one segment array with end dummies, and its pfet array
+point-symmetric, MP1, MP2, MP5 and MP6 in every row and the top four rows the bottom four
+reflected, so the VBPP and VBPC units share one centroid. hb_sum has its 90 unit pfets in six rows, the top three the bottom three turned
 through 180 degrees, with a dummy at each row end. hb_dist is not drawn. The areas are given in the
 following table.
 
