@@ -5,25 +5,26 @@ V {}
 S {}
 E {}
 T {hb_dist.sch  cascoded master and eight 100 nA sinks} 100 -720 0 0 0.4 0.4 {}
-T {Lower devices L 20 for matching (W.L 20 and 40 um2). An output is two W 1 devices, not one W 2, because W 1 and W 2 fall in different model bins (gain 2.24 to 2.48)} 100 -660 0 0 0.25 0.25 {}
+T {Lower devices L 20 for matching: 20 um2 a unit, 80 an output, 160 the master. An output is four W 1 units, not one W 4: master and outputs share one unit and one model bin (W 1 and W 2 differ in gain, 2.24 to 2.48)} 100 -660 0 0 0.25 0.25 {}
 T {VCN: ICB into 5 series nfet W 0.5 L 20 (W 0.42 L 20 has a bad model bin at ss), lower devices at about 4.5 UT above saturation} 100 -630 0 0 0.25 0.25 {}
-T {Cascodes W/L 2 and 4, weak inversion: outputs hold down to 0.25 V} 100 -600 0 0 0.25 0.25 {}
+T {Cascodes W/L 2 and 4, weak inversion: outputs hold down to 0.25 V. 100 nA in each W 4 L 1 cascode, master and outputs alike, so NM and NO sit at one VDS} 100 -600 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 100 400 0 1 {name=p1 lab=VSS}
 C {devices/iopin.sym} 100 -250 0 1 {name=p2 lab=ISUM}
 C {devices/iopin.sym} 100 -350 0 1 {name=p3 lab=ICB}
-C {devices/iopin.sym} 1800 60 0 0 {name=p4 lab=VBN}
-C {devices/iopin.sym} 1800 100 0 0 {name=p5 lab=VCN}
-C {devices/iopin.sym} 1800 -370 0 0 {name=p6 lab=IOUT0}
-C {devices/iopin.sym} 1800 -340 0 0 {name=p7 lab=IOUT1}
-C {devices/iopin.sym} 1800 -310 0 0 {name=p8 lab=IOUT2}
-C {devices/iopin.sym} 1800 -280 0 0 {name=p9 lab=IOUT3}
-C {devices/iopin.sym} 1800 -250 0 0 {name=p10 lab=IOUT4}
-C {devices/iopin.sym} 1800 -220 0 0 {name=p11 lab=IOUT5}
-C {devices/iopin.sym} 1800 -190 0 0 {name=p12 lab=IOUT6}
-C {devices/iopin.sym} 1800 -160 0 0 {name=p13 lab=IOUT7}
-N 100 400 1420 400 {}
+C {devices/iopin.sym} 2000 60 0 0 {name=p4 lab=VBN}
+C {devices/iopin.sym} 2000 100 0 0 {name=p5 lab=VCN}
+C {devices/iopin.sym} 2000 -370 0 0 {name=p6 lab=IOUT0}
+C {devices/iopin.sym} 2000 -340 0 0 {name=p7 lab=IOUT1}
+C {devices/iopin.sym} 2000 -310 0 0 {name=p8 lab=IOUT2}
+C {devices/iopin.sym} 2000 -280 0 0 {name=p9 lab=IOUT3}
+C {devices/iopin.sym} 2000 -250 0 0 {name=p10 lab=IOUT4}
+C {devices/iopin.sym} 2000 -220 0 0 {name=p11 lab=IOUT5}
+C {devices/iopin.sym} 2000 -190 0 0 {name=p12 lab=IOUT6}
+C {devices/iopin.sym} 2000 -160 0 0 {name=p13 lab=IOUT7}
+N 100 400 1720 400 {}
 T {master, diode taken at the cascode drain:
-4 units for ISUM of 200 nA, each output 2 units} 160 -180 0 0 0.2 0.2 {}
+8 units for ISUM of 200 nA, each output 4 units;
+8 and 4, not 4 and 2, for the output mismatch row} 160 -180 0 0 0.2 0.2 {}
 N 100 -250 600 -250 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 1 {name=MNC[0..1] L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 480 -130 480 -250 {}
@@ -31,7 +32,7 @@ N 480 -100 400 -100 {}
 C {lab_pin.sym} 400 -100 0 0 {name=l1 lab=VSS}
 N 480 -70 480 70 {}
 C {lab_pin.sym} 480 0 0 0 {name=l2 lab=NM}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 1 {name=MNM[0..3] L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 1 {name=MNM[0..7] L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 480 130 480 400 {}
 N 480 100 480 130 {}
 C {sky130_fd_pr/res_generic_m1.sym} 600 -220 0 0 {name=RTIE W=1 L=1 model=res_generic_m1 mult=1}
@@ -64,15 +65,27 @@ N 1120 -100 1200 -100 {}
 C {lab_pin.sym} 1200 -100 0 1 {name=l10 lab=VSS}
 T {output cascode} 1140 -70 0 0 0.2 0.2 {}
 N 1120 -70 1120 70 {}
-N 1420 0 1120 0 {}
-C {lab_pin.sym} 1300 0 0 0 {name=l11 lab=NO[0..7]}
+N 1720 0 1120 0 {}
+C {lab_pin.sym} 1200 0 0 0 {name=l11 lab=NO[0..7]}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MOM[0..7]A L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1120 130 1120 400 {}
 N 1120 100 1120 130 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MOM[0..7]B L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1420 0 1420 70 {}
-N 1340 100 1380 100 {}
-C {lab_pin.sym} 1340 100 0 0 {name=l12 lab=VBN}
-N 1420 130 1420 400 {}
-N 1420 100 1420 130 {}
-T {two W 1 halves an output, in parallel} 1140 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MOM[0..7]B L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1320 0 1320 70 {}
+N 1240 100 1280 100 {}
+C {lab_pin.sym} 1240 100 0 0 {name=l12 lab=VBN}
+N 1320 130 1320 400 {}
+N 1320 100 1320 130 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MOM[0..7]C L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1520 0 1520 70 {}
+N 1440 100 1480 100 {}
+C {lab_pin.sym} 1440 100 0 0 {name=l21 lab=VBN}
+N 1520 130 1520 400 {}
+N 1520 100 1520 130 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MOM[0..7]D L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1720 0 1720 70 {}
+N 1640 100 1680 100 {}
+C {lab_pin.sym} 1640 100 0 0 {name=l22 lab=VBN}
+N 1720 130 1720 400 {}
+N 1720 100 1720 130 {}
+T {four W 1 units an output, in parallel, each its own instance (own mismatch draw)} 1140 150 0 0 0.2 0.2 {}

@@ -4,13 +4,14 @@
 * Hand-run: make block B=hb_dist_out CORNER=tt|ss|ff (VDD, TEMP to move the
 * point); the run's header brings the kit's section, .temp and .param vdd.
 * hb_sum's currents are ideal: ISUM of 200 nA (code 8) into the cascoded
-* master of four W 1 L 20 units, ICB of 26 nA (6 of hb_core's 12 VBPC units,
-* IC 52.6 nA at tt) into the VCN stack. Each output is two master units, so
-* ratio, the mean output over ISUM / 2, reads 1. The loads are the macro's
-* next stage as in benches/loads.inc: a diode pfet W 1 L 2 to VDD with 2 pF,
-* read by vmK. Read 2 ms into a transient from the operating point; then the
-* master's, an output's and its cascode's margins, and the compliance of
-* output 7 forced from 0.2 to 1.6 V (its load left on).
+* master of eight W 1 L 20 units, ICB of 26 nA (6 of hb_core's 12 VBPC
+* units, IC 52.6 nA at tt) into the VCN stack. Each output is four units,
+* half the master, so ratio, the mean output over ISUM / 2, reads 1. The
+* loads are the macro's next stage as in benches/loads.inc: a diode pfet W 1
+* L 2 to VDD with 2 pF, read by vmK. Read 2 ms into a transient from the
+* operating point; then the master's, an output's and its cascode's margins,
+* and the compliance of output 7 forced from 0.2 to 1.6 V (its load left
+* on).
 
 .include $ROOT/build/xschem/hb_dist.spice
 .option gmin=1e-15 abstol=1e-16
