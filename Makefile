@@ -7,7 +7,7 @@ CORNER     ?= tt
 CONFIG     := signoff/hopbias.toml
 XSCHEM_CFG := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlist layout crossings sim block test signoff model-records datasheet clean
+.PHONY: all netlist layout crossings sim block test signoff model-records mismatch-record datasheet clean
 
 all: netlist
 
@@ -91,6 +91,11 @@ model-records: netlist layout
 	python3 -m model.records waveforms
 	python3 -m model.records mc
 	python3 -m model.records page
+
+# mismatch record outside CI: the mismatch row's bench by signoff with 300 samples at tt and
+# ss_cold on two cores, signoff's sigma into doc/mismatch.md; refuses uncommitted changes
+mismatch-record: netlist layout
+	python3 tools/mismatch_record.py
 
 # doc/datasheet.md's tables from a sign-off run (SIGNOFF_DIR, as `signoff run` leaves it) and
 # the model records: make datasheet LABEL="which run" SIGNOFF_DIR=build/signoff
