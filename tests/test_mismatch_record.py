@@ -18,10 +18,12 @@ def write_run(folder, sigmas={"tt": 1.1, "ss_cold": 1.3}, samples=4, seeds=None)
     spec = folder / "spec"
     spec.mkdir(parents=True)
     values = ["row,where,value,unit,netlist", "function_tt,tt,103.4,nA,schematic"]
-    table = HEAD
+    worst = max(sigmas, key=sigmas.get)
+    least, most = min(sigmas.values()), max(sigmas.values())
+    table = HEAD + (f"| Output-to-output mismatch | at most 2 | {most} | % | {worst}, sigma of {samples} samples "
+                    f"| {least} | {most} | met on the schematic |\n")
     for corner, sigma in sigmas.items():
         values.append(f'mismatch,"{corner}, sigma of {samples} samples",{sigma},%,schematic')
-        table += f"| mismatch | at most 2 | {sigma} | % | {corner}, sigma of {samples} samples | {sigma} | {sigma} | met on the schematic |\n"
         for k, seed in enumerate(seeds or range(1, samples + 1)):
             run = spec / "mismatch" / f"{corner}_sample_{k + 1}"
             run.mkdir(parents=True)
@@ -41,7 +43,8 @@ def test_each_corner_keeps_its_own_sigma(tmp_path, tt, ss):
     assert found["corners"]["tt"]["sigma_pct"] == pytest.approx(tt)
     assert found["corners"]["ss_cold"]["sigma_pct"] == pytest.approx(ss)
     assert found["corners"]["tt"]["seeds"] == [1, 2, 3, 4]
-    assert found["corners"]["ss_cold"]["status"] == "met on the schematic"
+    assert found["worst"] == ("tt" if tt > ss else "ss_cold")
+    assert found["status"] == "met on the schematic"
     assert [(name, what) for name, what, _ in found["netlists"]] == \
         [("hb_core.spice", "extracted"), ("hb_dist.schematic.spice", "schematic")]
 
@@ -57,8 +60,9 @@ def test_block_table_and_run(tmp_path):
     found = record.read(write_run(tmp_path), samples=4)
     run = {"commit": "abc1234", "date": "2025-01-01 00:00 UTC", "command": "signoff sim x", "minutes": 25.2}
     text = record.block(found, run)
-    assert "| tt | tt, 1.8 V, 27 C | 4 | 1 to 4 | 1.100 | 0.449 | met on the schematic |" in text
-    assert "| ss_cold | ss, 1.62 V, 0 C, res high, cap high | 4 | 1 to 4 | 1.300 |" in text
+    assert "| tt | tt, 1.8 V, 27 C | 4 | 1 to 4 | 1.100 | 0.449 |" in text
+    assert "| ss_cold | ss, 1.62 V, 0 C, res high, cap high | 4 | 1 to 4 | 1.300 | 0.531 |" in text
+    assert "at the worst corner (ss_cold): met on the schematic." in text
     assert "commit abc1234" in text and "25 minutes" in text and "hb_dist.schematic.spice (schematic" in text
     page = f"# page\n\n{record.BEGIN}\nold\n{record.END}\nafter\n"
     assert record.replace_block(page, "new") == f"# page\n\n{record.BEGIN}\nnew\n{record.END}\nafter\n"
@@ -105,3 +109,16 @@ def test_a_missing_report_fails(tmp_path):
         record.read(folder, samples=4)
     with pytest.raises(record.RecordError):
         record.read(tmp_path / "absent", samples=4)
+
+
+@pytest.mark.parametrize("old, new", [("| 1.3 | % | ss_cold,", "| 1.1 | % | tt,"),     # worst at the wrong corner
+                                      ("| 1.3 | % |", "| 1.2 | % |"),               # worst not values.csv's
+                                      ("met on the schematic |", " |"),             # no status
+                                      ("| Status |", "| State |")])
+def test_a_table_that_disagrees_fails(tmp_path, old, new):
+    folder = write_run(tmp_path)
+    path = folder / "spec/table.md"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(record.RecordError):
+        record.read(folder, samples=4)

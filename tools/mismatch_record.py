@@ -6,10 +6,10 @@
 
 Runs the mismatch row's bench through `signoff sim` at the row's corners with
 300 samples on two cores, out to OUT (default build/records/mismatch), and
-reads signoff's own sigma of each corner from OUT/spec/values.csv and its
-status from OUT/spec/table.md. Every sample's folder must hold its seed and its
-measured dev_pct. The text between doc/mismatch.md's two `mismatch-record:`
-markers is replaced. A tree with uncommitted changes, a failed run, a missing
+reads signoff's own sigma of each corner from OUT/spec/values.csv and the
+row's status, judged at its worst corner, from OUT/spec/table.md. Every
+sample's folder must hold its seed and its measured dev_pct. The text between
+doc/mismatch.md's two `mismatch-record:` markers is replaced. A tree with uncommitted changes, a failed run, a missing
 or garbled figure, or a sample count other than 300 fails.
 """
 
@@ -77,8 +77,9 @@ def sigmas(folder, corners, samples):
     return found
 
 
-def statuses(folder, corners, samples):
-    """Signoff's status of the row at each corner, from spec/table.md."""
+def status(folder, corners, samples, figures):
+    """Signoff's status of the row, from spec/table.md: one line for all corners,
+    at the worst, which must be the corner with the largest sigma of values.csv."""
     path = Path(folder) / "spec" / "table.md"
     if not path.is_file():
         raise RecordError(f"no {path}")
@@ -86,16 +87,20 @@ def statuses(folder, corners, samples):
     if len(lines) < 3:
         raise RecordError(f"{path} holds no table")
     head = [cell.strip() for cell in lines[0].strip("|").split("|")]
-    if "Where" not in head or "Status" not in head:
-        raise RecordError(f"{path}: no Where or Status column")
-    found = {}
-    for corner in corners:
-        cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
-        hits = [row for row in cells if len(row) == len(head) and row[head.index("Where")] == where(corner, samples)]
-        if len(hits) != 1 or not hits[0][head.index("Status")]:
-            raise RecordError(f"{path}: {len(hits)} rows for '{where(corner, samples)}'")
-        found[corner] = hits[0][head.index("Status")]
-    return found
+    if not {"Worst", "Where", "Status"} <= set(head):
+        raise RecordError(f"{path}: no Worst, Where or Status column")
+    places = {where(corner, samples): corner for corner in corners}
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
+    hits = [row for row in cells if len(row) == len(head) and row[head.index("Where")] in places]
+    if len(hits) != 1 or not hits[0][head.index("Status")]:
+        raise RecordError(f"{path}: {len(hits)} lines for the row at {', '.join(places)}")
+    worst = max(corners, key=lambda corner: figures[corner]["sigma_pct"])
+    if places[hits[0][head.index("Where")]] != worst:
+        raise RecordError(f"{path}: the row's worst is {hits[0][head.index('Where')]}, values.csv's is {worst}")
+    value = number(hits[0][head.index("Worst")], "the table's worst")
+    if not math.isclose(value, figures[worst]["sigma_pct"], rel_tol=1e-3):
+        raise RecordError(f"{path}: worst {value} against {figures[worst]['sigma_pct']} in values.csv")
+    return {"status": hits[0][head.index("Status")], "worst": worst}
 
 
 def seeds(folder, corner, samples):
@@ -151,26 +156,25 @@ def corner_words(corner):
 
 
 def read(folder, corners=CORNERS, samples=SAMPLES):
-    figures, status = sigmas(folder, corners, samples), statuses(folder, corners, samples)
-    return {"corners": {corner: {**figures[corner], "status": status[corner],
-                                 "seeds": seeds(folder, corner, samples)} for corner in corners},
-            "samples": samples, "netlists": netlists(folder)}
+    figures = sigmas(folder, corners, samples)
+    return {"corners": {corner: {**figures[corner], "seeds": seeds(folder, corner, samples)} for corner in corners},
+            **status(folder, corners, samples, figures), "samples": samples, "netlists": netlists(folder)}
 
 
 def block(record, run):
     """The page's recorded part: the table, introduced, and the run."""
     lines = ["The table gives the sigma of the mismatch row's figure over "
              f"{record['samples']} samples at each corner, as `signoff sim` computes it, with the "
-             "standard error that the sample count leaves and signoff's status against the "
-             "specification's limit.", "",
-             "| corner | conditions | samples | seeds | sigma (%) | standard error (%) | status |",
-             "|---|---|---|---|---|---|---|"]
+             "standard error that the sample count leaves.", "",
+             "| corner | conditions | samples | seeds | sigma (%) | standard error (%) |",
+             "|---|---|---|---|---|---|"]
     for corner, entry in record["corners"].items():
         lines.append(f"| {corner} | {corner_words(corner)} | {record['samples']} | {seed_words(entry['seeds'])} "
-                     f"| {entry['sigma_pct']:.3f} | {standard_error(entry['sigma_pct'], record['samples']):.3f} "
-                     f"| {entry['status']} |")
+                     f"| {entry['sigma_pct']:.3f} | {standard_error(entry['sigma_pct'], record['samples']):.3f} |")
     names = ", ".join(f"{name} ({what}, sha256 {digest})" for name, what, digest in record["netlists"])
-    lines += ["", f"Run: commit {run['commit']}, {run['date']}, `{run['command']}`, "
+    lines += ["", f"Signoff's status against the specification's limit, at the worst corner "
+              f"({record['worst']}): {record['status']}.",
+              "", f"Run: commit {run['commit']}, {run['date']}, `{run['command']}`, "
               f"{run['minutes']:.0f} minutes on {CORES} cores. Netlists simulated: {names}."]
     return "\n".join(lines)
 
@@ -206,7 +210,8 @@ def main(argv):
         print(f"Error: mismatch record: {error}", file=sys.stderr)
         return 1
     for corner, entry in record["corners"].items():
-        print(f"{corner}: sigma {entry['sigma_pct']:.3f} % of {SAMPLES} samples, {entry['status']}")
+        print(f"{corner}: sigma {entry['sigma_pct']:.3f} % of {SAMPLES} samples")
+    print(f"worst {record['worst']}: {record['status']}")
     return 0
 
 
