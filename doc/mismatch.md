@@ -43,5 +43,14 @@ bench benches/blocks/hb_dist_out.sp (schematic, ideal ISUM of 200 nA, at tt 1.8 
 ## 3. Record
 
 <!-- mismatch-record: begin -->
-Not yet recorded.
+The table gives the sigma of the mismatch row's figure over 300 samples at each corner, as `signoff sim` computes it, with the standard error that the sample count leaves.
+
+| corner | conditions | samples | seeds | sigma (%) | standard error (%) |
+|---|---|---|---|---|---|
+| tt | tt, 1.8 V, 27 C | 300 | 1 to 300 | 1.347 | 0.055 |
+| ss_cold | ss, 1.62 V, 0 C, res high, cap high | 300 | 1 to 300 | 1.446 | 0.059 |
+
+Signoff's status against the specification's limit, at the worst corner (ss_cold): met on the schematic.
+
+Run: commit d44a6d9, 2026-12-24 09:09 UTC, `signoff sim signoff/hopbias.toml mismatch --corner tt,ss_cold --samples 300 -j 2 --out build/records/mismatch`, 26 minutes on 2 cores. Netlists simulated: hb_core.spice (extracted, sha256 53f5fd5ca5a5), hb_dist.schematic.spice (schematic, sha256 d61a8f587dbf), hb_pd.spice (extracted, sha256 dadd00b4185b), hb_start.spice (extracted, sha256 c85e1b31fd2a), hb_sum.spice (extracted, sha256 6dda22039655).
 <!-- mismatch-record: end -->
