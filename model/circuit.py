@@ -34,8 +34,8 @@ PTAT_DIODE = 20            # MP2, unit pfets on VBPP
 CTAT_DIODE = 12            # MP6, unit pfets on VBPC
 BASE_UNITS = 27            # base leg, on each rail
 TRIM_UNITS = (1, 2, 4, 8)  # legs switched by TRIM0..TRIM3, on each rail
-MASTER_UNITS = 4           # hb_dist master
-OUTPUT_UNITS = 2           # each output
+MASTER_UNITS = 8           # hb_dist master
+OUTPUT_UNITS = 4           # each output
 CODES = range(16)
 
 

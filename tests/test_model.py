@@ -210,8 +210,9 @@ def sigmas(**changes):
             "nfet_mn5": 1.2e-3, "res_segment": 0.002} | changes
 
 
-def test_output_sigma_is_the_unit_sigma_for_two_units():
-    assert mismatch.figures(sigmas(), flat_model(), 8)["sigma_out_pct"] == pytest.approx(1.2)
+def test_output_sigma_of_four_unit_outputs():
+    # the difference of two outputs of four units each: the unit sigma times sqrt(2 / 4)
+    assert mismatch.figures(sigmas(), flat_model(), 8)["sigma_out_pct"] == pytest.approx(1.2 * math.sqrt(0.5))
 
 
 def test_step_sigma_known_answer_and_both_orders():
@@ -297,8 +298,9 @@ def test_leg_sigmas_by_rail(ptat, ctat):
 
 def test_distribution_sigma_known_answer():
     figures = mismatch.figures(quiet(nfet_dist=0.012), shared_model(0.25), 8)
-    assert figures["sigma_out_pct"] == pytest.approx(1.2, rel=1e-9)
-    assert figures["sigma_mean_pct"] == pytest.approx(1.2 * math.sqrt(1 / 4 + 1 / 16), rel=1e-9)
+    # eight master units, four an output: a pair of outputs differs by 1.2 * sqrt(2 / 4)
+    assert figures["sigma_out_pct"] == pytest.approx(1.2 * math.sqrt(2 / 4), rel=1e-9)
+    assert figures["sigma_mean_pct"] == pytest.approx(1.2 * math.sqrt(1 / 8 + 1 / 32), rel=1e-9)
 
 
 @pytest.mark.parametrize("code, units", [(8, 35), (0, 27), (15, 42)])

@@ -199,10 +199,11 @@ def test_wake_and_startup_check_the_reference_start(tmp_path):
     header = "time " + " ".join(f"i(vm{k})" for k in range(8))
     (tmp_path / "startup_ref.txt").write_text(f"{header}\n{rows}\n")
     for name in ("startup_1u.txt", "startup_1m.txt"):
-        (tmp_path / name).write_text(f"time released {' '.join(f'i(vm{k})' for k in range(8))}\n"
-                                     + "\n".join(f"{t} 1 " + " ".join(["9e-08"] * 8) for t in time) + "\n")
+        columns = " ".join([f"i(vm{k})" for k in range(8)] + [f"sink{k}" for k in range(8)])
+        (tmp_path / name).write_text(f"time released {columns}\n"
+                                     + "\n".join(f"{t} 1 " + " ".join(["9e-08"] * 16) for t in time) + "\n")
     write_state(tmp_path, "1e-7 25e-9 40e-9")
-    assert measure.startup_bench(tmp_path)[-1] == "err_pct = 0.0000"
+    assert "err_pct = 0.0000" in measure.startup_bench(tmp_path)
     write_state(tmp_path, "1e-7 25e-9 10e-9")
     with pytest.raises(MeasureError):
         measure.startup_bench(tmp_path)

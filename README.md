@@ -14,10 +14,10 @@ long-channel nfet mirror distributes the eight outputs.
 ```
  VDD ─────────┬───────────────────────────┬────────────────────────────────┐
  hb_start ──► │ hb_core                   │ hb_sum                         │ hb_dist
- inject VBPP  │ PTAT: MN1 / 8 x MN2 + RP  ├VBPP─► base leg 27 units         ├ISUM─► cascoded master ─VBN, VCN─►
+ clamp VBPP   │ PTAT: MN1 / 8 x MN2 + RP  ├VBPP─► base leg 27 units         ├ISUM─► cascoded master ─VBN, VCN─►
  sense VBNP   │ CTAT: VGS(MN5) / RC, Cc   ├VBPC─► legs 8,4,2,1 (TRIM3:0)   │  (200 nA)  8 cascoded sinks ─► IOUT7..IOUT0
               │ RP, RC: one unit segment  │       cascode-bias leg ──ICB───┤
- hb_pd: PD buffers, rail switches (VBPP VBPC VBNP VCD VBN VCN), wake kick and its one-shot
+ hb_pd: PD buffers, rail switches (VBPP VBPC VBNP VCD VBN VCN) on a delayed PD, wake kick and its one-shot
  VSS ─────────┴───────────────────────────┴────────────────────────────────┘
 ```
 
@@ -26,7 +26,13 @@ on VBPP and 12 on VBPC, and each leg of hb_sum is the same count of units on eac
 base leg and 8, 4, 2 and 1 in the trim legs. A leg's share of IP and IC is therefore a ratio of
 counts at every corner and temperature. RP (6) and RC (15) are segments of one res_xhigh_po_0p35
 unit (L 51.7 um) in one interleaved array. ISUM is about 200 nA at code 8, and the master of hb_dist
-halves it at each output.
+halves it at each output (eight units of W 1 L 20 in the master, four in each output).
+
+The start-up injector of hb_start pulls VBPP through a clamp device that a VBPP detector (four copies
+of the VBPP units over a res_xhigh_po reference) turns off once VBPP has come down to its working
+level, so neither a start-up nor a wake drives any rail past its working level. The rail switches
+of hb_pd take PD about 0.1 us late and release at once, while the kick's timer and the injector's
+sense take it at once: a PD pulse too short to arm the kick never reaches the rails.
 
 The pins are listed in the following table. Buses are spelled without brackets in SPICE, since
 ngspice reads brackets as a vector index.
@@ -110,10 +116,12 @@ Whole unit legs leave ISUM at 200 nA at code 8 (failure F25 of doc/failures.md),
 
 The trim code is chosen at 27 C and 1.8 V at each corner as the code nearest 99 nA, one target for
 every corner. Every crossing of the MOS corners ss, ff, sf and fs with the passives low, typical and
-high was run at both supply ends over 0 to 70 C (`make crossings`, outside CI). The table, with
-its run and misses, is in doc/crossings.md, the spread that the trim must cover is budgeted in
-doc/spread_budget.md, and signoff/crossings.toml keeps each crossing's worst points as rows that CI
-runs.
+high is a corner of the configurations in signoff/crossings/ (the macro, and each drawn block on its
+own), typed out by tools/crossings.py from signoff/hopbias.toml and the block configurations and
+run whole by `signoff run` from `make crossings` on a committed tree, outside CI. doc/crossings.md
+holds signoff's own tables of that run and names its commit, the spread that the trim must cover is
+budgeted in doc/spread_budget.md, and signoff/crossings.toml, written from that run, keeps each
+crossing's least and greatest trimmed mean as rows that CI runs.
 
 The Python model (`model/`: circuit equations, fits, mismatch, noise) is fitted at every corner by
 the sign-off's model bench from runs of the core and sum blocks, trims itself at 27 C and predicts
@@ -134,7 +142,7 @@ The four drawn blocks are shown below, each drawn by `$PYTHON_EXE tools/layout_p
 
 | block | matching |
 |---|---|
-| hb_core | MN1 among the eight MN2 units with dummies in a substrate ring, RP and RC interleaved in one array with end dummies, MP1 and MP2 on a checkerboard |
+| hb_core | MN1 among the eight MN2 units with dummies in a substrate ring, RP and RC interleaved in one array with end dummies, the pfet array point-symmetric with MP1, MP2, MP5 and MP6 in every row, so the VBPP and VBPC units share one centroid (the script prints each group's centroid; tests/test_layout_centroids.py) |
 | hb_sum | 90 unit pfets in six rows, the top three the bottom three turned through 180 degrees, so every leg has its centroid in the middle, with a dummy at each row end |
 | hb_start, hb_pd | logic and switches, no matched pairs |
 
@@ -159,8 +167,9 @@ first). `make sim BENCH=NAME CORNER=NAME` runs any sign-off bench at one corner 
 model bench), `make block B=NAME CORNER=tt|ss|ff` runs a hand-run block bench of `benches/blocks/`
 at that kit corner (VDD and TEMP default to 1.8 V and 27 C, 1.62 V and 0 C, 1.98 V and 70 C) in a
 run folder of its own, `make layout` draws the four blocks, `make compare-netlists REV=COMMIT`
-compares the leaf netlists with those of another revision by Netgen, `make crossings` runs every
-crossing (about half an hour on 8 cores), `make model-records` writes doc/model.md and the plots of
+compares the leaf netlists with those of another revision by Netgen, `make crossings JOBS=6` runs the
+configurations of signoff/crossings/ (about 25 minutes on 8 cores), `make mismatch-record` runs
+the mismatch row's bench with 300 samples at tt and ss_cold and writes doc/mismatch.md, `make model-records` writes doc/model.md and the plots of
 doc/img (about 10 minutes; also needs matplotlib), `make datasheet LABEL="run" SIGNOFF_DIR=DIR`
 fills the datasheet's tables from a sign-off run, and `make signoff` runs the whole sign-off of the
 macro.
