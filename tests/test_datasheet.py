@@ -53,3 +53,9 @@ def test_corner_of_each_place_form():
     assert datasheet.corner_of("tt") == "tt"
     assert datasheet.corner_of("ff_hot temp=70 vdd=1.62") == "ff_hot"
     assert datasheet.corner_of("ss_cold, sigma of 30 samples") == "ss_cold"
+
+
+def test_fault_detail_names_no_machine_path():
+    text = "see /work/ci_clone5/build/signoff/hopbias/faults/x/post.log); see build/signoff/hopbias/faults/x"
+    assert datasheet.ABSOLUTE.sub("build/signoff/", text) == \
+        "see build/signoff/hopbias/faults/x/post.log); see build/signoff/hopbias/faults/x"

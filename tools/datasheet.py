@@ -14,6 +14,7 @@ as `make model-records` leaves them. The text between each pair of
 
 import csv
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -31,6 +32,9 @@ LOCKED = ("tt", "ss_cold", "ff_hot")
 DRAWN = readme_results.DRAWN
 CONFIGS = ("hopbias", "crossings", *DRAWN)
 
+
+# a run folder's absolute path, which names the machine it ran on
+ABSOLUTE = re.compile(r"/\S*?/build/signoff/")
 
 class DatasheetError(Exception):
     pass
@@ -207,7 +211,8 @@ def verification(label, base):
         planted = {fault["name"]: fault["fails"] for fault in tomllib.load(handle)["fault"]}
     for item in faults["items"]:
         name = item.get("name") or item.get("item")
-        out.append(f"| {name} | {planted.get(name, '-')} | {item.get('status')}: {item.get('detail', item.get('text', ''))} |")
+        detail = ABSOLUTE.sub("build/signoff/", str(item.get('detail', item.get('text', ''))))
+        out.append(f"| {name} | {planted.get(name, '-')} | {item.get('status')}: {detail} |")
     return out
 
 
