@@ -44,9 +44,9 @@ sim: netlist layout
 # a hand-run block bench at one corner: make block B=NAME CORNER=tt|ss|ff [VDD=V TEMP=C],
 # in a run folder of its own under BLOCKS_DIR.
 # The run deck is the bench's title line, the kit's section for CORNER (its _mm form for a
-# bench named *_mm), .temp and .param vdd, then the rest of the bench with $$ROOT filled in as
-# signoff does (in netlist lines, and as a variable for .control lines such as those of
-# benches/restore_tc.inc); sf and fs take VDD and TEMP given. Any ngspice error fails the run.
+# bench named *_mm), .temp and .param vdd, signoff's gmin, abstol and node shunt, then the
+# rest of the bench with $$ROOT filled in as signoff does (in netlist lines, and as a variable
+# for .control lines such as those of benches/restore_tc.inc); sf and fs take VDD and TEMP given. Any ngspice error fails the run.
 KIT_LIB    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 VDD_tt     := 1.8
 VDD_ss     := 1.62
@@ -71,6 +71,7 @@ block: netlist
 	@mkdir -p $(BLOCK_RUN)
 	{ head -n 1 benches/blocks/$(B).sp; \
 	  echo ".lib $(KIT_LIB) $(SECTION)"; echo ".temp $(TEMP)"; echo ".param vdd=$(VDD)"; \
+	  echo ".option gmin=1e-15 abstol=1e-16 rshunt=1e15"; \
 	  printf '.control\nsetcs ROOT = $(CURDIR)\n.endc\n'; \
 	  tail -n +2 benches/blocks/$(B).sp | sed 's|\$$ROOT|$(CURDIR)|g'; } > $(BLOCK_RUN)/run.sp
 	cd $(BLOCK_RUN) && { ngspice -b run.sp > run.log 2>&1; status=$$?; cat run.log; \

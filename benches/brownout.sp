@@ -21,14 +21,16 @@ set wr_vecnames
 set filetype=ascii
 op
 write hb_state.raw
-save v(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+save all v(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 tran 1u 300u
+.include end_state.inc
 wrdata brownout_ref.txt i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 let hb_vdd = v(vdd)[0]
 set hb_supply = "$&hb_vdd"
 foreach hb_level 0 0.5 1.0
   alter @vdd[pwl] = [ 0 $hb_supply 20e-6 $hb_supply 21e-6 $hb_level 71e-6 $hb_level 72e-6 $hb_supply 1 $hb_supply ]
   tran 0.2u 472u 0 0.1u
+.include end_state.inc
   wrdata brownout_{$hb_level}.txt v(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 end
 .endc

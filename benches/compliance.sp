@@ -51,8 +51,9 @@ op
 write hb_state.raw
 let hb_i = i(vmo)
 echo "compliance: output 0 at 1.2 V carries $&hb_i A"
-save i(vmo) v(vo)
+save all i(vmo) v(vo)
 tran 10u 11.2m 0 10u
+.include end_state.inc
 let iout = i(vmo)
 let vsweep = v(vo)
 wrdata compliance.txt vsweep iout

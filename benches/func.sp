@@ -10,8 +10,9 @@ vdd  VDD 0 pwl(0 0 10u {vdd})
 rpd  PD 0 10k
 
 .control
-save i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+save all i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 tran 0.5u 400u
+.include end_state.inc
 meas tran i0 avg i(vm0) from=350u to=400u
 meas tran i1 avg i(vm1) from=350u to=400u
 meas tran i2 avg i(vm2) from=350u to=400u

@@ -40,9 +40,10 @@ cw_pdd   PDD  0 20f
 .include reference_segment.inc
 
 .control
-save v(vdd) i(vdds) i(vsss) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+save all v(vdd) i(vdds) i(vsss) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 save v(xcore.sp) v(xcore.vx) v(hb_rref) i(vhb_rref)
 tran 0.5u 400u
+.include end_state.inc
 meas tran hb_vdd_pin avg i(vdds) from=350u to=400u
 meas tran hb_vss_pin avg i(vsss) from=350u to=400u
 let isum = i(vm0) + i(vm1) + i(vm2) + i(vm3) + i(vm4) + i(vm5) + i(vm6) + i(vm7)
@@ -60,6 +61,7 @@ let hb_vdd = v(vdd)[length(v(vdd)) - 1]
 set hb_supply = "$&hb_vdd"
 alter vpd dc = $hb_supply
 tran 1u 300u
+.include end_state.inc
 meas tran hb_pd_vdd avg i(vdds) from=200u to=300u
 meas tran hb_pd_vss avg i(vsss) from=200u to=300u
 let hb_pins = vector(2)

@@ -10,8 +10,9 @@ vdd  VDD 0 pwl(0 0 10u {vdd})
 rpd  PD 0 10k
 
 .control
-save i(vdd) i(vm0)
+save all i(vdd) i(vm0)
 tran 0.5u 400u
+.include end_state.inc
 meas tran iq_a avg i(vdd) from=350u to=400u
 meas tran iout0 avg i(vm0) from=350u to=400u
 let iq_na = -1e9 * iq_a

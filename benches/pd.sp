@@ -5,7 +5,8 @@
 * supply the clamp's reference string, which carries no current in power-down,
 * was found at -7 kV (ff_hot, extracted hb_start). Trim codes 0000 and 1111
 * leave every trim inverter output high and then low. Each pattern is read
-* from a settled transient, then again with gmin and abstol a decade tighter.
+* from a settled transient, then again with gmin, abstol and the node shunt
+* (rshunt, 1e15 ohm in every run) a decade tighter.
 
 .include hopbias_bench.inc
 .include trim_code.inc
@@ -15,19 +16,21 @@ vpd  PDS 0 pwl(0 0 10u {vdd})
 rpd  PDS PD 10k
 
 .control
-save i(vdd)
+save all i(vdd)
 foreach hb_code 0 1
   alter et3 gain = $hb_code
   alter et2 gain = $hb_code
   alter et1 gain = $hb_code
   alter et0 gain = $hb_code
-  option gmin=1e-15 abstol=1e-16
+  option gmin=1e-15 abstol=1e-16 rshunt=1e15
   tran 1u 300u
+.include end_state.inc
   meas tran ipd_a avg i(vdd) from=200u to=300u
   let hb_a = -1e9 * ipd_a
   set hb_base = "$&hb_a"
-  option gmin=1e-16 abstol=1e-17
+  option gmin=1e-16 abstol=1e-17 rshunt=1e16
   tran 1u 300u
+.include end_state.inc
   meas tran ipd_tight_a avg i(vdd) from=200u to=300u
   let ipd_na = $hb_base
   let ipd_tight_na = -1e9 * ipd_tight_a

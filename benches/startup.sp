@@ -22,15 +22,17 @@ set wr_vecnames
 set filetype=ascii
 op
 write hb_state.raw
-save v(vdd) v(xtop.xstart.s) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+save all v(vdd) v(xtop.xstart.s) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 +    @cl0[i] @cl1[i] @cl2[i] @cl3[i] @cl4[i] @cl5[i] @cl6[i] @cl7[i]
 tran 1u 1m
+.include end_state.inc
 wrdata startup_ref.txt i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 let hb_vdd = v(vdd)[0]
 set hb_supply = "$&hb_vdd"
 
 alter @vdd[pwl] = [ 0 0 1e-6 $hb_supply 1 $hb_supply ]
 tran 1u 2.001m
+.include end_state.inc
 let released = v(xtop.xstart.s) lt 0.5 * v(vdd)
 let sink0 = i(vm0) - @cl0[i]
 let sink1 = i(vm1) - @cl1[i]
@@ -44,6 +46,7 @@ wrdata startup_1u.txt released i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) 
 
 alter @vdd[pwl] = [ 0 0 1e-3 $hb_supply 1 $hb_supply ]
 tran 2u 3m
+.include end_state.inc
 let released = v(xtop.xstart.s) lt 0.5 * v(vdd)
 let sink0 = i(vm0) - @cl0[i]
 let sink1 = i(vm1) - @cl1[i]

@@ -20,8 +20,9 @@ foreach hb_temp 0 10 20 30 40 50 60 70
   delete all
   op
   write hb_state_{$hb_temp}.raw
-  save i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+  save all i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
   tran 1u 200u
+.include end_state.inc
   let isum = i(vm0) + i(vm1) + i(vm2) + i(vm3) + i(vm4) + i(vm5) + i(vm6) + i(vm7)
   meas tran hb_avg avg isum from=150u to=200u
   let hb_mean = hb_avg / 8

@@ -36,8 +36,9 @@ write hb_state.raw
 let sim_temp_c = $temp
 let sim_vdd_v = v(vdd)
 print sim_temp_c sim_vdd_v
-save i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+save all i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 tran 1u 1700u
+.include end_state.inc
 let isum = i(vm0) + i(vm1) + i(vm2) + i(vm3) + i(vm4) + i(vm5) + i(vm6) + i(vm7)
 echo "code imean" > codes.txt
 let hb_k = 0

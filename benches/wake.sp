@@ -34,15 +34,17 @@ rpd  PDS PD 10k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(vdd) i(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+save all v(pd) v(vdd) i(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 tran 0.2u 1300u 0 0.1u
+.include end_state.inc
 wrdata wake.txt v(pd) v(vdd) i(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 alter @vpd[pwl] = [ 0 0 1 0 ]
 set filetype=ascii
 delete all
 op
 write hb_state.raw
-save i(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+save all i(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 tran 0.5u 300u
+.include end_state.inc
 wrdata wake_ref.txt i(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 .endc

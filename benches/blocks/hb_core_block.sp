@@ -72,8 +72,9 @@ cl7  IOUT7 0 2p
 
 .control
 set num_threads=1
-save v(VDD) i(vmc) v(xcore.sp) v(xcore.vx) v(VBPP) v(VBPC) v(VBNP) v(VCD)
+save all v(VDD) i(vmc) v(xcore.sp) v(xcore.vx) v(VBPP) v(VBPC) v(VBNP) v(VCD)
 tran 0.5u 400u
+.include $ROOT/benches/end_state.inc
 meas tran t_start_s when v(xcore.sp)=25m rise=1
 meas tran icore_a avg i(vmc) from=350u to=400u
 meas tran sp_v find v(xcore.sp) at=400u

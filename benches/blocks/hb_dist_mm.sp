@@ -53,6 +53,7 @@ foreach seed 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   setseed $seed
   reset
   tran 10u 1m
+.include $ROOT/benches/end_state.inc
   let iout = vector(8)
   foreach k 0 1 2 3 4 5 6 7
     meas tran i_read find i(vm$k) at=1m

@@ -58,6 +58,7 @@ set num_threads=1
 let sim_temp_c = $temp
 print sim_temp_c
 tran 10u 2m
+.include $ROOT/benches/end_state.inc
 let iout = vector(8)
 foreach k 0 1 2 3 4 5 6 7
   meas tran i_read find i(vm$k) at=2m

@@ -20,9 +20,11 @@ x1    vddp 0 pd pdb pdd vbpp vbpc vbnp vcd vbn vcn  hb_pd
 xs    vdds 0 pdb pdd vbpp vbpc vbnp vcd vbn vcn     hb_pd_stand
 
 .control
+set hb_rails = ( vddp vdds )
 set num_threads=1
-save v(vddp) v(pd) v(x1.kick)
+save all v(vddp) v(pd) v(x1.kick)
 tran 20n 45u 0 50n
+.include $ROOT/benches/end_state.inc
 let vhalf = v(vddp)[length(v(vddp)) - 1] / 2
 meas tran tkick trig v(pd) val=$&vhalf fall=1 targ v(x1.kick) val=$&vhalf fall=1
 let tkick_us = tkick * 1e6

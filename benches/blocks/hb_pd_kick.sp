@@ -29,11 +29,13 @@ x1   vddp 0 pd pdb pdd vbpp vbpc vbnp vcd vbn vcn hb_pd
 xs   vdds 0 pdb pdd vbpp vbpc vbnp vcd vbn vcn hb_pd_stand
 
 .control
+set hb_rails = ( vddp vdds )
 set num_threads=1
 let sim_temp_c = $temp
 print sim_temp_c
-save v(vddp) v(pd) v(x1.kick) v(vbn) v(vcn) v(vbpc) v(vcd) v(vbpp) i(vddp)
+save all v(vddp) v(pd) v(x1.kick) v(vbn) v(vcn) v(vbpc) v(vcd) v(vbpp) i(vddp)
 tran 20n 280u 0 50n
+.include $ROOT/benches/end_state.inc
 let vhalf = v(vddp)[length(v(vddp)) - 1] / 2
 * kick lengths: PD release (falling PD) to the kick's end
 meas tran tk_long trig v(pd) val=$&vhalf fall=1 targ v(x1.kick) val=$&vhalf fall=1

@@ -44,8 +44,9 @@ cw_pdb   PDB  0 20f
 
 .control
 set num_threads=1
-save v(VDD) v(PDB) v(VBNP) v(VBPP) v(x2.s) v(x2.inj) i(vds) i(vss)
+save all v(VDD) v(PDB) v(VBNP) v(VBPP) v(x2.s) v(x2.inj) i(vds) i(vss)
 tran 0.1u 500u 0 1u uic
+.include $ROOT/benches/end_state.inc
 let vhalf = v(VDD)[length(v(VDD)) - 1] / 2
 meas tran t_release trig v(PDB) val=$&vhalf rise=1 targ v(x2.s) val=$&vhalf fall=1
 meas tran vbnp_pd_v find v(VBNP) at=49u

@@ -32,7 +32,7 @@ s4   VCD 0 PD 0 swpd
 x1   VDD 0 VBPP VBPC VBNP VCD hb_core
 x2   VDS VSSS PDB VBPP VBNP hb_start
 
-.save v(VDD) v(x2.S) v(x2.INJ) v(PDB) v(VBPP) v(VBNP) i(vds) i(vss) i(vpdb)
+.save all v(VDD) v(x2.S) v(x2.INJ) v(PDB) v(VBPP) v(VBNP) i(vds) i(vss) i(vpdb)
 .save @m.x1.xmp2_1.msky130_fd_pr__pfet_01v8[id] @m.x1.xmp6_1.msky130_fd_pr__pfet_01v8[id]
 
 .control
@@ -40,6 +40,7 @@ set num_threads=1
 let sim_temp_c = $temp
 print sim_temp_c
 tran 0.1u 2.2m 0 2u uic
+.include $ROOT/benches/end_state.inc
 let vhalf = v(VDD)[length(v(VDD)) - 1] / 2
 let ip = abs(@m.x1.xmp2_1.msky130_fd_pr__pfet_01v8[id]) * 20e9
 let ic = abs(@m.x1.xmp6_1.msky130_fd_pr__pfet_01v8[id]) * 12e9

@@ -39,16 +39,18 @@ x2r  VDDR 0 VDDR VBPPR VBNPR hb_start
 + v(x1r.RP1)=0.057 v(x1r.RP2)=0.046 v(x1r.RP3)=0.034 v(x1r.RP4)=0.023 v(x1r.RP5)=0.011 v(VDDR)={vdd}
 + v(x2r.S)=0 v(x2r.SB)={vdd} v(x2r.INJ)=0
 
-.save v(x2a.S) v(x2b.S) v(x2r.S) v(VDDA) v(VDDB) i(vdsa) i(vssa) i(vdsb) i(vssb)
+.save all v(x2a.S) v(x2b.S) v(x2r.S) v(VDDA) v(VDDB) i(vdsa) i(vssa) i(vdsb) i(vssb)
 .save @m.x1a.xmp2_1.msky130_fd_pr__pfet_01v8[id] @m.x1a.xmp6_1.msky130_fd_pr__pfet_01v8[id]
 .save @m.x1b.xmp2_1.msky130_fd_pr__pfet_01v8[id] @m.x1b.xmp6_1.msky130_fd_pr__pfet_01v8[id]
 .save @m.x1r.xmp2_1.msky130_fd_pr__pfet_01v8[id] @m.x1r.xmp6_1.msky130_fd_pr__pfet_01v8[id]
 
 .control
+set hb_rails = ( vdda vddb vddr )
 set num_threads=1
 let sim_temp_c = $temp
 print sim_temp_c
 tran 0.2u 3m 0 5u uic
+.include $ROOT/benches/end_state.inc
 let ipa = abs(@m.x1a.xmp2_1.msky130_fd_pr__pfet_01v8[id]) * 20e9
 let ica = abs(@m.x1a.xmp6_1.msky130_fd_pr__pfet_01v8[id]) * 12e9
 let ipb = abs(@m.x1b.xmp2_1.msky130_fd_pr__pfet_01v8[id]) * 20e9

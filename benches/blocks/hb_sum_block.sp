@@ -90,8 +90,9 @@ cl7  IOUT7 0 2p
 
 .control
 set num_threads=1
-save v(VDD) i(vmi) v(xcore.sp)
+save all v(VDD) i(vmi) v(xcore.sp)
 tran 1u 1700u
+.include $ROOT/benches/end_state.inc
 meas tran t_start_s when v(xcore.sp)=25m rise=1
 
 * ISUM of each code, its move before that, then the steps between neighbours

@@ -86,7 +86,7 @@ cl7  IOUT7 0 2p
 
 .control
 set num_threads=1
-save v(VDD) i(vmi) v(xcore.sp)
+save all v(VDD) i(vmi) v(xcore.sp)
 save @m.xcore.xmp2_1.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmp2_2.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmp2_3.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmp2_4.msky130_fd_pr__pfet_01v8[id]
 save @m.xcore.xmp2_5.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmp2_6.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmp2_7.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmp2_8.msky130_fd_pr__pfet_01v8[id]
 save @m.xcore.xmp2_9.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmp2_10.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmp2_11.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmp2_12.msky130_fd_pr__pfet_01v8[id]
@@ -107,6 +107,7 @@ let hb_j = 0
 foreach hb_t 0 27 70
   option temp=$hb_t
   tran 1u 600u
+.include $ROOT/benches/end_state.inc
   meas tran t_start_s when v(xcore.sp)=25m rise=1
   let hb_ip = 0 * time
   let hb_ip = hb_ip + abs(@m.xcore.xmp2_1.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp2_2.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp2_3.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xmp2_4.msky130_fd_pr__pfet_01v8[id])

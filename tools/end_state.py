@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# end_state.py  every node within the rails at a transient's end
+# ---------------------------------------------------------------------------
+"""Check the last point of a transient against the rails, from inside ngspice.
+
+A deck saves every node (save all) and, after each transient, includes
+benches/end_state.inc, which writes the plot as a binary raw file and runs
+
+    set hb_end = ( `python3 $hb_endcheck hb_end.raw vdd` )
+
+The script reads only the last point of the raw file, takes the top rail as the
+highest of the named supply nodes there, and prints one word list: 1 when every
+node voltage lies within VSS - 0.1 V .. top + 0.1 V, else 0, then the lowest and
+highest node voltage and their nodes. It then removes the raw file, which holds
+every node's waveform and is not kept. A res_xhigh_po string can settle in a
+false root at tens of kV; a figure read in such a state is not the circuit's, so
+the deck stops with an error on 0. A missing, cut or garbled file, a supply node
+that is not in it, or a non-finite value prints 0 and an Error line on stderr.
+"""
+
+import math
+import struct
+import sys
+from pathlib import Path
+
+MARGIN = 0.1                      # V beyond VSS or the top rail that marks a false state
+
+
+class EndStateError(Exception):
+    pass
+
+
+def read_last_point(path):
+    """{name: (kind, value)} at the last point of an ngspice raw file, binary or ascii,
+    real values only; names in lower case."""
+    path = Path(path)
+    if not path.is_file():
+        raise EndStateError(f"{path} is missing")
+    data = path.read_bytes()
+    header, variables, k = {}, [], 0
+    lines = data.split(b"\n")
+    while k < len(lines):
+        text = lines[k].decode("latin-1")
+        key, _, value = text.partition(":")
+        key = key.strip().lower()
+        if key in ("binary", "values"):
+            break
+        if key == "variables":
+            try:
+                count = int(header["no. variables"])
+            except (KeyError, ValueError):
+                raise EndStateError(f"{path}: no variable count before the variable list") from None
+            for line in lines[k + 1:k + 1 + count]:
+                words = line.decode("latin-1").split()
+                if len(words) < 3:
+                    raise EndStateError(f"{path}: the variable list is cut or garbled")
+                variables.append((words[1].lower(), words[2].lower()))
+            k += 1 + count
+            continue
+        header[key] = value.strip()
+        k += 1
+    if k >= len(lines):
+        raise EndStateError(f"{path} has no Binary: or Values: section")
+    try:
+        count, points = int(header["no. variables"]), int(header["no. points"])
+    except (KeyError, ValueError):
+        raise EndStateError(f"{path} is not an ngspice raw file") from None
+    if header.get("flags", "").split()[:1] != ["real"]:
+        raise EndStateError(f"{path}: flags {header.get('flags')!r}, not real values")
+    if points < 1 or len(variables) != count:
+        raise EndStateError(f"{path}: {points} points, {len(variables)} of {count} variables listed")
+    start = sum(len(line) + 1 for line in lines[:k + 1])
+    if key == "binary":
+        size = 8 * count
+        body = data[start:]
+        if len(body) != size * points:
+            raise EndStateError(f"{path}: {len(body)} bytes for {points} points of {count} variables")
+        values = struct.unpack(f"<{count}d", body[-size:])
+    else:
+        words = data[start:].decode("latin-1").split()
+        if len(words) != points * (count + 1):
+            raise EndStateError(f"{path}: {len(words)} words for {points} points of {count} variables")
+        try:
+            values = [float(word) for word in words[-count:]]
+        except ValueError as error:
+            raise EndStateError(f"{path}: unparsed number ({error})") from None
+        if words[-count - 1] != str(points - 1):
+            raise EndStateError(f"{path}: the last point is not numbered {points - 1}")
+    if not all(math.isfinite(value) for value in values):
+        raise EndStateError(f"{path}: a non-finite value at the last point")
+    return {name: (kind, value) for (name, kind), value in zip(variables, values)}
+
+
+def check(point, supplies, margin=MARGIN):
+    """(ok, lowest, highest, lowest node, highest node, top rail) of the node voltages at one point."""
+    nodes = {name: value for name, (kind, value) in point.items() if kind == "voltage"}
+    rails = []
+    for supply in supplies:
+        name = supply.lower() if supply.lower().startswith("v(") else f"v({supply.lower()})"
+        if name not in nodes:
+            raise EndStateError(f"no supply node {name} at the last point")
+        rails.append(nodes[name])
+    top = max(rails)
+    low = min(nodes, key=nodes.get)
+    high = max(nodes, key=nodes.get)
+    ok = nodes[low] >= -margin and nodes[high] <= top + margin
+    return ok, nodes[low], nodes[high], low, high, top
+
+
+def main(argv):
+    if len(argv) < 2:
+        print("0 0 0 none none")
+        print("Error: usage: end_state.py RAW [SUPPLY ...]", file=sys.stderr)
+        return 2
+    raw, supplies = Path(argv[1]), argv[2:] or ["vdd"]
+    try:
+        ok, low, high, low_node, high_node, top = check(read_last_point(raw), supplies)
+    except (EndStateError, OSError) as error:
+        print("0 0 0 none none")
+        print(f"Error: end_state: {error}", file=sys.stderr)
+        return 1
+    finally:
+        raw.unlink(missing_ok=True)
+    print(f"{int(ok)} {low:.6g} {high:.6g} {low_node} {high_node}")
+    if not ok:
+        node, value = (low_node, low) if low < -MARGIN else (high_node, high)
+        print(f"Error: end_state: {node} at {value:.4g} V lies beyond the rails 0 .. {top:.4g} V"
+              " at the end of the transient: a false state", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
