@@ -221,7 +221,8 @@ figures of that run stand in README.md, section 2, and in doc/crossings.md for t
        four W 20 L 2 copies of the VBPP units against a reference of eight 215 um res_xhigh_po
        segments (about 10 Mohm) turn MNG off once VBPP is down to about its working level, so the
        kick acts at each rail's own level (R5). A series long device alone was tried first and
-       traded the overshoot for wake time (failure F38).
+       traded the overshoot for wake time (failure F38). The reference's foot is switched from VSS
+       to VDD at release, so no end of the string is ever left open (failure F45).
      - wake bench, project rows wake_overshoot (at most 2) and wake_charge (stretch, at most 20 pC)
        at the three corners and wake_overshoot at every crossing (signoff/crossings/macro.toml).
    * - W2

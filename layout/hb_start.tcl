@@ -52,6 +52,7 @@ set rows [subst {
         {MI1P   pfet 0.42 1   VDD  S    SB}
         {MIP    pfet 0.42 1   VDD  SB   INJ}
         {MGP    pfet 0.42 4   VDD  D    G}
+        {MPRS   pfet 0.42 1   VDD  INJ  DR8}
     }}
     {down res {
         {RD1    res  $rl  $rn D    DR1}

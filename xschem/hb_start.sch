@@ -10,6 +10,7 @@ T {S pull-up: MPA (VBPP copy, IP/16) is the designed current when running; MPF i
 T {mirrored from a PDB-gated diode stack (MPR over MNR1 to MNR3): it only has to beat the sense copy's zero-state leakage} 40 -660 0 0 0.25 0.25 {}
 T {MCU couples S up with a VDD ramp; in power-down MPPD holds S at inject and MNIP, MNR4 cut all paths} 40 -630 0 0 0.25 0.25 {}
 T {Hysteresis: MNS2 doubles the sense once released, so it scales with IP; no internal stack node can float above VDD} 40 -600 0 0 0.25 0.25 {}
+T {Reference RD: MNRS holds its foot at VSS while injecting and in PD, MPRS at VDD once released, so no res_xhigh_po end is open} 40 -540 0 0 0.25 0.25 {}
 T {Logic and switches small in area: the kit models gate tunnelling, about 0.2 nA per um2 at 1.8 V} 40 -570 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 120 -400 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 120 300 0 1 {name=p2 lab=VSS}
@@ -224,6 +225,18 @@ C {lab_pin.sym} 2700 -250 0 1 {name=l618 lab=VSS}
 N 2700 -300 2740 -300 {}
 C {lab_pin.sym} 2740 -300 0 1 {name=l619 lab=VSS}
 T {reference cut once released} 2720 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 -300 0 0 {name=MPRS L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2980 -330 2980 -350 {}
+C {lab_pin.sym} 2980 -350 0 1 {name=l624 lab=VDD}
+N 2940 -300 2920 -300 {}
+C {lab_pin.sym} 2920 -300 0 0 {name=l625 lab=INJ}
+N 2980 -300 3020 -300 {}
+C {lab_pin.sym} 3020 -300 0 1 {name=l626 lab=VDD}
+N 2980 -270 2980 -250 {}
+C {lab_pin.sym} 2980 -250 0 1 {name=l627 lab=DR8}
+T {ties the cut end to VDD:} 3000 -230 0 0 0.2 0.2 {}
+T {no string node left open} 3000 -210 0 0 0.2 0.2 {}
+T {MNRS size: leaks pA, carries nothing} 3000 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2780 -120 0 0 {name=MGP L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2780 0 0 0 {name=MGN L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2800 -150 2800 -400 {}
