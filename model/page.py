@@ -12,11 +12,7 @@ import json
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 from . import circuit, mismatch, records, waveforms  # noqa: E402
 from .records import ROOT, RecordError  # noqa: E402
@@ -33,11 +29,19 @@ SIZE = (5.2, 3.2)
 COMPLIANCE_RISE_S = 1.2e-3         # benches/compliance.sp: vout rises from here
 
 
+def _pyplot():
+    """matplotlib on its file backend, loaded for the plots only: the page's text does not need it."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
 def _save(figure, name):
     IMAGES.mkdir(parents=True, exist_ok=True)
     figure.tight_layout()
     figure.savefig(IMAGES / name, dpi=110)
-    plt.close(figure)
+    _pyplot().close(figure)
 
 
 def _wave(bench, corner, name):
@@ -122,7 +126,7 @@ def compliance_figures(corner):
 # ---- plots -----------------------------------------------------------------------------
 
 def plot_trimmed(record):
-    figure, axis = plt.subplots(figsize=SIZE)
+    figure, axis = _pyplot().subplots(figsize=SIZE)
     for corner in LOCKED:
         data = record["corners"][corner]["model"]["compare"]
         axis.plot(data["temps"], data["circuit_na"], "o", color=STYLE[corner], label=f"{corner} transistors")
@@ -134,7 +138,7 @@ def plot_trimmed(record):
 
 
 def plot_trim_transfer(record):
-    figure, axis = plt.subplots(figsize=SIZE)
+    figure, axis = _pyplot().subplots(figsize=SIZE)
     for corner in LOCKED:
         model = records.model_from(record["corners"][corner]["model"]["model"])
         axis.plot(list(circuit.CODES), model.code_table(27, 1.8) * 1e9, "o-", color=STYLE[corner], label=corner)
@@ -145,7 +149,7 @@ def plot_trim_transfer(record):
 
 
 def plot_startup_wake():
-    figure, (left, right) = plt.subplots(1, 2, figsize=(7.6, 3.0))
+    figure, (left, right) = _pyplot().subplots(1, 2, figsize=(7.6, 3.0))
     for corner in LOCKED:
         table = _wave("startup", corner, "startup_1u.txt")
         time = measure.column(table, "time")
@@ -162,7 +166,7 @@ def plot_startup_wake():
 
 
 def plot_compliance():
-    figure, axis = plt.subplots(figsize=SIZE)
+    figure, axis = _pyplot().subplots(figsize=SIZE)
     for corner in LOCKED:
         vout, iout = _rising_sweep(corner)
         axis.plot(vout, 1e9 * iout, color=STYLE[corner], label=corner)
@@ -174,7 +178,7 @@ def plot_compliance():
 def plot_noise(record):
     data = record["corners"]["tt"]["model"]["noise"]
     freq = np.asarray(data["freq_hz"])
-    figure, axis = plt.subplots(figsize=SIZE)
+    figure, axis = _pyplot().subplots(figsize=SIZE)
     for name, label in (("total", "total"), ("mos_heads", ".noise (MOS, heads)"), ("bodies", "res_xhigh_po bodies")):
         axis.loglog(freq, 1e12 * np.sqrt(np.asarray(data[name])), label=label)
     low, high = data["band_hz"]
@@ -186,7 +190,7 @@ def plot_noise(record):
 
 def plot_mc(mc):
     rows = mc["rows"]
-    figure, (left, right) = plt.subplots(1, 2, figsize=(7.6, 3.0))
+    figure, (left, right) = _pyplot().subplots(1, 2, figsize=(7.6, 3.0))
     left.bar(list(circuit.CODES), [mc["summary"]["codes"].get(str(code), 0) for code in circuit.CODES])
     left.set(xlabel="code chosen at 27 C", ylabel="dies", title="Trim codes")
     right.hist([row["low_na"] for row in rows], bins=40, alpha=0.7, label="least, 0-70 C, 1.62-1.98 V")
@@ -223,6 +227,20 @@ def write(record):
     DOC.write_text(page_text(record, mc, figures, wave_run))
 
 
+def agreement_lines(record):
+    """Section 1's table, a row a corner, and the largest difference over the corners."""
+    lines = ["| corner | supply (V) | code | model err (%) | model box TC (ppm/C) | untrimmed, code 8 (nA) | trimmed at 27 C (nA) | status |",
+             "|---|---|---|---|---|---|---|---|"]
+    worst = 0.0
+    for name, result in record["corners"].items():
+        figures_of = result["model"]["figures"]
+        worst = max(worst, figures_of["err_pct"])
+        status = "met" if figures_of["err_pct"] <= 2 else "missed"
+        lines.append(f"| {name} | {result['corner']['vdd']:g} | {figures_of['code']} | {figures_of['err_pct']:.3f} | "
+                     f"{figures_of['tc_ppm']:.1f} | {figures_of['untrimmed_na']:.2f} | {figures_of['trimmed_27_na']:.2f} | {status} |")
+    return lines + ["", f"Largest difference over the {len(record['corners'])} corners: {worst:.3f}% (limit 2%).", ""]
+
+
 def page_text(record, mc, figures, wave_run):
     run = record["run"]
     state = "with uncommitted changes" if run["dirty"] else "clean"
@@ -237,16 +255,7 @@ def page_text(record, mc, figures, wave_run):
              "The model is fitted to the core and sum block runs at each corner, trims itself at 27 C and 1.8 V, "
              "and its trimmed mean over 0 to 70 C on the corner's supply is compared with the whole circuit at the "
              "same code. The table lists each corner's figures.", "",
-             "| corner | supply (V) | code | model err (%) | model box TC (ppm/C) | untrimmed, code 8 (nA) | trimmed at 27 C (nA) | status |",
-             "|---|---|---|---|---|---|---|---|"]
-    worst = 0.0
-    for name, result in record["corners"].items():
-        figures_of = result["model"]["figures"]
-        worst = max(worst, figures_of["err_pct"])
-        status = "met" if figures_of["err_pct"] <= 2 else "missed"
-        lines.append(f"| {name} | {result['corner']['vdd']:g} | {figures_of['code']} | {figures_of['err_pct']:.3f} | "
-                     f"{figures_of['tc_ppm']:.1f} | {figures_of['untrimmed_na']:.2f} | {figures_of['trimmed_27_na']:.2f} | {status} |")
-    lines += ["", f"Largest difference over the {len(record['corners'])} corners: {worst:.3f}% (limit 2%).", ""]
+             *agreement_lines(record)]
 
     typical = record["corners"]["tt"]["model"]
     lines += ["## 2. Parameters at typical", "",

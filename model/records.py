@@ -244,6 +244,8 @@ def mismatch_draw(random, sigmas):
 def leg_error(units_errors, code):
     """Relative error of the connected legs' current: each leg's units average, weighted by size."""
     sizes = [circuit.BASE_UNITS] + [units if code >> bit & 1 else 0 for bit, units in enumerate(circuit.TRIM_UNITS)]
+    if len(units_errors) != len(sizes):
+        raise RecordError(f"{len(units_errors)} leg errors for {len(sizes)} legs")
     total = sum(sizes)
     return sum(size * error / math.sqrt(size) for size, error in zip(sizes, units_errors) if size) / total
 
@@ -273,14 +275,19 @@ def monte_carlo(record, samples=MC_SAMPLES, seed=MC_SEED):
         z = random.normal(size=3)
         model = from_vector(interpolate(fits, *z), typical_model)
         draw = mismatch_draw(random, sigmas)
-        table = [1e9 * float(sample_iout(model, draw, code, 27, 1.8)) for code in circuit.CODES]
-        code = circuit.choose_code(table, bench.TARGET_NA)
-        means = np.array([[1e9 * float(sample_iout(model, draw, code, temp, vdd)) for temp in MC_TEMPS]
-                          for vdd in MC_SUPPLIES])
-        rows.append({"z": [float(value) for value in z], "untrimmed_na": table[8], "code": code,
-                     "trimmed_27_na": table[code], "low_na": float(means.min()), "high_na": float(means.max()),
-                     "tc_ppm": circuit.box_tc_ppm(MC_TEMPS, means[MC_SUPPLIES.index(1.8)])})
+        rows.append(die_row(model, draw, z))
     return rows
+
+
+def die_row(model, draw, z):
+    """One die trimmed at 27 C and 1.8 V, then read over MC_TEMPS and MC_SUPPLIES."""
+    table = [1e9 * float(sample_iout(model, draw, code, 27, 1.8)) for code in circuit.CODES]
+    code = circuit.choose_code(table, bench.TARGET_NA)
+    means = np.array([[1e9 * float(sample_iout(model, draw, code, temp, vdd)) for temp in MC_TEMPS]
+                      for vdd in MC_SUPPLIES])
+    return {"z": [float(value) for value in z], "untrimmed_na": table[8], "code": code,
+            "trimmed_27_na": table[code], "low_na": float(means.min()), "high_na": float(means.max()),
+            "tc_ppm": circuit.box_tc_ppm(MC_TEMPS, means[MC_SUPPLIES.index(1.8)])}
 
 
 def summary(rows):

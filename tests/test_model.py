@@ -122,6 +122,26 @@ def test_box_tc():
         circuit.box_tc_ppm([27], [100])
 
 
+def test_box_tc_over_the_mean_not_the_median():
+    # mean 101, median 100: 5 / (101 * 70) = 707.21 ppm/C
+    assert circuit.box_tc_ppm([0, 35, 70], [99, 100, 104]) == pytest.approx(1e6 * 5 / (101 * 70), rel=1e-12)
+    assert circuit.box_tc_ppm([0, 35, 70], [104, 99, 100]) == pytest.approx(707.2136, rel=1e-6)
+
+
+@pytest.mark.parametrize("temps, values", [([0, 35], [100, 101, 102]), ([27, 27], [100, 101])])
+def test_box_tc_refuses_unlike_points(temps, values):
+    with pytest.raises(ValueError):
+        circuit.box_tc_ppm(temps, values)
+
+
+def test_linear_is_taken_about_27_c():
+    value = circuit.Linear(2.0, t1=0.01, t2=1e-4, v1=0.5)
+    assert value(27, 1.8, 1.8) == 2.0
+    assert value(37, 1.8, 1.8) == pytest.approx(2.0 + 0.1 + 0.01, rel=1e-12)
+    assert value(0, 1.98, 1.8) == pytest.approx(2.0 - 0.27 + 0.0729 + 0.09, rel=1e-12)
+    assert value(np.array([25.0, 27.0]), 1.8, 1.8) == pytest.approx([2.0 - 0.02 + 0.0004, 2.0], rel=1e-12)
+
+
 # ---- fits -----------------------------------------------------------------------
 
 def core_rows(kp=2.62, kp_t=1e-4, vgs=0.30, vgs_t=-1.6e-3, vgs_t2=2e-6, kp_v=0.01, vgs_v=-0.002):
@@ -186,6 +206,26 @@ def test_sum_dist_gives_the_output_gain():
     assert result["gain_d"].p0 == pytest.approx(0.97)
     assert result["gain_p"].p0 == pytest.approx(1.01)
     assert result["gain_c"].p0 == pytest.approx(0.99)
+
+
+def test_output_gain_is_read_from_the_nominal_case():
+    # the master's gain moves with its current: 0.97 at nominal, 0.90 and 1.04 at the low cases
+    gain = {"nominal": 0.97, "ctat_low": 0.90, "ptat_low": 1.04}
+    rows = []
+    for temp, vdd in [(0, 1.8), (27, 1.8), (70, 1.8), (27, 1.62), (27, 1.98)]:
+        for name, (ip, ic, isum) in sum_cases(1.01, 0.99).items():
+            rows.append({"temp": temp, "vdd": vdd, "case": name, "ip": ip, "ic": ic, "isum": isum,
+                         "imean": gain[name] * isum / 2})
+    result, _, fitted = fit.sum_dist(rows, 8, 1.8)
+    assert result["gain_d"].p0 == pytest.approx(0.97, rel=1e-9)
+    assert [point["gain_d"] for point in fitted] == pytest.approx([0.97] * 5, rel=1e-9)
+
+
+def test_output_gain_needs_the_nominal_case():
+    rows = [{"temp": 27, "vdd": 1.8, "case": name, "ip": ip, "ic": ic, "isum": isum, "imean": isum / 2}
+            for name, (ip, ic, isum) in sum_cases(1.0, 1.0).items() if name != "nominal"]
+    with pytest.raises(fit.FitError):
+        fit.sum_dist(rows, 8, 1.8)
 
 
 # ---- mismatch ---------------------------------------------------------------------

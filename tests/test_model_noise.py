@@ -312,3 +312,28 @@ def test_body_with_a_rounding_voltage_and_no_current_is_idle():
         off["v(x2.x0.t1)"] = ("voltage", np.array([volts]))
         with pytest.raises(NoiseError):
             noise.body_resistances(off, SEGMENTS)
+
+
+# ---- spot densities and idle bodies ----------------------------------------------------
+
+def test_spot_densities_of_a_flicker_spectrum():
+    # 1/f alone, 1e-22 A^2 at 1 Hz: 1e-23 A^2/Hz at 10 Hz (3.1623 pA/rtHz), 1e-25 at 1 kHz (0.31623)
+    freq = noise.grid()
+    ones = np.ones_like(freq)
+    figures = noise.spectrum_figures(freq, 1e-22 / freq, 27.0, {"a": 1e6, "b": 1e6, "c": 1e6},
+                                     {"a": 0 * ones, "b": 0 * ones, "c": 0 * ones})
+    assert figures["density_10hz_pa"] == near(3.16227766, rel=1e-8)
+    assert figures["density_1khz_pa"] == near(0.316227766, rel=1e-8)
+
+
+@pytest.mark.parametrize("amps, scale", [(2.0e-8, 1.25), (5.0e-8, 0.5)])
+def test_idle_body_is_scaled_as_the_measured(amps, scale):
+    # x1: 10 mV over amps is scale times its listing's 4e5 ohm, so idle x2 takes scale times its 8e5
+    found = noise.body_resistances(working(amps), SEGMENTS)
+    assert found["b.x1.x0.brbody"] == near(scale * 4e5)
+    assert found["b.x2.x0.brbody"] == near(scale * 8e5)
+
+
+def test_every_body_idle_fails():
+    with pytest.raises(NoiseError):
+        noise.body_resistances(working(0.0) | {"v(x1.x0.t1)": ("voltage", np.array([0.04]))}, SEGMENTS)
