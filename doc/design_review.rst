@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work (R1 to R15), a second reading of the plan added S1 and S2,
 the first circuit was reviewed on the schematic (V1 to V15), the drawn macro was reviewed with its
-four drawn blocks extracted (W1 to W9), and the plan of the sampled mode was reviewed before any of
-it was built (D1 to D5). Each finding is listed once below
+four drawn blocks extracted (W1 to W9), the plan of the sampled mode was reviewed before any of
+it was built (D1 to D5), the bounded wake was read and rerun on the landed macro (X1 to X4), and
+the plan of the core by design was reviewed before it was built (Y1 to Y4). Each finding is listed once below
 with its failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. "Sign-off run" means ``signoff run`` on the configuration named, as CI runs it; the
 figures of that run stand in README.md, section 2, and in doc/crossings.md for the crossings.
@@ -221,8 +222,8 @@ figures of that run stand in README.md, section 2, and in doc/crossings.md for t
        four W 20 L 2 copies of the VBPP units against a reference of eight 215 um res_xhigh_po
        segments (about 10 Mohm) turn MNG off once VBPP is down to about its working level, so the
        kick acts at each rail's own level (R5). A series long device alone was tried first and
-       traded the overshoot for wake time (failure F38). The reference's foot is switched from VSS
-       to VDD at release, so no end of the string is ever left open (failure F45).
+       traded the overshoot for wake time (failure F38). The reference's ends are driven in every
+       state (failures F45 and F46, review X3).
      - wake bench, project rows wake_overshoot (at most 2) and wake_charge (stretch, at most 20 pC)
        at the three corners and wake_overshoot at every crossing (signoff/crossings/macro.toml).
    * - W2
@@ -286,6 +287,71 @@ figures of that run stand in README.md, section 2, and in doc/crossings.md for t
      - benches/restore_tc.inc keeps the path with ``setcs``; ``make block`` sets ROOT the same way.
      - tests/test_caps_checkout.py runs the main job (func) and the tc command bench from a copy
        under CapsCheck/HopBias.
+   * - X1
+     - The clamp does not hold VBPP at its working level: every wake that empties the rails drives
+       VBPP 175 to 213 mV below its final value, since the detector's node D is coupled below VSS and
+       the clamp lets go late; the wake rests on that overdrive to lift VBNP.
+     - binding (wake, sampled mode)
+     - Open: VBNP precharged by the kick and a detector that trips at the working level by design,
+       with the core by design (signoff/pending, key wake_by_design).
+     - none yet; planned: row wake_rail_overshoot (at most 30 mV) and the D-load runs.
+   * - X2
+     - After a 5 us PD the outputs overshoot 2.10 to 2.13 times at ff, res high, 0 C, 1.98 V: the
+       kick's L 1 VBN copies are low on the PTAT share and high on the CTAT share.
+     - binding at a crossing
+     - Open: kick copies from the W 2 L 5 unit in the legs' ratio (signoff/pending, key kick_level,
+       and the listed miss crossings_macro:spec:cross_wake_overshoot).
+     - none yet; planned: wake_overshoot at every crossing and a 2 ms PD case with held loads.
+   * - X3
+     - The detector's reference string was left with one end open once released (and its top, D,
+       held only by off devices in PD): the simulator found states with D at -754 V and the string
+       at about 130 kV, the macro at 1.12 mA (hb_core block bench at tt, 0 C, 1.98 V: 19.0 uA).
+     - simulation (false state)
+     - The string's foot is NAND(INJ, PDB): at VSS only while injecting, at VDD once released and in
+       PD, and MPDP holds D at VDD in PD, so both ends are driven in every state (failures F45, F46).
+       Every transient of every bench, block benches included, saves every node and ends with a
+       check of every node against the rails (benches/end_state.inc, tools/end_state.py), which
+       voids the run on a node 0.1 V past a rail.
+     - tests/test_end_state.py (known answers, both margins, either supply order, garbled files, an
+       ngspice run stopped by a node at 100 V); signoff/crossings/hb_core.toml at tt, 0 C, 1.98 V
+       reads 120.7 nA (run of the first fix, failure F45).
+   * - X4
+     - Interior nodes of connected res_xhigh_po strings also fall into false roots: one of 300
+       mismatch samples at ss_cold ended with a node of RP or RC at -1.48e8 V.
+     - simulation (false state)
+     - Every run of the macro and of the blocks has a shunt of 1e15 ohm on every node (signoff's
+       start-up file, ``option rshunt=1e15``, stated beside gmin and abstol in each configuration;
+       ``make block`` writes it too); the pd bench tightens it a decade with gmin and abstol.
+     - rows ipd and ipd_tolerance_shift with the shunt; the 300-sample mismatch records with two
+       sets of seeds are not yet run (signoff/pending, key mismatch_record_seeds).
+   * - Y1
+     - With a wide-swing nfet cascode, VBNP equals MN1's diode voltage only once the cascode gate is
+       up, which a few-nA branch takes 18 us or more to bring; the injector can let go with MN1
+       carrying nothing.
+     - binding (wake), planned circuit
+     - Open: the cascoded core is not built (signoff/pending, keys line_stretch and wake_by_design).
+     - none yet; planned: the wake bench prints VCNP, VBNP and the release time and fails when MN1
+       carries under half of IP at release.
+   * - Y2
+     - New cascode gate rails that the kick does not touch take 18 to 41 us to reach turn-on at
+       ss_cold.
+     - binding (wake), planned circuit
+     - Open: rails parked at their conducting level in PD, or boosted by the kick.
+     - none yet.
+   * - Y3
+     - A hold that acts on the rail switches only leaves the timer's reset, the sense's pull-up and
+       the injector's block to PD: a 1 ms ramp fires no kick.
+     - stretch (startup_overshoot), planned circuit
+     - Open: the power-on hold forces the internal PD node (signoff/pending, key power_on_hold).
+     - none yet.
+   * - Y4
+     - At 4 UT a unit's current moves about 0.071 %/mV of drain voltage; a leg's CTAT units under one
+       cascode sit far from their diode's drain voltage and the trimmed mean falls below 95 nA at sf
+       with res high.
+     - binding (mean_trimmed), planned circuit
+     - Open: every unit that must match sits at the same drain voltage (MP6 cascoded like MP2, each
+       leg's cascode its count of one unit cascode).
+     - none yet; planned: the hb_sum ratio bench printing each unit's drain voltage at every crossing.
    * - D1
      - The hold's leakage is set by junctions; a switch at VGS = 0 with 0.6 V across leaks pA.
      - sampled mode

@@ -31,7 +31,8 @@ set rows [subst {
         {MNG    nfet 0.42 8   NG   G    VBPP}
         {MNGR   nfet 0.42 1   VSS  SB   NG}
         {MGN    nfet 0.42 4   G    D    VSS}
-        {MNRS   nfet 0.42 1   VSS  INJ  DR8}
+        {MNRP   nfet 0.42 1   VSS  PDB  NR}
+        {MNRS   nfet 0.42 1   NR   INJ  DR8}
         {MIN    nfet 0.42 1   INJ  SB   VSS}
         {MI1N   nfet 0.42 1   VSS  S    SB}
         {MNH    nfet 0.42 1   S    SB   H1}
@@ -53,6 +54,8 @@ set rows [subst {
         {MIP    pfet 0.42 1   VDD  SB   INJ}
         {MGP    pfet 0.42 4   VDD  D    G}
         {MPRS   pfet 0.42 1   VDD  INJ  DR8}
+        {MPRP   pfet 0.42 1   DR8  PDB  VDD}
+        {MPDP   pfet 0.42 1   VDD  PDB  D}
     }}
     {down res {
         {RD1    res  $rl  $rn D    DR1}

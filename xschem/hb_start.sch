@@ -10,7 +10,7 @@ T {S pull-up: MPA (VBPP copy, IP/16) is the designed current when running; MPF i
 T {mirrored from a PDB-gated diode stack (MPR over MNR1 to MNR3): it only has to beat the sense copy's zero-state leakage} 40 -660 0 0 0.25 0.25 {}
 T {MCU couples S up with a VDD ramp; in power-down MPPD holds S at inject and MNIP, MNR4 cut all paths} 40 -630 0 0 0.25 0.25 {}
 T {Hysteresis: MNS2 doubles the sense once released, so it scales with IP; no internal stack node can float above VDD} 40 -600 0 0 0.25 0.25 {}
-T {Reference RD: MNRS holds its foot at VSS while injecting and in PD, MPRS at VDD once released, so no res_xhigh_po end is open} 40 -540 0 0 0.25 0.25 {}
+T {Reference RD: its foot DR8 is NAND(INJ, PDB), at VSS only while injecting; MPDP holds D at VDD in PD, so no res_xhigh_po end is open} 40 -540 0 0 0.25 0.25 {}
 T {Logic and switches small in area: the kit models gate tunnelling, about 0.2 nA per um2 at 1.8 V} 40 -570 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 120 -400 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 120 300 0 1 {name=p2 lab=VSS}
@@ -221,10 +221,10 @@ C {lab_pin.sym} 2700 -350 0 1 {name=l616 lab=DR8}
 N 2660 -300 2640 -300 {}
 C {lab_pin.sym} 2640 -300 0 0 {name=l617 lab=INJ}
 N 2700 -270 2700 -250 {}
-C {lab_pin.sym} 2700 -250 0 1 {name=l618 lab=VSS}
+C {lab_pin.sym} 2700 -250 0 1 {name=l618 lab=NR}
 N 2700 -300 2740 -300 {}
 C {lab_pin.sym} 2740 -300 0 1 {name=l619 lab=VSS}
-T {reference cut once released} 2720 -230 0 0 0.2 0.2 {}
+T {reference cut once released or in PD} 2720 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2960 -300 0 0 {name=MPRS L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 2980 -330 2980 -350 {}
 C {lab_pin.sym} 2980 -350 0 1 {name=l624 lab=VDD}
@@ -264,3 +264,34 @@ C {lab_pin.sym} 2160 60 0 0 {name=l803 lab=SB}
 N 2240 60 2280 60 {}
 C {lab_pin.sym} 2280 60 0 1 {name=l804 lab=VSS}
 T {ties NG once released} 2170 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2680 -150 0 0 {name=MNRP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2700 -180 2700 -200 {}
+C {lab_pin.sym} 2700 -200 0 1 {name=l901 lab=NR}
+N 2660 -150 2640 -150 {}
+C {lab_pin.sym} 2640 -150 0 0 {name=l902 lab=PDB}
+N 2700 -150 2740 -150 {}
+C {lab_pin.sym} 2740 -150 0 1 {name=l903 lab=VSS}
+N 2700 -120 2700 -100 {}
+C {lab_pin.sym} 2700 -100 0 1 {name=l904 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3260 -300 0 0 {name=MPRP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3280 -330 3280 -350 {}
+C {lab_pin.sym} 3280 -350 0 1 {name=l905 lab=VDD}
+N 3240 -300 3220 -300 {}
+C {lab_pin.sym} 3220 -300 0 0 {name=l906 lab=PDB}
+N 3280 -300 3320 -300 {}
+C {lab_pin.sym} 3320 -300 0 1 {name=l907 lab=VDD}
+N 3280 -270 3280 -250 {}
+C {lab_pin.sym} 3280 -250 0 1 {name=l908 lab=DR8}
+C {sky130_fd_pr/pfet_01v8.sym} 3460 -300 0 0 {name=MPDP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3480 -330 3480 -350 {}
+C {lab_pin.sym} 3480 -350 0 1 {name=l909 lab=VDD}
+N 3440 -300 3420 -300 {}
+C {lab_pin.sym} 3420 -300 0 0 {name=l910 lab=PDB}
+N 3480 -300 3520 -300 {}
+C {lab_pin.sym} 3520 -300 0 1 {name=l911 lab=VDD}
+N 3480 -270 3480 -250 {}
+C {lab_pin.sym} 3480 -250 0 1 {name=l912 lab=D}
+T {MNRP, MPRP: the foot's NAND with PDB} 3240 -210 0 0 0.2 0.2 {}
+T {MPDP: D at VDD in PD, the string at VDD} 3240 -190 0 0 0.2 0.2 {}
+T {at both ends, no current; a PD glitch} 3240 -170 0 0 0.2 0.2 {}
+T {holds the clamp off. Logic size, pA off} 3240 -150 0 0 0.2 0.2 {}

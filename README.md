@@ -29,8 +29,12 @@ unit (L 51.7 um) in one interleaved array. ISUM is about 200 nA at code 8, and t
 halves it at each output (eight units of W 1 L 20 in the master, four in each output).
 
 The start-up injector of hb_start pulls VBPP through a clamp device that a VBPP detector (four copies
-of the VBPP units over a res_xhigh_po reference) turns off once VBPP has come down to its working
-level, so neither a start-up nor a wake drives any rail past its working level. The rail switches
+of the VBPP units over a res_xhigh_po reference) turns off once VBPP has come down to about its
+working level. The clamp lets go late, so a wake still drives VBPP past its working level (by 175 to
+213 mV in the review of the bounded wake, on the macro before the detector's reference was driven
+at both ends); no bench measures that excursion yet. The reference's foot is at VSS only while the
+injector acts and at VDD otherwise, and its top is held at VDD in power-down, so no res_xhigh_po
+string has an open end in any state. The rail switches
 of hb_pd take PD about 0.1 us late and release at once, while the kick's timer and the injector's
 sense take it at once: a PD pulse too short to arm the kick never reaches the rails.
 

@@ -14,7 +14,8 @@ power-management chip. A subthreshold beta-multiplier makes a PTAT current (IP) 
 branch makes a CTAT current (IC), both on res_xhigh_po. A pfet mirror sums the two with unit
 counts that cancel the first-order temperature coefficient, the resistor's own drift included, and
 a 4-bit binary leg array in the same mirror trims the sum. A start-up injector brings the core up,
-clamped so that it never pulls VBPP past its working level, and lets go once the core conducts;
+clamped at about VBPP's working level (a wake still drives VBPP past it, since the clamp lets go
+late), and lets go once the core conducts;
 power-down switches clear every bias rail, and a wake-up kick precharges the rails on release. A cascoded long-channel nfet mirror distributes the sum to the
 eight outputs.
 
