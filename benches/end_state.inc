@@ -3,8 +3,9 @@
 * ----------------------------------------------------------------------------
 * Included inside a .control block right after each tran of a deck that saves
 * every node (save all). hb_rails names the supply nodes, vdd unless the deck
-* sets it. A node past a rail by more than 0.1 V (a res_xhigh_po false root)
-* ends the run with an error, so no figure is read in that state.
+* sets it. A node under VSS by more than 0.5 V or above twice the top rail (a
+* res_xhigh_po false root sits at hundreds of volts or more) ends the run with
+* an error, so no figure is read in that state (tools/end_state.py).
 * Every raw file the project reads is ascii, so the filetype goes back to ascii.
 set filetype=binary
 write hb_end.raw

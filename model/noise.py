@@ -315,8 +315,10 @@ def head_current(state, prefix, segment):
     raise NoiseError(f"no head of {prefix} meets its body at {top}")
 
 
-IDLE_VOLTS = 1e-9                 # V and A under which a body counts as idle
-IDLE_AMPS = 1e-18
+# V and A under which a body counts as idle. The node shunt (1e15 ohm on every node)
+# draws a few fA through a string held at one rail at both ends.
+IDLE_VOLTS = 1e-6
+IDLE_AMPS = 1e-14
 
 
 def body_resistances(state, segments):

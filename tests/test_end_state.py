@@ -54,7 +54,8 @@ def test_only_the_last_point_counts(tmp_path):
     assert end_state.check(point, ["vdd"])[0]
 
 
-@pytest.mark.parametrize("value, ok", [(1.95, False), (1.85, True), (-0.05, True), (-0.15, False), (-754.0, False)])
+@pytest.mark.parametrize("value, ok", [(3.7, False), (3.5, True), (-0.45, True), (-0.55, False), (-754.0, False),
+                                       (1.3e5, False)])
 def test_margin_both_sides(tmp_path, value, ok):
     point = end_state.read_last_point(write(tmp_path, [[0, 1.8, value, 0]]))
     assert end_state.check(point, ["vdd"])[0] is ok
@@ -71,7 +72,8 @@ def test_top_rail_is_the_highest_supply_in_either_order(tmp_path, order):
     point = end_state.read_last_point(write(tmp_path, [[0, 1.2, 1.8, 1.7]], names=names))
     ok, _, _, _, _, top = end_state.check(point, list(order))
     assert ok and top == pytest.approx(1.8)
-    assert not end_state.check({**point, "v(a)": ("voltage", 1.95)}, list(order))[0]
+    assert end_state.check({**point, "v(a)": ("voltage", 3.5)}, list(order))[0]
+    assert not end_state.check({**point, "v(a)": ("voltage", 3.7)}, list(order))[0]
 
 
 def test_missing_supply_fails(tmp_path):
@@ -116,6 +118,6 @@ def test_ngspice_run_stops_on_a_node_beyond_the_rails(tmp_path):
     assert "case: within passed" in log
     assert "end state: nodes 0.1 to 1.8 V (v(a), v(vdd))" in log
     assert "end state: nodes 1.8 to 100 V (v(vdd), v(a))" in log
-    assert "Error: end_state: v(a) at 100 V lies beyond the rails" in log
+    assert "Error: end_state: v(a) at 100 V lies beyond -0.5 .. 3.6 V, the rails 0 .. 1.8 V" in log
     assert "error_node_beyond_rails_at_end" in log
     assert not (tmp_path / "hb_end.raw").exists()

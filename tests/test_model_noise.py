@@ -307,6 +307,10 @@ def test_body_with_a_rounding_voltage_and_no_current_is_idle():
     near_zero = dict(working(2.5e-8))
     near_zero["v(x2.x0.t1)"] = ("voltage", np.array([2.22098e-22]))
     assert noise.body_resistances(near_zero, SEGMENTS)["b.x2.x0.brbody"] == near(8e5)
+    # the detector's reference at VDD at both ends, under the node shunt: 3.3 nV over 0.33 fA
+    shunted = dict(working(2.5e-8, -3.25587e-16))
+    shunted["v(x2.x0.t1)"] = ("voltage", np.array([-3.34815e-09]))
+    assert noise.body_resistances(shunted, SEGMENTS)["b.x2.x0.brbody"] == near(8e5)
     for volts, amps in ((1e-3, 0.0), (0.0, 1e-12)):
         off = dict(working(2.5e-8, amps))
         off["v(x2.x0.t1)"] = ("voltage", np.array([volts]))

@@ -11,8 +11,11 @@ benches/end_state.inc, which writes the plot as a binary raw file and runs
 
 The script reads only the last point of the raw file, takes the top rail as the
 highest of the named supply nodes there, and prints one word list: 1 when every
-node voltage lies within VSS - 0.1 V .. top + 0.1 V, else 0, then the lowest and
-highest node voltage and their nodes. It then removes the raw file, which holds
+node voltage lies within VSS - 0.5 V .. twice the top rail, else 0, then the lowest
+and highest node voltage and their nodes. A real node can end a little outside
+the rails: a floating diffusion coupled below VSS by an edge stays there until
+its junction, forward-biased by about 0.5 V at fA, brings it back, and a floating
+n+ node coupled upwards has no junction to stop it short of one edge's swing. It then removes the raw file, which holds
 every node's waveform and is not kept. A res_xhigh_po string can settle in a
 false root at tens of kV; a figure read in such a state is not the circuit's, so
 the deck stops with an error on 0. A missing, cut or garbled file, a supply node
@@ -24,7 +27,8 @@ import struct
 import sys
 from pathlib import Path
 
-MARGIN = 0.1                      # V beyond VSS or the top rail that marks a false state
+BELOW = 0.5                       # V under VSS: a junction's forward drop at fA
+ABOVE = 2.0                       # times the top rail: one rail-wide edge coupled onto a floating node
 
 
 class EndStateError(Exception):
@@ -92,7 +96,7 @@ def read_last_point(path):
     return {name: (kind, value) for (name, kind), value in zip(variables, values)}
 
 
-def check(point, supplies, margin=MARGIN):
+def check(point, supplies, below=BELOW, above=ABOVE):
     """(ok, lowest, highest, lowest node, highest node, top rail) of the node voltages at one point."""
     nodes = {name: value for name, (kind, value) in point.items() if kind == "voltage"}
     rails = []
@@ -104,7 +108,7 @@ def check(point, supplies, margin=MARGIN):
     top = max(rails)
     low = min(nodes, key=nodes.get)
     high = max(nodes, key=nodes.get)
-    ok = nodes[low] >= -margin and nodes[high] <= top + margin
+    ok = nodes[low] >= -below and nodes[high] <= above * top
     return ok, nodes[low], nodes[high], low, high, top
 
 
@@ -124,9 +128,9 @@ def main(argv):
         raw.unlink(missing_ok=True)
     print(f"{int(ok)} {low:.6g} {high:.6g} {low_node} {high_node}")
     if not ok:
-        node, value = (low_node, low) if low < -MARGIN else (high_node, high)
-        print(f"Error: end_state: {node} at {value:.4g} V lies beyond the rails 0 .. {top:.4g} V"
-              " at the end of the transient: a false state", file=sys.stderr)
+        node, value = (low_node, low) if low < -BELOW else (high_node, high)
+        print(f"Error: end_state: {node} at {value:.4g} V lies beyond {-BELOW:g} .. {ABOVE * top:.4g} V,"
+              f" the rails 0 .. {top:.4g} V, at the end of the transient: a false state", file=sys.stderr)
         return 1
     return 0
 

@@ -170,8 +170,9 @@ whole sign-off of every configuration):
 
     bash .ci/run
 
-`make test` alone runs the project's own tests (pytest; `python3 -m pip install numpy scipy pytest`
-first). `make sim BENCH=NAME CORNER=NAME` runs any sign-off bench at one corner (`BENCH=model` the
+`make test` alone runs the project's own tests (pytest, with numpy and scipy). `.ci/run` installs
+the three into a virtual environment, build/venv, and puts it first on PATH for the tests and every
+bench's post step; after it, `export PATH=$PWD/build/venv/bin:$PATH` does the same by hand. `make sim BENCH=NAME CORNER=NAME` runs any sign-off bench at one corner (`BENCH=model` the
 model bench), `make block B=NAME CORNER=tt|ss|ff` runs a hand-run block bench of `benches/blocks/`
 at that kit corner (VDD and TEMP default to 1.8 V and 27 C, 1.62 V and 0 C, 1.98 V and 70 C) in a
 run folder of its own, `make layout` draws the four blocks, `make compare-netlists REV=COMMIT`
