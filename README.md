@@ -64,57 +64,57 @@ schematic, with the res_xhigh_po body TC restored. signoff words such a run "on 
 since one cell has no layout, and the Simulated column says which netlists were used.
 
 <!-- results: begin -->
-Run: bash .ci/run on a clean clone of commit 884d5ba with an empty HOME, 2026-12-24: 386 tests passed; signoff of the six configurations 1075 s, the whole CI about 26 min on 8 cores. Verdicts: hopbias SIGNOFF OPEN (the listed misses of two planted faults, signoff/pending), crossings SIGNOFF OPEN (cross_function, out of reach, signoff/pending), hb_core, hb_start, hb_sum and hb_pd SIGNOFF PASS.
+Run: bash .ci/run on a clean clone of commit 5f1eda8 with an empty HOME and only the system Python on PATH (beside a copy of shared/), 2026-12-24: 476 tests passed; signoff of the six configurations 1175 s, the whole CI about 22 min on 8 cores. Verdicts: hopbias SIGNOFF OPEN (the listed misses of two planted faults, signoff/pending), crossings SIGNOFF OPEN (cross_function, out of reach, signoff/pending), hb_core, hb_start, hb_sum and hb_pd SIGNOFF PASS
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated |
 |---|---|---|---|---|---|---|---|---|
 | Mean of the eight outputs after trim (code chosen at 27 C and 1.8 V at each corner), over supply and temperature | at least 95, at most 105 | 96.487 | nA | ss_cold temp=0 vdd=1.62 | 96.487 | 100.24 | met on the schematic | extracted (hb_dist schematic) |
 | Supply-pin quiescent current, outputs excluded, from a settled transient | at most 600 | 363.78 | nA | tt | 363.78 | 363.78 | met on the schematic | extracted (hb_dist schematic) |
-| Supply-pin current in power-down | at most 2 | 0.21402 | nA | ff_hot | 0.18938 | 0.21402 | met on the schematic | extracted (hb_dist schematic) |
-| Change of the power-down current when gmin and abstol are tightened by a further decade | at most 5 | 0.15447 | % | ff_hot | 0.12689 | 0.15447 | met on the schematic | extracted (hb_dist schematic) |
-| Wake-up: power-down release (after long and short power-down pulses) until every output, the current in its load's diode-connected pfet, is within 2% of its final value | at most 50 | 37.543 | us | ss_cold | 0 | 37.543 | met on the schematic | extracted (hb_dist schematic) |
+| Supply-pin current in power-down | at most 2 | 0.19015 | nA | ff_hot | 0.16552 | 0.19015 | met on the schematic | extracted (hb_dist schematic) |
+| Change of the power-down current when gmin and abstol are tightened by a further decade | at most 5 | 1.4406 | % | ff_hot | 1.2923 | 1.4406 | met on the schematic | extracted (hb_dist schematic) |
+| Wake-up: power-down release (after long and short power-down pulses) until every output, the current in its load's diode-connected pfet, is within 2% of its final value | at most 50 | 42.855 | us | ss_cold | 0 | 42.855 | met on the schematic | extracted (hb_dist schematic) |
 | Start-up from all nodes at zero with 1 us and 1 ms supply ramps: worst output's distance, 2 ms after the ramp ends, from its final value in a reference run started at the working point | at most 2 | 0.0024 | % | ff_hot | 0 | 0.0024 | met on the schematic | extracted (hb_dist schematic) |
-| Start-up injector's own supply current once the core conducts | at most 10 | 3.1556 | nA | ff_hot | 0.6517 | 3.1556 | met on the schematic | extracted (hb_dist schematic) |
-| Output-to-output mismatch before trim: sigma of the difference of the two farthest outputs, as a share of the mean | at most 2 | 1.4399 | % | ss_cold, sigma of 30 samples | 1.3403 | 1.4399 | met on the schematic | extracted (hb_dist schematic) |
-| Model against transistors: largest difference of the mean output current over eight temperatures from 0 to 70 C | at most 2 | 0.068762 | % | ff_hot | 0.057792 | 0.068762 | met on the schematic | extracted (hb_dist schematic) |
+| Start-up injector's own supply current once the core conducts | at most 10 | 3.1557 | nA | ff_hot | 0.6518 | 3.1557 | met on the schematic | extracted (hb_dist schematic) |
+| Output-to-output mismatch before trim: sigma of the difference of the two farthest outputs, as a share of the mean | at most 2 | 1.4462 | % | ss_cold, sigma of 30 samples | 1.3464 | 1.4462 | met on the schematic | extracted (hb_dist schematic) |
+| Model against transistors: largest difference of the mean output current over eight temperatures from 0 to 70 C | at most 2 | 0.068884 | % | ff_hot | 0.035949 | 0.068884 | met on the schematic | extracted (hb_dist schematic) |
 | Trim reach of code 0 below the mid-scale output (the mean of codes 7 and 8), at 27 C and 1.8 V | at least 20 | 21.724 | % | tt temp=27 vdd=1.8 | 21.724 | 21.724 | met on the schematic | extracted (hb_dist schematic) |
 | Trim reach of code 15 above the mid-scale output (the mean of codes 7 and 8), at 27 C and 1.8 V | at least 20 | 21.718 | % | ss_cold temp=27 vdd=1.8 | 21.718 | 21.72 | met on the schematic | extracted (hb_dist schematic) |
-| Largest step between neighbouring codes, as a share of the mid-scale output, at 27 C and 1.8 V | at most 3 | 2.8971 | % | ss_cold temp=27 vdd=1.8 | 2.8968 | 2.8971 | met on the schematic | extracted (hb_dist schematic) |
+| Largest step between neighbouring codes, as a share of the mid-scale output, at 27 C and 1.8 V | at most 3 | 2.8971 | % | ss_cold temp=27 vdd=1.8 | 2.8969 | 2.8971 | met on the schematic | extracted (hb_dist schematic) |
 | Whole circuit at trim code 8, untrimmed: mean of the eight outputs at typical | at least 90, at most 110 | 104.03 | nA | tt | 104.03 | 104.03 | met on the schematic | extracted (hb_dist schematic) |
 | Whole circuit at trim code 8, untrimmed: mean of the eight outputs lies where any trim that meets the trim rows reaches 100 nA | at least 85, at most 125 | 119.76 | nA | ff_hot | 91.276 | 119.76 | met on the schematic | extracted (hb_dist schematic) |
-| Smallest phase margin among the circuit's feedback loops | at least 45 | 71.646 | deg | ff_hot | 71.646 | 75.087 | met on the schematic | extracted (hb_dist schematic) |
+| Smallest phase margin among the circuit's feedback loops | at least 45 | 71.672 | deg | ff_hot | 71.672 | 75.087 | met on the schematic | extracted (hb_dist schematic) |
 | Temperature coefficient of the trimmed mean, box method, 0 to 70 C | at most 200 | 35.55 | ppm/C | tt | 35.55 | 35.55 | met on the schematic (stretch) | extracted (hb_dist schematic) |
 | Line sensitivity of the mean output, 1.62 to 1.98 V | at most 1 | 3.9951 | %/V | ff_hot | 3.8254 | 3.9951 | missed on the schematic (stretch) | extracted (hb_dist schematic) |
 | Beta-multiplier's positive loop gain at its working point, below 1 so that the working point holds | at most 1 | 0.3336 |  | ss_cold | 0.3261 | 0.3336 | met on the schematic | extracted (hb_dist schematic) |
-| Temperature coefficient of the trimmed mean, box method, 0 to 70 C, at every corner (the locked row tempco judges typical) | at most 200 | 210.45 | ppm/C | ss_cold | 35.55 | 210.45 | missed on the schematic (stretch) | extracted (hb_dist schematic) |
-| Temperature coefficient of the model's trimmed mean, box method, 0 to 70 C, from the block runs' fit | at most 200 | 39.166 | ppm/C | tt | 39.166 | 39.166 | met on the schematic | extracted (hb_dist schematic) |
-| Largest output during any wake case of the wake bench (long and short power-down, PD again mid-kick, glitches of 5 to 50 ns) over its final value | at most 2 | 1.8998 |  | ff_hot | 1.109 | 1.8998 | met on the schematic | extracted (hb_dist schematic) |
-| Supply charge of the first 50 us after a long power-down's release, beyond the steady current | at most 20 | 23.658 | pC | ff_hot | 16.957 | 23.658 | missed on the schematic (stretch) | extracted (hb_dist schematic) |
-| Largest output during start-up from zero (1 us and 1 ms supply ramps) over its final value | at most 2 | 2.6374 |  | tt | 1.5304 | 2.6374 | missed on the schematic (stretch) | extracted (hb_dist schematic) |
+| Temperature coefficient of the trimmed mean, box method, 0 to 70 C, at every corner (the locked row tempco judges typical) | at most 200 | 210.46 | ppm/C | ss_cold | 35.55 | 210.46 | missed on the schematic (stretch) | extracted (hb_dist schematic) |
+| Temperature coefficient of the model's trimmed mean, box method, 0 to 70 C, from the block runs' fit | at most 200 | 36.783 | ppm/C | tt | 36.783 | 36.783 | met on the schematic | extracted (hb_dist schematic) |
+| Largest output during any wake case of the wake bench (long and short power-down, PD again mid-kick, glitches of 5 to 50 ns) over its final value | at most 2 | 1.2404 |  | ss_cold | 1.1078 | 1.2404 | met on the schematic | extracted (hb_dist schematic) |
+| Supply charge of the first 50 us after a long power-down's release, beyond the steady current | at most 20 | 20.191 | pC | ff_hot | 13.112 | 20.191 | missed on the schematic (stretch) | extracted (hb_dist schematic) |
+| Largest output during start-up from zero (1 us and 1 ms supply ramps) over its final value | at most 2 | 2.3354 |  | ff_hot | 1.5409 | 2.3354 | missed on the schematic (stretch) | extracted (hb_dist schematic) |
 
 The four drawn blocks, each signed off on its own (DRC, LVS, its row extracted, at the three locked corners):
 
 | block | verdict | area (um²) | own row | worst | limit | status |
 |---|---|---|---|---|---|---|
 | hb_core | PASS | 7576 | Core supply-pin current (PTAT pair, CTAT branch and its feed) in the running macro, settled, trim code 8, at typical | 128.25 nA | at most 150 | met |
-| hb_start | PASS | 5587 | Start-up injector's own supply current once it has started the core and released (larger of its VDD and VSS pins) | 3.1555 nA | at most 10 | met |
+| hb_start | PASS | 5837 | Start-up injector's own supply current once it has started the core and released (larger of its VDD and VSS pins) | 3.1549 nA | at most 10 | met |
 | hb_sum | PASS | 5597 | Largest step of ISUM between neighbouring codes, as a share of the mid-scale ISUM (mean of codes 7 and 8), at 27 C and 1.8 V, fed from the core | 2.897 % | at most 3 | met |
 | hb_sum | PASS | 5597 | Largest spread over 0, 27 and 70 C of any leg's current over its share of the core diode currents (n/20 IP + n/12 IC), at 1.8 V, fed from the core | 0.21744 % | at most 0.5 | met |
-| hb_pd | PASS | 6228 | Wake kick: power-down release to the end of the kick | 11.023 us | at least 5, at most 12 | met |
+| hb_pd | PASS | 6228 | Wake kick: power-down release to the end of the kick | 11.035 us | at least 5, at most 12 | met |
 
 The crossings configuration, signoff/crossings.toml (verdict OPEN), each crossing at the points of its trimmed mean's least and greatest values (doc/crossings.md):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated |
 |---|---|---|---|---|---|---|---|---|
 | Mean of the eight outputs after trim (code chosen at 27 C and 1.8 V at each corner), over supply and temperature; at a crossing (row mean_trimmed) | at least 95, at most 105 | 96.487 | nA | ss_rhigh_1v62_0c | 96.487 | 103.14 | met on the schematic | extracted (hb_dist schematic) |
-| Whole circuit at trim code 8, untrimmed: mean of the eight outputs lies where any trim that meets the trim rows reaches 100 nA; at a crossing (row function_corners) | at least 85, at most 125 | 131.07 | nA | fs_rlow_1v62_0c | 82.27 | 131.07 | missed on the schematic | extracted (hb_dist schematic) |
+| Whole circuit at trim code 8, untrimmed: mean of the eight outputs lies where any trim that meets the trim rows reaches 100 nA; at a crossing (row function_corners) | at least 85, at most 125 | 131.07 | nA | fs_rlow_1v62_0c | 82.267 | 131.07 | missed on the schematic | extracted (hb_dist schematic) |
 | Trim reach of code 0 below the mid-scale output (the mean of codes 7 and 8), at 27 C and 1.8 V; at a crossing (row trim_range_low) | at least 20 | 21.723 | % | ss_rlow_1v62_0c temp=27 vdd=1.8 | 21.723 | 21.725 | met on the schematic | extracted (hb_dist schematic) |
 | Trim reach of code 15 above the mid-scale output (the mean of codes 7 and 8), at 27 C and 1.8 V; at a crossing (row trim_range_high) | at least 20 | 21.718 | % | ss_rtyp_1v62_0c temp=27 vdd=1.8 | 21.718 | 21.721 | met on the schematic | extracted (hb_dist schematic) |
 | Largest step between neighbouring codes, as a share of the mid-scale output, at 27 C and 1.8 V; at a crossing (row trim_step) | at most 3 | 2.8973 | % | ff_rhigh_1v62_0c temp=27 vdd=1.8 | 2.8968 | 2.8973 | met on the schematic | extracted (hb_dist schematic) |
-| Wake-up: power-down release (after long and short power-down pulses) until every output, the current in its load's diode-connected pfet, is within 2% of its final value; at a crossing (row wake) | at most 50 | 38.419 | us | ff_rhigh_1v62_0c | 0 | 38.419 | met on the schematic | extracted (hb_dist schematic) |
-| Largest output during any wake case of the wake bench (long and short power-down, PD again mid-kick, glitches of 5 to 50 ns) over its final value; at a crossing (row wake_overshoot) | at most 2 | 1.5092 |  | ff_rhigh_1v62_0c | 1.109 | 1.5092 | met on the schematic | extracted (hb_dist schematic) |
+| Wake-up: power-down release (after long and short power-down pulses) until every output, the current in its load's diode-connected pfet, is within 2% of its final value; at a crossing (row wake) | at most 50 | 42.977 | us | sf_rhigh_1v62_70c | 0 | 42.977 | met on the schematic | extracted (hb_dist schematic) |
+| Largest output during any wake case of the wake bench (long and short power-down, PD again mid-kick, glitches of 5 to 50 ns) over its final value; at a crossing (row wake_overshoot) | at most 2 | 1.5806 |  | ss_rlow_1v62_0c | 1.0614 | 1.5806 | met on the schematic | extracted (hb_dist schematic) |
 | Start-up from all nodes at zero with 1 us and 1 ms supply ramps: worst output's distance, 2 ms after the ramp ends, from its final value in a reference run started at the working point; at a crossing (row startup) | at most 2 | 0.0071 | % | sf_rhigh_1v62_70c | 0 | 0.0071 | met on the schematic | extracted (hb_dist schematic) |
-| Smallest phase margin among the circuit's feedback loops; at a crossing (row stability) | at least 45 | 71.687 | deg | sf_rlow_1v62_70c | 71.687 | 75.186 | met on the schematic | extracted (hb_dist schematic) |
+| Smallest phase margin among the circuit's feedback loops; at a crossing (row stability) | at least 45 | 71.687 | deg | sf_rlow_1v62_70c | 71.687 | 75.185 | met on the schematic | extracted (hb_dist schematic) |
 | Beta-multiplier's positive loop gain at its working point, below 1 so that the working point holds; at a crossing (row beta_loop_gain) | at most 1 | 0.3348 |  | ss_rlow_1v62_0c | 0.33 | 0.3348 | met on the schematic | extracted (hb_dist schematic) |
 <!-- results: end -->
 
@@ -127,7 +127,8 @@ every corner. Every crossing of the MOS corners ss, ff, sf and fs with the passi
 high is a corner of the configurations in signoff/crossings/ (the macro, and each drawn block on its
 own), typed out by tools/crossings.py from signoff/hopbias.toml and the block configurations and
 run whole by `signoff run` from `make crossings` on a committed tree, outside CI. doc/crossings.md
-holds signoff's own tables of that run and names its commit, the spread that the trim must cover is
+holds signoff's own tables of that run and names its commit (an earlier one, not rerun since the
+detector reference and the node shunt changed), the spread that the trim must cover is
 budgeted in doc/spread_budget.md, and signoff/crossings.toml, written from that run, keeps each
 crossing's least and greatest trimmed mean as rows that CI runs.
 
