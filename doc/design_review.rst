@@ -311,10 +311,10 @@ figures of that run stand in README.md, section 2, and in doc/crossings.md for t
        PD, and MPDP holds D at VDD in PD, so both ends are driven in every state (failures F45, F46).
        Every transient of every bench, block benches included, saves every node and ends with a
        check of every node against the rails (benches/end_state.inc, tools/end_state.py), which
-       voids the run on a node 0.1 V past a rail.
-     - tests/test_end_state.py (known answers, both margins, either supply order, garbled files, an
-       ngspice run stopped by a node at 100 V); signoff/crossings/hb_core.toml at tt, 0 C, 1.98 V
-       reads 120.7 nA (run of the first fix, failure F45).
+       voids the run on a node more than 0.5 V under VSS or above twice the top rail (failure F47).
+     - tests/test_end_state.py (known answers, both bounds, either supply order, garbled files, an
+       ngspice run stopped by a node at 100 V); every sign-off run; signoff/crossings/hb_core.toml
+       at tt, 0 C, 1.98 V reads 120.7 nA (run of the first fix, failure F45).
    * - X4
      - Interior nodes of connected res_xhigh_po strings also fall into false roots: one of 300
        mismatch samples at ss_cold ended with a node of RP or RC at -1.48e8 V.

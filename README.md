@@ -61,7 +61,11 @@ The tables below come from the sign-off runs named in their first line and are c
 `tools/readme_results.py` from those runs' tables. In every run of the macro, hb_core, hb_start,
 hb_sum and hb_pd are simulated from their extracted layouts (capacitance only) and hb_dist from its
 schematic, with the res_xhigh_po body TC restored. signoff words such a run "on the schematic",
-since one cell has no layout, and the Simulated column says which netlists were used.
+since one cell has no layout, and the Simulated column says which netlists were used. Every
+simulation runs with gmin at 1e-15 S, abstol at 1e-16 A and a shunt of 1e15 ohm from every node to
+ground (`option rshunt`, which removes the false roots that res_xhigh_po strings admit), and every
+transient ends with a check of every node that voids the run when one lies more than 0.5 V under
+VSS or above twice the supply.
 
 <!-- results: begin -->
 Run: bash .ci/run on a clean clone of commit 5f1eda8 with an empty HOME and only the system Python on PATH (beside a copy of shared/), 2026-12-24: 476 tests passed; signoff of the six configurations 1175 s, the whole CI about 22 min on 8 cores. Verdicts: hopbias SIGNOFF OPEN (the listed misses of two planted faults, signoff/pending), crossings SIGNOFF OPEN (cross_function, out of reach, signoff/pending), hb_core, hb_start, hb_sum and hb_pd SIGNOFF PASS
