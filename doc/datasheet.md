@@ -62,27 +62,27 @@ were simulated.
 |---|---|---|---|---|---|---|---|
 | mean_trimmed | Mean of the eight outputs after trim (code chosen at 27 C and 1.8 V at each corner), over supply and temperature | 96.49 | 97.21 to 98.82 | 100.2 | 95 to 105 (binding) | nA | extracted (hb_dist schematic) |
 | iq | Supply-pin quiescent current, outputs excluded, from a settled transient | 363.8 | 363.8 | 363.8 | at most 600 (binding) | nA | extracted (hb_dist schematic) |
-| ipd | Supply-pin current in power-down | 0.1894 | - | 0.214 | at most 2 (binding) | nA | extracted (hb_dist schematic) |
-| ipd_tolerance_shift | Change of the power-down current when gmin and abstol are tightened by a further decade | 0.1269 | - | 0.1545 | at most 5 (binding) | % | extracted (hb_dist schematic) |
-| wake | Wake-up: power-down release (after long and short power-down pulses) until every output, the current in its load's diode-connected pfet, is within 2% of its final value | 0 | 19.31 to 30.68 | 37.54 | at most 50 (binding) | us | extracted (hb_dist schematic) |
+| ipd | Supply-pin current in power-down | 0.1655 | - | 0.1901 | at most 2 (binding) | nA | extracted (hb_dist schematic) |
+| ipd_tolerance_shift | Change of the power-down current when gmin and abstol are tightened by a further decade | 1.292 | - | 1.441 | at most 5 (binding) | % | extracted (hb_dist schematic) |
+| wake | Wake-up: power-down release (after long and short power-down pulses) until every output, the current in its load's diode-connected pfet, is within 2% of its final value | 0 | 19.38 to 32.38 | 42.85 | at most 50 (binding) | us | extracted (hb_dist schematic) |
 | startup | Start-up from all nodes at zero with 1 us and 1 ms supply ramps: worst output's distance, 2 ms after the ramp ends, from its final value in a reference run started at the working point | 0 | 0.0001 | 0.0024 | at most 2 (binding) | % | extracted (hb_dist schematic) |
-| injector_release | Start-up injector's own supply current once the core conducts | 0.6517 | 0.9564 | 3.156 | at most 10 (binding) | nA | extracted (hb_dist schematic) |
-| mismatch | Output-to-output mismatch before trim: sigma of the difference of the two farthest outputs, as a share of the mean | 1.34 | 1.34 | 1.44 | at most 2 (binding) | % | extracted (hb_dist schematic) |
-| model_agreement | Model against transistors: largest difference of the mean output current over eight temperatures from 0 to 70 C | 0.05779 | 0.05779 | 0.06876 | at most 2 (binding) | % | extracted (hb_dist schematic) |
+| injector_release | Start-up injector's own supply current once the core conducts | 0.6518 | 0.9565 | 3.156 | at most 10 (binding) | nA | extracted (hb_dist schematic) |
+| mismatch | Output-to-output mismatch before trim: sigma of the difference of the two farthest outputs, as a share of the mean | 1.346 | 1.346 | 1.446 | at most 2 (binding) | % | extracted (hb_dist schematic) |
+| model_agreement | Model against transistors: largest difference of the mean output current over eight temperatures from 0 to 70 C | 0.03595 | 0.03595 | 0.06888 | at most 2 (binding) | % | extracted (hb_dist schematic) |
 | trim_range_low | Trim reach of code 0 below the mid-scale output (the mean of codes 7 and 8), at 27 C and 1.8 V | 21.72 | 21.72 | 21.72 | at least 20 (binding) | % | extracted (hb_dist schematic) |
 | trim_range_high | Trim reach of code 15 above the mid-scale output (the mean of codes 7 and 8), at 27 C and 1.8 V | 21.72 | 21.72 | 21.72 | at least 20 (binding) | % | extracted (hb_dist schematic) |
 | trim_step | Largest step between neighbouring codes, as a share of the mid-scale output, at 27 C and 1.8 V | 2.897 | 2.897 | 2.897 | at most 3 (binding) | % | extracted (hb_dist schematic) |
 | function_tt | Whole circuit at trim code 8, untrimmed: mean of the eight outputs at typical | 104 | 104 | 104 | 90 to 110 (binding) | nA | extracted (hb_dist schematic) |
 | function_corners | Whole circuit at trim code 8, untrimmed: mean of the eight outputs lies where any trim that meets the trim rows reaches 100 nA | 91.28 | 104 | 119.8 | 85 to 125 (binding) | nA | extracted (hb_dist schematic) |
-| stability | Smallest phase margin among the circuit's feedback loops | 71.65 | 73.8 | 75.09 | at least 45 (binding) | deg | extracted (hb_dist schematic) |
+| stability | Smallest phase margin among the circuit's feedback loops | 71.67 | 73.8 | 75.09 | at least 45 (binding) | deg | extracted (hb_dist schematic) |
 | tempco | Temperature coefficient of the trimmed mean, box method, 0 to 70 C | 35.55 | 35.55 | 35.55 | at most 200 (stretch) | ppm/C | extracted (hb_dist schematic) |
 | line | Line sensitivity of the mean output, 1.62 to 1.98 V | 3.825 | 3.851 | 3.995 | at most 1 (stretch) | %/V | extracted (hb_dist schematic) |
 | beta_loop_gain | Beta-multiplier's positive loop gain at its working point, below 1 so that the working point holds | 0.3261 | 0.3297 | 0.3336 | at most 1 (binding) | - | extracted (hb_dist schematic) |
-| tempco_corners | Temperature coefficient of the trimmed mean, box method, 0 to 70 C, at every corner (the locked row tempco judges typical) | 35.55 | 35.55 | 210.4 | at most 200 (stretch) | ppm/C | extracted (hb_dist schematic) |
-| model_tempco | Temperature coefficient of the model's trimmed mean, box method, 0 to 70 C, from the block runs' fit | 39.17 | 39.17 | 39.17 | at most 200 (binding) | ppm/C | extracted (hb_dist schematic) |
-| wake_overshoot | Largest output during any wake case of the wake bench (long and short power-down, PD again mid-kick, glitches of 5 to 50 ns) over its final value | 1.109 | 1.502 | 1.9 | at most 2 (binding) | - | extracted (hb_dist schematic) |
-| wake_charge | Supply charge of the first 50 us after a long power-down's release, beyond the steady current | 16.96 | 20.78 | 23.66 | at most 20 (stretch) | pC | extracted (hb_dist schematic) |
-| startup_overshoot | Largest output during start-up from zero (1 us and 1 ms supply ramps) over its final value | 1.53 | 2.637 | 2.637 | at most 2 (stretch) | - | extracted (hb_dist schematic) |
+| tempco_corners | Temperature coefficient of the trimmed mean, box method, 0 to 70 C, at every corner (the locked row tempco judges typical) | 35.55 | 35.55 | 210.5 | at most 200 (stretch) | ppm/C | extracted (hb_dist schematic) |
+| model_tempco | Temperature coefficient of the model's trimmed mean, box method, 0 to 70 C, from the block runs' fit | 36.78 | 36.78 | 36.78 | at most 200 (binding) | ppm/C | extracted (hb_dist schematic) |
+| wake_overshoot | Largest output during any wake case of the wake bench (long and short power-down, PD again mid-kick, glitches of 5 to 50 ns) over its final value | 1.108 | 1.108 | 1.24 | at most 2 (binding) | - | extracted (hb_dist schematic) |
+| wake_charge | Supply charge of the first 50 us after a long power-down's release, beyond the steady current | 13.11 | 16.46 | 20.19 | at most 20 (stretch) | pC | extracted (hb_dist schematic) |
+| startup_overshoot | Largest output during start-up from zero (1 us and 1 ms supply ramps) over its final value | 1.541 | 1.738 | 2.335 | at most 2 (stretch) | - | extracted (hb_dist schematic) |
 <!-- datasheet: characteristics end -->
 
 ## 4. Typical curves
@@ -121,7 +121,7 @@ and step figures of the sign-off run.
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
 | code chosen by the model's 27 C trim | 6 | 10 | 2 | model bench |
-| model's mean at that code, 27 C, 1.8 V (nA) | 98.15 | 97.86 | 99.41 | model bench |
+| model's mean at that code, 27 C, 1.8 V (nA) | 98.13 | 97.83 | 99.41 | model bench |
 | reach of code 0 below mid-scale (%) | 21.72 | 21.72 | 21.72 | trimsweep, transistors |
 | reach of code 15 above mid-scale (%) | 21.72 | 21.72 | 21.72 | trimsweep, transistors |
 | largest step between neighbours (%) | 2.90 | 2.90 | 2.90 | trimsweep, transistors |
@@ -130,7 +130,7 @@ The model's code table at typical, 27 C and 1.8 V (nA):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| mean | 80.3 | 83.3 | 86.3 | 89.2 | 92.2 | 95.2 | 98.1 | 101.1 | 104.1 | 107.1 | 110.0 | 113.0 | 116.0 | 119.0 | 121.9 | 124.9 |
+| mean | 80.3 | 83.3 | 86.2 | 89.2 | 92.2 | 95.2 | 98.1 | 101.1 | 104.1 | 107.0 | 110.0 | 113.0 | 116.0 | 118.9 | 121.9 | 124.9 |
 <!-- datasheet: trim end -->
 
 The 7-to-8 carry switches 7 unit legs off and 8 on, so its mismatch is that of 15 units: the
@@ -160,32 +160,38 @@ about 10 us before they settle (failure F42 of doc/failures.md).
 
 ## 7. Start-up and recovery after a supply drop
 
-With all nodes at zero, the supply ramps in 1 us or in 1 ms; the injector pulls VBPP, no further
-than its working level, until the sense device, a copy of MN1 on VBNP, shows that the core
-conducts, and then lets go. Each output's start-up figure is its sink current, its load
+With all nodes at zero, the supply ramps in 1 us or in 1 ms; the injector pulls VBPP through its
+clamp, which lets go at about VBPP's working level, until the sense device, a copy of MN1 on VBNP,
+shows that the core conducts, and then lets go. Each output's start-up figure is its sink current, its load
 capacitor's charging current taken out (a 1 us ramp charges each load's 2 pF through its own
-diode at about 3.6 uA). With the 1 us ramp the outputs still overshoot about 2.2 to 2.6 times for
-about 2 us (review V15, stretch row startup_overshoot). The overshoot, its duration, the wake-up
+diode at about 3.6 uA). With the 1 us ramp the outputs still overshoot about 1.5 to 2.3 times for
+up to 2 us (review V15, stretch row startup_overshoot). The overshoot, its duration, the wake-up
 overshoot and the recovery after a supply drop (review V12: the supply falls in 1 us to 0, 0.5 or 1.0 V,
 holds 50 us and returns in 1 us) are given in the following table, from the record benches at the
 locked corners. A downstream LDO amplifier sees the start-up overshoot as a bias step; its loop
 should tolerate it, or hold its enable until the macro has settled.
 
 <!-- datasheet: startup begin -->
-Record run: `signoff sim build/model_records/waveforms.toml wake startup compliance brownout` on commit 2687285, 2026-12-24T15:17:51+00:00; drawn blocks extracted.
+Record run: `signoff sim build/model_records/waveforms.toml wake startup compliance brownout` on commit c382fd1 with uncommitted changes, 2026-12-24T21:37:09+00:00; drawn blocks extracted.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| start-up, 1 us ramp: peak mean sink current (x final) | 2.6 | 1.5 | 2.3 |
-| start-up, 1 us ramp: time above twice final (us) | 7.1 | 0.0 | 1.7 |
-| start-up, 1 us ramp: every output within 2%, from the ramp's start (us) | 32.6 | 38.6 | 25.8 |
+| start-up, 1 us ramp: peak mean sink current (x final) | 1.7 | 1.5 | 2.3 |
+| start-up, 1 us ramp: time above twice final (us) | 0.0 | 0.0 | 2.0 |
+| start-up, 1 us ramp: every output within 2%, from the ramp's start (us) | 31.7 | 38.4 | 25.9 |
 | start-up, 1 ms ramp: peak mean sink current (x final) | 1.10 | 1.12 | 1.07 |
 | start-up, 1 ms ramp: every output within 2%, from the ramp's start (us) | 1002 | 1002 | 1002 |
-| wake-up after a long power-down: peak (x final) | 1.05 | 1.04 | 1.13 |
+| wake-up after a long power-down: peak (x final) | 1.05 | 1.09 | 1.04 |
 | wake-up: time above twice final (us) | 0.0 | 0.0 | 0.0 |
-| supply drop to 0 V: within 2% again, from the supply's return (us) | 40.4 | 47.4 | 25.7 |
-| supply drop to 0.5 V: recovery within 2% (us) | 31.6 | 36.0 | 24.9 |
+| supply drop to 0 V: within 2% again, from the supply's return (us) | 40.4 | 400.0 | 25.7 |
+| supply drop to 0.5 V: recovery within 2% (us) | 31.7 | 154.3 | 24.5 |
 | supply drop to 1.0 V: recovery within 2% (us) | 27.7 | 31.4 | 23.0 |
+
+At ss_cold the outputs had not recovered at the end of the record's 400 us after the drop to 0 V
+(the table's 400.0 is the end of that window, not a recovery time), and took 154 us after the drop
+to 0.5 V: the injector's sense node does not reach its threshold on the supply's return with the
+drawn start-up cell, and the core recovers on its own from near its zero state (failure F48). The
+power-on hold that makes every supply dip a wake is not built yet.
 
 Output 0 against its voltage at code 8 (compliance, from the same record run):
 
@@ -209,8 +215,8 @@ locked corner.
 |---|---|---|---|
 | density at 10 Hz (pA/√Hz) | 2.109 | 2.139 | 2.085 |
 | density at 1 kHz (pA/√Hz) | 0.469 | 0.461 | 0.485 |
-| rms, 10 Hz to 100 kHz (pA) | 99.006 | 96.053 | 102.839 |
-| as a share of the output, rms (ppm) | 1009 | 982 | 1035 |
+| rms, 10 Hz to 100 kHz (pA) | 99.005 | 96.053 | 102.823 |
+| as a share of the output, rms (ppm) | 1009 | 982 | 1034 |
 
 At typical the largest generator is m.xtop.xdist.xmom0a.msky130_fd_pr__nfet_01v8.id (33.5 pA over the band), an output device's channel noise. Model bench, extracted drawn blocks.
 <!-- datasheet: noise end -->
@@ -226,7 +232,7 @@ corner, as in the following table.
 <!-- datasheet: mismatch begin -->
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| output to output, sigma of outputs 0 and 7 (%) | 1.34 | 1.44 | - | mismatch row, 30 samples |
+| output to output, sigma of outputs 0 and 7 (%) | 1.35 | 1.45 | - | mismatch row, 30 samples |
 | output to output, sigma of a difference (%) | 1.39 | 1.40 | 1.36 | model |
 | untrimmed mean (%) | 1.21 | 1.21 | 1.21 | model |
 | trimmed mean at 27 C, quantisation (%) | 0.87 | 0.78 | 1.00 | model |
@@ -252,7 +258,7 @@ following table.
 | block | area (um²) | verdict of its configuration |
 |---|---|---|
 | hb_core | 7576 | SIGNOFF PASS |
-| hb_start | 5587 | SIGNOFF PASS |
+| hb_start | 5837 | SIGNOFF PASS |
 | hb_sum | 5597 | SIGNOFF PASS |
 | hb_pd | 6228 | SIGNOFF PASS |
 <!-- datasheet: layout end -->
@@ -271,7 +277,7 @@ passives low, typical and high at both supply ends. Planted faults are patches a
 each of which must fail the row named. The following table gives the verdicts and the faults.
 
 <!-- datasheet: verification begin -->
-Run: bash .ci/run on a clean clone of commit 884d5ba with an empty HOME, 2026-12-24: 386 tests passed; signoff of the six configurations 1075 s, the whole CI about 26 min on 8 cores. Verdicts: hopbias SIGNOFF OPEN (the listed misses of two planted faults, signoff/pending), crossings SIGNOFF OPEN (cross_function, out of reach, signoff/pending), hb_core, hb_start, hb_sum and hb_pd SIGNOFF PASS.
+Run: the CI run of commit 5f1eda8 on a clean clone (bash .ci/run, empty HOME, system Python), 2026-12-24
 
 | configuration | verdict |
 |---|---|
@@ -285,10 +291,10 @@ Run: bash .ci/run on a clean clone of commit 884d5ba with an empty HOME, 2026-12
 | planted fault | row it must fail | result |
 |---|---|---|
 | resistor_length_swapped | spec:function_tt | pass: caught by spec:function_tt: 384.2931 nA (at least 90, at most 110) at tt |
+| ctat_leg_on_ptat_rail | spec:model_tempco | pass: caught by spec:model_tempco: 804.074 ppm/C (at most 200) at tt |
+| sense_on_forced_rail_startup | spec:startup | pass: caught by spec:startup: 99.9581 % (at most 2) at tt; 3 values from 0.0025 to 99.958, 2 outside |
 | injector_never_released | spec:injector_release | fail: no item of spec:injector_release went from pass to fail; see build/signoff/hopbias/faults/injector_never_released |
-| ctat_leg_on_ptat_rail | spec:model_tempco | pass: caught by spec:model_tempco: 802.847 ppm/C (at most 200) at tt |
-| sense_on_forced_rail_startup | spec:startup | pass: caught by spec:startup: 99.9582 % (at most 2) at tt; 3 values from 0.0024 to 99.958, 2 outside |
-| clamp_reference_never_cut | spec:injector_release | pass: caught by spec:injector_release: 177.29 nA (at most 10) at ff_hot; 3 values from 51.592 to 177.29, 3 outside |
+| clamp_reference_never_cut | spec:injector_release | pass: caught by spec:injector_release: 18406.1 nA (at most 10) at ff_hot; 3 values from 6355.6 to 18406, 3 outside |
 | sense_on_forced_rail | spec:injector_release | fail: no item of spec:injector_release went from pass to fail (error injector_release: 3 of 3 runs gave no value: at tt, the post of bench inj exited with 1: Error: measure inj: outputs at 0.3 nA: the core does not conduct, so the injector was never due to release; see build/signoff/hopbias/faults/sense_on_forced_rail/run/spec/inj/tt/post.log); see build/signoff/hopbias/faults/sense_on_forced_rail |
 | injector_blocked | spec:wake | pass: caught by spec:wake: 154.995 us (at most 50) at tt; 30 values from 99.948 to 155, 30 outside |
 <!-- datasheet: verification end -->
@@ -304,16 +310,23 @@ The items that signoff/pending lists, each with its reason, are given below.
 <!-- datasheet: pending begin -->
 | item | reason |
 |---|---|
-| hopbias:faults:injector_never_released | listed miss: the injector MNI with its gate on VDD is no longer a slip that shows, since the clamp MNG in series with it is off once the VBPP detector reads VBPP at its working level, and after release the detector's reference is cut, so the never-released MNI draws nothing (injector_release unchanged, at most 3.16 nA at ff_hot). The injector clamp's own slip is planted as clamp_reference_never_cut and is caught by injector_release |
+| hopbias:faults:injector_never_released | listed miss: the injector MNI with its gate on VDD is no longer a slip that shows, since the clamp MNG in series with it is off once the VBPP detector reads VBPP at its working level, and after release the detector's reference sits at VDD at both ends, so the never-released MNI draws nothing (injector_release unchanged, at most 3.16 nA at ff_hot). The injector clamp's own slip is planted as clamp_reference_never_cut and is caught by injector_release |
 | hopbias:faults:sense_on_forced_rail | listed miss: with this start-up cell the slip (sense on VBPP) lets the injector go within 0.4 us of a 1 us ramp (180 us of a 1 ms ramp), since VBPP sits near VDD while the core is off; the core falls back to its zero state, and inj then has no conducting core to read and gives no value (an error, which is no catch). The same patch is caught by startup (fault sense_on_forced_rail_startup). |
 | crossings_macro:spec:cross_function | out of reach, as crossings:spec:cross_function below (the same row in the configuration that make crossings runs at all twelve crossings, signoff/crossings/macro.toml) |
 | crossings_macro:spec:cross_wake_overshoot | listed, not mended: 2.13 at ff with res high, 0 C, 1.98 V (limit 2; 1.92 to 1.99 at ff_rtyp 0 and 70 C, ff_rhigh 70 C and fs_rhigh 0 and 70 C, all at 1.98 V; every crossing at 1.62 V under 2), in the case of the 5 us PD pulse. The rails follow the same course as after the long power-down, but the kick lifts VBN about 50 mV over its final value for about 6 us (0.632 against 0.579 V), about twice the output current; after a long power-down the outputs are still pulling their loads' 2 pF down then and the overshoot does not show (1.07), while after 5 us of PD the loads are still near their working voltage and pass it on. The kick's VBN copies (short L 1 devices mirroring L 5 units, failure F9) run high at the fast corner, cold, at the high supply; fewer or matched kick copies would mend it, at some cost in wake time |
 | crossings:spec:cross_function | out of reach: the untrimmed output at code 8 spans 81.7 nA (sf, res high, 70 C, 1.62 V) to 132.9 nA (fs, res low, 70 C, 1.98 V) over the twelve crossings, 1.63:1, where the window of 85 to 125 nA spans 1.47:1, so no level fits all twelve; best figures 81.72 and 132.91 nA, missed at sf and ff with res high and at ss and fs with res low (doc/crossings.md). Analysis in doc/spread_budget.md: resistor 1/R +17.6/-13.0%, VGS5 of the CTAT branch -6.6/+6.6% at sf/fs, both set by the kit. Three recorded attempts: the first circuit (68.5 to 144 nA, review V2), one unit device for legs and diodes (78 to 132 nA, failure F21), the level centred on the trim (failure F31). The window stands for trim reach, and the trimmed mean meets 95 to 105 nA at every crossing (cross_mean_trimmed) |
-| line_stretch | stretch row line unmet: 3.83 to 4.00 %/V over the three corners (limit 1). The core has no cascodes (review V4): a cascoded pfet diode stack needs VSG + VSG + Vdsat over MN1's VGS and RP's drop, about 0.86 + 0.86 + 0.1 + 0.49 + 0.07 = 2.4 V at ss and 0 C against a 1.62 V supply, and a low-voltage cascode needs a bias branch of its own; the binding rows came first |
+| line_stretch | stretch row line unmet: 3.83 to 4.00 %/V over the three corners (limit 1). The core has no cascodes (review V4): MN2 sits at about 0.88 V against MN1's 0.45 V, MP1 at 1.35 V against MP2's 0.86 V, and every hb_sum leg at VDD less ISUM's node. The planned fix, low-voltage (wide-swing) cascodes on the core's pfet mirror and nfet pair, MP6 cascoded like MP2 and each leg under its count of one unit cascode (architecture, section Core by design; review Y1, Y2, Y4), is not built, nor its VDS-against-saturation table, the ratio bench at every crossing, or the model's supply slope for it |
 | tempco_corners_stretch | project stretch row tempco_corners unmet at ss_cold: 210.5 ppm/C (limit 200; 35.6 at tt, where the locked row tempco is judged and met; 144.4 at ff_hot). The unit counts cancel the first-order TC at typical; at the slow corner with res high the PTAT and CTAT slopes differ from typical, and the trim scales both weights alike, so it cannot restore the balance |
 | trim_step_mismatch | stated, not gated: the locked row trim_step judges the nominal step (2.90%, limit 3%); with mismatch the 7-to-8 carry (15 unit legs) has a sigma of 9.5 to 9.7% of a step in the model at the three corners (model bench), so about 3.7% at three sigma, and hb_sum's own 20-seed block run (benches/blocks/hb_sum_mm.sp) gave a largest step of 3.29% at tt. Larger units would cut it, at the cost of VBPP and VBPC capacitance and wake-up time (review R9) |
-| wake_charge_stretch | project stretch row wake_charge unmet at ff_hot: 23.7 pC (limit 20; 17.0 pC at tt, at most 20 at ss_cold). Most of it is the kick's own boost current, N-fold copies at each rail's level for about 7 us; the one-shot's Schmitt trigger, starved (review W2), still takes about 2 uA at its peak at ff_hot. Attempts recorded in doc/failures.md (F40, F41): a starved pull-up kept the kick from firing, a pull-down starved harder stretched the kick past hb_pd's 12 us |
-| startup_overshoot_stretch | project stretch row startup_overshoot unmet: 2.64 times final at tt (1.53 to 2.64 over the three corners), each output's sink current with its load capacitor's current taken out, about 2 us long, 3 to 6 us after the 1 us ramp ends; the 1 ms ramp peaks at about 1.1. A fast ramp starts VBPP at zero, below its working level, before the core's diodes bring it up, so the legs conduct hard for a moment; a power-on hold of the rail switches would make a start-up look like a wake, not built |
+| wake_charge_stretch | project stretch row wake_charge unmet at ff_hot: 20.2 pC (limit 20; 16.5 pC at tt, 13.1 at ss_cold; CI run of commit 16727ac on a clean clone). Most of it is the kick's own boost current, N-fold copies at each rail's level for about 7 us; the one-shot's Schmitt trigger, starved (review W2), still takes about 2 uA at its peak at ff_hot. Attempts recorded in doc/failures.md (F40, F41): a starved pull-up kept the kick from firing, a pull-down starved harder stretched the kick past hb_pd's 12 us. The detector reference driven at both ends (F46) took it from 23.7 to 20.2 pC |
+| startup_overshoot_stretch | project stretch row startup_overshoot unmet: 2.34 times final at ff_hot (1.54 at ss_cold, 1.74 at tt; CI run of commit 16727ac on a clean clone), each output's sink current with its load capacitor's current taken out, a few us after the 1 us ramp ends; the 1 ms ramp peaks at about 1.1. A fast ramp starts VBPP at zero, below its working level, before the core's diodes bring it up, so the legs conduct hard for a moment; the power-on hold (key power_on_hold) would make a start-up a wake, not built |
 | sampled_mode | not built: the sampled bias mode of the architecture (hb_hold, the sequencer hb_seq, hb_pd's SLEEP and isolation, the sampled rows sampled_iq to sampled_hold_tolerance_shift, seq_failures and seq_unknowns) and the findings D1 to D5 of its review |
-| crossings_core_supply_stretch | stretch row core_supply_crossings of signoff/crossings/hb_core.toml unmet: 19.0 uA at tt, 0 C, 1.98 V (limit 150 nA; 98 to 177 nA elsewhere, 8 of 52 points over 150 nA at the res-low crossings at 1.98 V and 70 C as before). At that one point the block bench settles with SP at 0.27 V and VX at 0.54 V, about 150 times the design current, while the whole-circuit benches at tt, 0 C, 1.98 V (mean_trimmed) read normal currents: a state of the block bench's stand-in start is suspected, not analysed further |
+| crossings_core_supply_stretch | stretch row core_supply_crossings of signoff/crossings/hb_core.toml unmet: 177.5 nA at fs with res low, 70 C, 1.98 V (limit 150 nA; 98.0 to 177.5 nA over the 52 points, 9 over 150 nA, all at 70 C: the eight res-low points at 1.62 and 1.98 V, 162 to 178 nA, and fs_rtyp at 1.98 V, 150.3 nA). The core's current rises with 1/R and with temperature, and the 150 nA budget is the specification's at typical, 1.8 V and 27 C (128.3 nA there). The 19.0 uA once read at tt, 0 C, 1.98 V was a false state of the start-up cell's open reference string, mended (failure F45): 120.7 nA there now |
+| wake_by_design | not built: the wake by design of review X1, Y1 and Y2. The clamp still lets go late and a wake drives VBPP past its working level (175 to 213 mV in the review, on the macro before the detector's reference was driven at both ends); VBNP is not precharged by the kick, the start-up sense reads VBNP's voltage, not MN1's current, and the project row wake_rail_overshoot (every bias rail's excursion past its final value, at most 30 mV), the runs with D's load changed by +100 fF and -50%, and the run with a cascode bias branch halved are not built or run |
+| kick_level | not built: the kick's VBN copies from the W 2 L 5 unit pfet in the legs' PTAT to CTAT ratio (review X2) and the wake case of a 2 ms PD with each load held near its working voltage; the listed miss crossings_macro:spec:cross_wake_overshoot stands until then |
+| power_on_hold | not built: the power-on hold of review Y3 (forcing the internal PD node, asserted at power-up and on a supply dip), with its runs (both ramps with the kick's length, the supply current during the hold, PD released mid-hold, a drop to 0 V for 50 us and a dip resting at 1.3 V, at the three corners) |
+| mismatch_record_seeds | not run: the 300-sample mismatch records at tt and ss_cold with two sets of seeds under the node shunt (review X4); doc/mismatch.md is the record of commit d44a6d9, without the shunt |
+| hb_pd_floating_nodes | stated, not gated: in hb_pd's kick block bench at ss_cold the top node of a VCN kick stack (between the kick switch, off after the kick, and its L 20 units) ends the run at 2.13 V against 1.62 V (2.89 V without the node shunt), a floating n+ node that the kick's falling edge left high; the end-state check admits up to twice the top rail for such nodes (tools/end_state.py). Tying each kick stack's top node after the kick is not built |
+| crossings_record | not rerun: `make crossings` was not run after the detector reference was driven at both ends (failures F45, F46) and the node shunt was added; doc/crossings.md and the corners of signoff/crossings.toml are the record of commit 88748ad. CI's crossing rows (signoff/crossings.toml) ran on the new circuit and are met but for cross_function; signoff/crossings/hb_core.toml and hb_start.toml passed whole on the first fix (F45) |
+| make_block_config_benches | stated: the decks that the drawn blocks' own configurations run (benches/blocks/hb_core_block.sp, hb_start_block.sp, hb_sum_block.sp, hb_sum_ratio.sp, hb_pd_block.sp) leave the block under test to signoff, so `make block` stops on them with an unknown subcircuit; they run through `signoff sim` of their configuration (for example signoff/crossings/hb_core.toml with --at vdd=1.98 --at temp=0) |
 <!-- datasheet: pending end -->

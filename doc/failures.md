@@ -67,3 +67,4 @@ and hb_sum extracted, at tt, ss_cold and ff_hot, with the PD glitches of the wak
 | F45 | hb_start | The hb_core block bench at the crossing tt, 0 C, 1.98 V (signoff/crossings/hb_core.toml) read 19.0 uA of core supply, about 150 times its design current: the VBPP detector's node D at -754 V, its reference string at 126 to 132 kV, G high, and the clamp MNG holding VBPP at 0.79 V. | Once the injector released, MNRS was off and left the foot DR8 of the res_xhigh_po reference open. ngspice admits a false root of such a string, and the bench's 10 us supply ramp reached it. | MPRS, a pfet of W 0.42 L 1 gated by INJ, ties DR8 to VDD once released, where D already sits, so both ends of the string are driven in every state (MNRS holds the foot at VSS while injecting and in PD). It is of MNRS's size: off, it leaks picoamps into a reference of about 90 nA (the start-up cell draws 0.05 nA in PD at ff, 70 C, with it); on, it carries nothing, the string having VDD at both ends. The same point reads 120.7 nA with every string node at VDD, injector_release stays at 3.16 nA at ff_hot, and the detector is unchanged while injecting. |
 | F46 | hb_start | With the node shunt of 1e15 ohm in every run, the wake bench at ff_hot stopped at its first step ("Timestep too small" at 3e-18 s), its operating point in power-down at full supply holding a node of the detector's reference string at -1.7e11 V (signoff sim of the wake bench, 2026-12-24). | In PD the string's top, the detector node D, was held by off devices alone (the MPD units off with VBPP at VDD), so the string hung from its foot at VSS with its top open, and the operating-point solve found a false root of it. | First try: an nfet MND, gated from a local inverter of PDB, holding D at VSS in PD. Every PD glitch then left D low after the glitch, the clamp open while the rails were still up, and the outputs overshot 5.5 times at ff_hot. Fix: the string's foot is NAND(INJ, PDB) (MPRP and MNRP added to MNRS and MPRS), and MPDP holds D at VDD in PD, so the string sits at VDD at both ends with no current, and after a glitch the clamp stays off. The wake bench at ff_hot then read 24.3 us, overshoot 1.22, 20.2 pC; at ss_cold 42.9 us (37.5 before: the clamp lets VBPP run less far past its level, review X1), overshoot 1.24; ipd 0.19 nA at ff_hot (signoff sim, drawn blocks extracted). |
 | F47 | benches | The first end-state check, every node within 0.1 V of the rails at the end of each transient, voided three runs of the CI run of commit 16727ac that hold no false root: hb_pd's kick block bench at ss_cold (a kick stack's top node at 2.13 V against 1.62 V), the wake bench under the planted fault injector_blocked (a node of hb_pd at -0.116 V), and, with the node shunt, the model bench (a body of the detector's reference, at VDD at both ends, reading 3.3 nV over 0.33 fA, past the noise model's idle bounds of 1 nV and 1 aA). | A floating diffusion keeps for milliseconds the level that an edge coupled onto it: one below VSS until its junction conducts at about 0.5 V, an n+ one above VDD with no junction to stop it; and the shunt draws fA through any string. The false roots that the check is for sit at hundreds of volts or more. | The check fails a node under VSS by more than 0.5 V or above twice the top rail (tests/test_end_state.py); the noise model counts a body idle under 1 uV and 10 fA. The floating kick-stack nodes are listed (signoff/pending, key hb_pd_floating_nodes). |
+| F48 | hb_start | The brown-out record at ss_cold (make model-records on c382fd1, drawn blocks extracted) shows no recovery within its 400 us window after the supply drops to 0 V for 50 us, and 154 us after a drop to 0.5 V (47 and 36 us on the layout of 2687285); tt and ff_hot recover as before. | After the supply returns, the core sits near its zero state (VBPP at 1.27 V of 1.62) and the sense node S rises to only 0.46 V on MCU's coupling, below the inverter that fires the injector, so the injector never acts. With hb_start's schematic in the same deck, old or new, S fires and the outputs recover in about 40 us: the redrawn layout's parasitics on S cut the coupling that the recovery rested on. | Not mended. The power-on hold of review Y3, which re-asserts on a supply dip and makes every dip a wake, is the planned fix (signoff/pending, key power_on_hold); until then the datasheet's brown-out figures at ss_cold are stated as they are. |
