@@ -46,7 +46,8 @@ sim: netlist layout
 # The run deck is the bench's title line, the kit's section for CORNER (its _mm form for a
 # bench named *_mm), .temp and .param vdd, signoff's gmin, abstol and node shunt, then the
 # rest of the bench with $$ROOT filled in as signoff does (in netlist lines, and as a variable
-# for .control lines such as those of benches/restore_tc.inc); sf and fs take VDD and TEMP given. Any ngspice error fails the run.
+# for .control lines such as those of benches/restore_tc.inc); sf and fs take VDD and TEMP
+# given. Any ngspice error fails the run.
 KIT_LIB    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 VDD_tt     := 1.8
 VDD_ss     := 1.62

@@ -12,13 +12,13 @@ benches/end_state.inc, which writes the plot as a binary raw file and runs
 The script reads only the last point of the raw file, takes the top rail as the
 highest of the named supply nodes there, and prints one word list: 1 when every
 node voltage lies within VSS - 0.5 V .. twice the top rail, else 0, then the lowest
-and highest node voltage and their nodes. A real node can end a little outside
+and highest node voltage and their nodes. It then removes the raw file, which
+holds every node's waveform and is not kept. A real node can end a little outside
 the rails: a floating diffusion coupled below VSS by an edge stays there until
 its junction, forward-biased by about 0.5 V at fA, brings it back, and a floating
-n+ node coupled upwards has no junction to stop it short of one edge's swing. It then removes the raw file, which holds
-every node's waveform and is not kept. A res_xhigh_po string can settle in a
-false root at tens of kV; a figure read in such a state is not the circuit's, so
-the deck stops with an error on 0. A missing, cut or garbled file, a supply node
+n+ node coupled upwards has no junction to stop it short of one edge's swing.
+A res_xhigh_po string can settle in a false root at tens of kV; a figure read in
+such a state is not the circuit's, so the deck stops with an error on 0. A missing, cut or garbled file, a supply node
 that is not in it, or a non-finite value prints 0 and an Error line on stderr.
 """
 
@@ -35,62 +35,64 @@ class EndStateError(Exception):
     pass
 
 
+def read_header(stream, path):
+    """Header fields, variables as (name, kind), and the section keyword, read line by line
+    up to the Binary: or Values: line, so that the body is not read here."""
+    header, variables = {}, []
+    for raw in iter(stream.readline, b""):
+        key, _, value = raw.decode("latin-1").partition(":")
+        key = key.strip().lower()
+        if key in ("binary", "values"):
+            return header, variables, key
+        if key != "variables":
+            header[key] = value.strip()
+            continue
+        try:
+            count = int(header["no. variables"])
+        except (KeyError, ValueError):
+            raise EndStateError(f"{path}: no variable count before the variable list") from None
+        for _ in range(count):
+            words = stream.readline().decode("latin-1").split()
+            if len(words) < 3:
+                raise EndStateError(f"{path}: the variable list is cut or garbled")
+            variables.append((words[1].lower(), words[2].lower()))
+    raise EndStateError(f"{path} has no Binary: or Values: section")
+
+
 def read_last_point(path):
     """{name: (kind, value)} at the last point of an ngspice raw file, binary or ascii,
-    real values only; names in lower case."""
+    real values only; names in lower case. A binary file's body is not read but for its
+    last point, since it holds every node's waveform."""
     path = Path(path)
     if not path.is_file():
         raise EndStateError(f"{path} is missing")
-    data = path.read_bytes()
-    header, variables, k = {}, [], 0
-    lines = data.split(b"\n")
-    while k < len(lines):
-        text = lines[k].decode("latin-1")
-        key, _, value = text.partition(":")
-        key = key.strip().lower()
-        if key in ("binary", "values"):
-            break
-        if key == "variables":
-            try:
-                count = int(header["no. variables"])
-            except (KeyError, ValueError):
-                raise EndStateError(f"{path}: no variable count before the variable list") from None
-            for line in lines[k + 1:k + 1 + count]:
-                words = line.decode("latin-1").split()
-                if len(words) < 3:
-                    raise EndStateError(f"{path}: the variable list is cut or garbled")
-                variables.append((words[1].lower(), words[2].lower()))
-            k += 1 + count
-            continue
-        header[key] = value.strip()
-        k += 1
-    if k >= len(lines):
-        raise EndStateError(f"{path} has no Binary: or Values: section")
-    try:
-        count, points = int(header["no. variables"]), int(header["no. points"])
-    except (KeyError, ValueError):
-        raise EndStateError(f"{path} is not an ngspice raw file") from None
-    if header.get("flags", "").split()[:1] != ["real"]:
-        raise EndStateError(f"{path}: flags {header.get('flags')!r}, not real values")
-    if points < 1 or len(variables) != count:
-        raise EndStateError(f"{path}: {points} points, {len(variables)} of {count} variables listed")
-    start = sum(len(line) + 1 for line in lines[:k + 1])
-    if key == "binary":
-        size = 8 * count
-        body = data[start:]
-        if len(body) != size * points:
-            raise EndStateError(f"{path}: {len(body)} bytes for {points} points of {count} variables")
-        values = struct.unpack(f"<{count}d", body[-size:])
-    else:
-        words = data[start:].decode("latin-1").split()
-        if len(words) != points * (count + 1):
-            raise EndStateError(f"{path}: {len(words)} words for {points} points of {count} variables")
+    with path.open("rb") as stream:
+        header, variables, section = read_header(stream, path)
         try:
-            values = [float(word) for word in words[-count:]]
-        except ValueError as error:
-            raise EndStateError(f"{path}: unparsed number ({error})") from None
-        if words[-count - 1] != str(points - 1):
-            raise EndStateError(f"{path}: the last point is not numbered {points - 1}")
+            count, points = int(header["no. variables"]), int(header["no. points"])
+        except (KeyError, ValueError):
+            raise EndStateError(f"{path} is not an ngspice raw file") from None
+        if header.get("flags", "").split()[:1] != ["real"]:
+            raise EndStateError(f"{path}: flags {header.get('flags')!r}, not real values")
+        if points < 1 or len(variables) != count:
+            raise EndStateError(f"{path}: {points} points, {len(variables)} of {count} variables listed")
+        if section == "binary":
+            size = 8 * count
+            body = path.stat().st_size - stream.tell()
+            if body != size * points:
+                raise EndStateError(f"{path}: {body} bytes for {points} points of {count} variables")
+            stream.seek(-size, 2)
+            values = struct.unpack(f"<{count}d", stream.read(size))
+        else:
+            words = stream.read().decode("latin-1").split()
+            if len(words) != points * (count + 1):
+                raise EndStateError(f"{path}: {len(words)} words for {points} points of {count} variables")
+            try:
+                values = [float(word) for word in words[-count:]]
+            except ValueError as error:
+                raise EndStateError(f"{path}: unparsed number ({error})") from None
+            if words[-count - 1] != str(points - 1):
+                raise EndStateError(f"{path}: the last point is not numbered {points - 1}")
     if not all(math.isfinite(value) for value in values):
         raise EndStateError(f"{path}: a non-finite value at the last point")
     return {name: (kind, value) for (name, kind), value in zip(variables, values)}
