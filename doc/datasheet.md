@@ -155,8 +155,9 @@ interrupts during the kick, and after glitches of 5, 10, 15, 20 and 50 ns. The s
 the largest output over its final value in any of these cases (row wake_overshoot, at most 2) and
 the supply charge of the first 50 us after a long power-down beyond the steady current (row
 wake_charge, stretch, at most 20 pC); their figures stand in section 3. A glitch too short to reach
-the rails still fires the kick on a running macro, and the outputs dip by up to a quarter for
-about 10 us before they settle (failure F42 of doc/failures.md).
+the rails still fires the kick on a running macro, and at typical the outputs dip by up to a
+quarter for about 10 us before they settle. The dip is deeper and longer at ss_cold (failure F42
+of doc/failures.md).
 
 ## 7. Start-up and recovery after a supply drop
 

@@ -61,7 +61,7 @@ and hb_sum extracted, at tt, ss_cold and ff_hot, with the PD glitches of the wak
 | F39 | hb_start | With the clamp device at L 2, VBPP still fell 150 mV below its working level within 0.5 us of release (overshoot 2.2 to 2.8 times). | The detector responds in about 0.1 us, and the unlimited injector moved VBPP faster than that. | MNG at L 8: VBPP slews slower than the detector follows; 1.05 times after a long power-down. |
 | F40 | hb_pd | Starving both halves of the one-shot's Schmitt trigger left the kick unfired at ss_cold after a 0.2 us PD pulse: the outputs overshot 2.4 times and woke in 83 us. | When MR resets the timing node in nanoseconds, the starved pull-up cannot lift ST, which the falling gates couple to -0.44 V; ST is still low when PD falls. | Only the pull-down (MT1) is starved: the crowbar flows through both halves, and the trigger must be fast only when the timer resets. |
 | F41 | hb_pd | A starving nfet on VBNP, or two of W 0.5 L 20 in series, stretched the kick to 12.4 to 14.9 us. | A weaker pull-down raises the trigger's upper threshold and slows ST's fall. | One W 0.5 L 20 starver and a timer of three segments instead of four: kick about 8 to 10 us. |
-| F42 | hb_pd | A PD glitch too short to reach the rails still fires the kick on a running macro, and the outputs dip by up to a quarter for about 10 us at tt (wake figures of 18 to 21 us for the glitches). | The kick's VBPC sinks and extra VBPC diodes do not balance exactly at the rails' own level, so a kick on settled rails moves them. | Left as it is: the glitch cases wake within the row, and arming on every pulse is what makes the pulses that do reach the rails safe (W4). |
+| F42 | hb_pd | A PD glitch too short to reach the rails still fires the kick on a running macro, and the outputs dip by up to a quarter for about 10 us at tt (wake figures of 18 to 21 us for the glitches), deeper and longer at ss_cold. | The kick's VBPC sinks and extra VBPC diodes do not balance exactly at the rails' own level, so a kick on settled rails moves them. | Left as it is: the glitch cases wake within the row, and arming on every pulse is what makes the pulses that do reach the rails safe (W4). |
 | F43 | benches | The start-up figure of the outputs' peak read 28 to 36 times final with the 1 us ramp. | The bench took each load diode's current, which also charges the load's 2 pF as VLD ramps: 2 pF at 1.8 V/us is 3.6 uA, whatever the macro does. | The startup bench writes each output's sink current, its capacitor's current (@clK[i]) taken out; 2.2 to 2.6 times remain (stretch row startup_overshoot). |
 | F44 | layout | The first interleaved hb_core pfet arrays left the VBPP and VBPC groups 25 to 33 nm apart. | The row builder lets two nets share a track when they lie 0.6 um or more apart, so a row and its reflected twin can get different track counts and one row pitch comes out short. | A pattern that keeps five tracks in every channel: a uniform row pitch of 6.79 um, centroids equal. |
 | F45 | hb_start | The hb_core block bench at the crossing tt, 0 C, 1.98 V (signoff/crossings/hb_core.toml) read 19.0 uA of core supply, about 150 times its design current: the VBPP detector's node D at -754 V, its reference string at 126 to 132 kV, G high, and the clamp MNG holding VBPP at 0.79 V. | Once the injector released, MNRS was off and left the foot DR8 of the res_xhigh_po reference open. ngspice admits a false root of such a string, and the bench's 10 us supply ramp reached it. | MPRS, a pfet of W 0.42 L 1 gated by INJ, ties DR8 to VDD once released, where D already sits, so both ends of the string are driven in every state (MNRS holds the foot at VSS while injecting and in PD). It is of MNRS's size: off, it leaks picoamps into a reference of about 90 nA (the start-up cell draws 0.05 nA in PD at ff, 70 C, with it); on, it carries nothing, the string having VDD at both ends. The same point reads 120.7 nA with every string node at VDD, injector_release stays at 3.16 nA at ff_hot, and the detector is unchanged while injecting. |
